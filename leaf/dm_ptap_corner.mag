@@ -1,0 +1,11 @@
+magic
+tech sky130A
+magscale 1 2
+timestamp 0
+<< mvpsubdiff >>
+rect 0 0 92 92
+<< locali >>
+rect 0 0 92 92
+<< metal1 >>
+rect 0 0 92 92
+<< end >>

@@ -1,0 +1,74 @@
+# lib/build.tcl: builds case cells from tests/cases/cases.tcl. Runs inside Magic (see the Makefile):
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc lib/build.tcl
+# Environment: DM_CELLS (cell names, or empty for every case), DM_BUILD (the build folder, default build).
+# For each cell it plans, draws, and writes build/gds/CELL.gds and build/views/{spice,lef,sym}/CELL.*,
+# each under a temporary name first; the files are renamed only when every view of every asked cell is written.
+# Any error stops the run with a message naming the input, exits 1, and leaves the last good build.
+namespace eval dm::build {
+    variable root [file normalize [file dirname [file dirname [info script]]]]
+    variable leafdir [file join $root leaf]
+    variable cases {}
+    variable build [file join $root build]
+}
+
+proc dm::build::load_lib {} {
+    variable root
+    foreach f {tech/grid.tcl lib/pattern.tcl lib/array.tcl lib/ring.tcl lib/mirror.tcl lib/views.tcl lib/cases.tcl lib/magic.tcl} {
+        uplevel #0 [list source [file join $root $f]]
+    }
+}
+
+proc dm::build::write_file {path text} {
+    set f [open $path w]
+    fconfigure $f -translation lf -encoding utf-8
+    puts -nonewline $f $text
+    close $f
+}
+
+# Plan, draw and write one case; return its {temporary final} pairs.
+proc dm::build::one {case build} {
+    lassign $case name primitive arglist
+    set plan [dm::cases::plan $primitive $arglist]
+    if {[dict get $plan name] ne $name} {
+        error "tests/cases/cases.tcl: case '$name' builds a cell named '[dict get $plan name]'; the name must encode every argument"
+    }
+    dm::magic::draw $plan
+    set pairs [dm::magic::write $name $build]
+    foreach {view ext} {spice spice lef lef sym sym} {
+        set final [file join $build views $view $name.$ext]
+        set tmp [file join $build views $view .$name.$ext.tmp]
+        write_file $tmp [dm::views::$view $plan]
+        lappend pairs [list $tmp $final]
+    }
+    return $pairs
+}
+
+proc dm::build::main {} {
+    variable root
+    variable leafdir
+    load_lib
+    variable build
+    if {[info exists ::env(DM_BUILD)] && $::env(DM_BUILD) ne ""} { set build [file normalize $::env(DM_BUILD)] }
+    set wanted [expr {[info exists ::env(DM_CELLS)] ? $::env(DM_CELLS) : ""}]
+    set cases [dm::cases::read [file join $root tests cases cases.tcl]]
+    set chosen [dm::cases::select $cases $wanted]
+    foreach d {gds views/spice views/lef views/sym} { file mkdir [file join $build $d] }
+    addpath $leafdir
+    set pairs {}
+    foreach case $chosen {
+        puts "dm::build: [lindex $case 0]"
+        lappend pairs {*}[one $case $build]
+    }
+    foreach pair $pairs { file rename -force {*}$pair }
+    puts "dm::build: wrote [llength $chosen] cells"
+}
+
+if {[catch {dm::build::main} message]} {
+    puts stderr "dm::build: FAILED: $message"
+    if {[info exists ::env(DM_DEBUG)]} { puts stderr $::errorInfo }
+    foreach f [glob -nocomplain -directory $::dm::build::build -types f {gds/.*.tmp} {views/*/.*.tmp}] {
+        file delete $f
+    }
+    exit 1
+}
+exit 0

@@ -1,0 +1,72 @@
+# lib/magic.tcl: draws a plan (lib/array.tcl) in Magic and writes its GDS. Runs inside Magic only.
+# Everything is written under a temporary name and renamed by dm::build once every view of the cell is written.
+namespace eval dm::magic {}
+
+proc dm::magic::setbox {x0 y0 x1 y1} {
+    box values $x0 $y0 $x1 $y1
+}
+
+proc dm::magic::place {cell x y} {
+    if {[lsearch [cellname list allcells] $cell] < 0 && ![file exists [file join $::dm::build::leafdir $cell.mag]]} {
+        error "dm::magic: leaf cell '$cell' is missing from leaf/"
+    }
+    setbox $x $y $x $y
+    getcell $cell child 0 0 parent $x $y
+}
+
+proc dm::magic::paint_rect {layer x0 y0 x1 y1} {
+    setbox $x0 $y0 $x1 $y1
+    paint $layer
+}
+
+# Draw the plan into a new cell of the plan's name (the cell must not exist yet in this Magic session).
+proc dm::magic::draw {plan} {
+    set name [dict get $plan name]
+    if {[lsearch [cellname list allcells] $name] >= 0} { error "dm::magic: cell '$name' is drawn twice" }
+    load $name -silent
+    units internal
+    snap internal
+    set W [dict get $plan W]
+    set H [dict get $plan H]
+    foreach inst [dict get $plan insts] {
+        lassign $inst cell x y
+        place $cell $x $y
+    }
+    foreach piece [dm::ring::pieces [dict get $plan ring]] {
+        lassign $piece cell x y
+        place $cell $x $y
+    }
+    foreach r [dict get $plan rects] { paint_rect {*}$r }
+    set hv [expr {$::dm::grid::via / 2}]
+    foreach v [dict get $plan vias] {
+        lassign $v x y
+        paint_rect via1 [expr {$x - $hv}] [expr {$y - $hv}] [expr {$x + $hv}] [expr {$y + $hv}]
+    }
+    if {[dict get $plan nwell]} { paint_rect nwell 0 0 $W $H }
+    set order 1
+    foreach p [dict get $plan pins] {
+        lassign $p net x y h
+        setbox [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+        label $net c metal2
+        port make $order
+        port use [expr {$net eq [dict get $plan ring net] ? ([dict get $plan polarity] eq "n" ? "ground" : "power") : "signal"}]
+        port class inout
+        incr order
+    }
+    property FIXED_BBOX "0 0 $W $H"
+    select top cell
+    return $name
+}
+
+# Write the drawn cell's .mag and GDS to temporary files; return the list of {temporary final} pairs.
+proc dm::magic::write {name build} {
+    set pairs {}
+    set gds [file join $build gds $name.gds]
+    set tmp [file join $build gds .$name.gds.tmp]
+    load $name
+    select top cell
+    gds write $tmp
+    if {![file exists $tmp]} { error "dm::magic: Magic wrote no GDS for $name" }
+    lappend pairs [list $tmp $gds]
+    return $pairs
+}

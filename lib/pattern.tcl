@@ -1,0 +1,490 @@
+# lib/pattern.tcl -- unit order of a matched transistor array.
+# Pure Tcl 8.6; runs in tclsh and inside Magic.
+# parse turns an option list into a pattern dict.
+# place turns a pattern dict into rows of tokens (device index or D).
+# prove checks, in exact integers, that partner devices share one centroid.
+# Every refusal is an error whose message starts "dm::pattern:".
+
+package require Tcl 8.6
+
+namespace eval dm::pattern {
+    # Options every primitive takes: name -> required (1) or optional (0).
+    variable core {-ratio 1 -order 1 -dummies 1 -rows 0}
+    # Default row count per order.
+    variable default_rows {cc 2 id 1}
+    # Cell-name suffix per extra flag option; a flag takes 0 or 1.
+    variable suffix {-split_source ss}
+}
+
+# ---------------------------------------------------------------- counts
+
+# Refuse VALUE unless it is a whole number >= 1; return it as an integer.
+# WHERE names the argument, NOUN the count, LABEL locates the entry.
+proc dm::pattern::whole {where noun value {label ""}} {
+    set head "dm::pattern: $where: $noun must be a whole number >= 1;\
+        $label'$value'"
+    if {[regexp {^-?0+$} $value]} {
+        error "$head is zero"
+    }
+    if {[regexp {^-[0-9]+$} $value]} {
+        error "$head is negative"
+    }
+    if {![regexp {^[0-9]+$} $value]} {
+        error "$head is not a whole number"
+    }
+    return [expr {[string trimleft $value 0] + 0}]
+}
+
+# ---------------------------------------------------------------- ratio
+
+# One ratio entry (N or p/s) -> dict {par ser units}.
+proc dm::pattern::entry {text where index} {
+    set label "entry $index: "
+    if {$text eq ""} {
+        error "dm::pattern: $where: entry $index is empty"
+    }
+    set parts [split $text /]
+    if {[llength $parts] == 1} {
+        set par [whole $where "a unit count" $text $label]
+        set ser 1
+    } elseif {[llength $parts] == 2} {
+        lassign $parts p s
+        set label "entry $index '$text': "
+        set par [whole $where "a parallel count" $p $label]
+        set ser [whole $where "a series count" $s $label]
+    } else {
+        error "dm::pattern: $where: entry $index '$text' is neither N\
+            (parallel units) nor p/s (p parallel strings of s series units)"
+    }
+    return [dict create par $par ser $ser units [expr {$par * $ser}]]
+}
+
+# The -ratio value -> list of device dicts, reference first.
+proc dm::pattern::ratio {text} {
+    set where "-ratio '$text'"
+    if {$text eq ""} {
+        error "dm::pattern: $where: the ratio is empty; give one unit count\
+            per device, e.g. 1:4"
+    }
+    set devices {}
+    set index 0
+    foreach item [split $text :] {
+        lappend devices [entry $item $where [incr index]]
+    }
+    if {[llength $devices] < 2} {
+        error "dm::pattern: $where: a matched array needs at least 2\
+            devices, got [llength $devices]"
+    }
+    return $devices
+}
+
+# The ratio text rebuilt from the device dicts (N or p/s per device).
+proc dm::pattern::ratio_text {pat} {
+    set parts {}
+    foreach dev [dict get $pat devices] {
+        if {[dict get $dev ser] == 1} {
+            lappend parts [dict get $dev par]
+        } else {
+            lappend parts [dict get $dev par]/[dict get $dev ser]
+        }
+    }
+    return [join $parts :]
+}
+
+# ---------------------------------------------------------------- parse
+
+# ARGLIST -> dict {option value} in given order; refuses bad structure.
+proc dm::pattern::pairs {arglist allowed} {
+    variable core
+    if {[catch {llength $arglist} n]} {
+        error "dm::pattern: the option list is not a Tcl list: $n"
+    }
+    if {$n % 2} {
+        error "dm::pattern: option '[lindex $arglist end]' has no value"
+    }
+    set known [concat [dict keys $core] $allowed]
+    set given [dict create]
+    foreach {opt value} $arglist {
+        if {$opt ni $known} {
+            error "dm::pattern: unknown option '$opt'; accepted: $known"
+        }
+        if {[dict exists $given $opt]} {
+            error "dm::pattern: option $opt is given twice"
+        }
+        dict set given $opt $value
+    }
+    set missing {}
+    dict for {opt required} $core {
+        if {$required && ![dict exists $given $opt]} {
+            lappend missing $opt
+        }
+    }
+    if {[llength $missing]} {
+        error "dm::pattern: missing required option(s): $missing"
+    }
+    return $given
+}
+
+# The -order value -> cc or id.
+proc dm::pattern::order {text} {
+    if {$text ni {cc id}} {
+        error "dm::pattern: -order '$text': the order must be cc\
+            (common-centroid) or id (interdigitated)"
+    }
+    return $text
+}
+
+# Extra options -> dict; a flag from the suffix table takes 0 or 1.
+proc dm::pattern::extras {given} {
+    variable core
+    variable suffix
+    set options [dict create]
+    dict for {opt value} $given {
+        if {[dict exists $core $opt]} continue
+        if {[dict exists $suffix $opt] && $value ni {0 1}} {
+            error "dm::pattern: $opt '$value': a flag must be 0 or 1"
+        }
+        dict set options $opt $value
+    }
+    return $options
+}
+
+# ARGLIST ?ALLOWED? -> pattern dict; refuses every bad input.
+proc dm::pattern::parse {arglist {allowed {}}} {
+    variable default_rows
+    set allowed [lmap a $allowed {
+        expr {[string match -* $a] ? $a : "-$a"}
+    }]
+    set given [pairs $arglist $allowed]
+    set pat [dict create]
+    dict set pat devices [ratio [dict get $given -ratio]]
+    dict set pat order [order [dict get $given -order]]
+    dict set pat dummies [whole "-dummies '[dict get $given -dummies]'" \
+        "the dummy count" [dict get $given -dummies]]
+    if {[dict exists $given -rows]} {
+        dict set pat rows [whole "-rows '[dict get $given -rows]'" \
+            "the row count" [dict get $given -rows]]
+    } else {
+        dict set pat rows [dict get $default_rows [dict get $pat order]]
+    }
+    dict set pat options [extras $given]
+    check $pat
+    return $pat
+}
+
+# ---------------------------------------------------------------- check
+
+# Unit count per device.
+proc dm::pattern::units {pat} {
+    lmap dev [dict get $pat devices] {dict get $dev units}
+}
+
+# The device indices 0 .. N-1.
+proc dm::pattern::indices {n} {
+    set out {}
+    for {set k 0} {$k < $n} {incr k} {lappend out $k}
+    return $out
+}
+
+# Indices of the devices whose count in COUNTS is odd.
+proc dm::pattern::odd {counts} {
+    set out {}
+    set k 0
+    foreach c $counts {
+        if {$c % 2} {lappend out $k}
+        incr k
+    }
+    return $out
+}
+
+# Refuse a pattern whose units cannot share a centroid in its rows.
+proc dm::pattern::check {pat} {
+    set where "-ratio '[ratio_text $pat]' -order [dict get $pat order]\
+        -rows [dict get $pat rows]"
+    check_[dict get $pat order] $pat $where
+    fill $pat $where
+}
+
+# Refuse a unit total that does not fill the rows exactly.
+proc dm::pattern::fill {pat where} {
+    set n [tcl::mathop::+ {*}[units $pat]]
+    set r [dict get $pat rows]
+    if {$n % $r} {
+        error "dm::pattern: $where: $n units do not fill $r rows;\
+            the unit total must divide by the row count"
+    }
+}
+
+# Common-centroid rules: rows >= 2; at most one odd device, on the centre.
+proc dm::pattern::check_cc {pat where} {
+    set r [dict get $pat rows]
+    if {$r < 2} {
+        error "dm::pattern: $where: common-centroid order (cc) needs at\
+            least 2 rows, got $r"
+    }
+    set counts [units $pat]
+    set odd [odd $counts]
+    if {[llength $odd] > 1} {
+        lassign $odd a b
+        error "dm::pattern: $where: devices $a and $b have odd unit counts\
+            ([lindex $counts $a] and [lindex $counts $b]) and cannot share\
+            a centroid: the array has at most one centre site, so at most\
+            one device may be odd"
+    }
+    if {[llength $odd] == 1 && $r % 2 == 0} {
+        set a [lindex $odd 0]
+        error "dm::pattern: $where: device $a has an odd unit count\
+            ([lindex $counts $a]) and needs the centre site, which $r rows\
+            do not have (the row count and the row length must both be odd)"
+    }
+}
+
+# Interdigitated rules: same count of each device in every row; at most
+# one device odd per row (it takes the row middle).
+proc dm::pattern::check_id {pat where} {
+    set r [dict get $pat rows]
+    set counts [units $pat]
+    fill $pat $where
+    set k 0
+    foreach c $counts {
+        if {$c % $r} {
+            error "dm::pattern: $where: device $k has $c units, which do\
+                not divide by $r rows; interdigitated order (id) puts the\
+                same number of units of each device in every row"
+        }
+        incr k
+    }
+    set per [lmap c $counts {expr {$c / $r}}]
+    set odd [odd $per]
+    if {[llength $odd] < 2} return
+    if {[lsort -unique $per] eq {1}} {
+        error "dm::pattern: $where: with one unit of each device per row,\
+            the units cannot share a centroid: a mirrored row has one\
+            middle site"
+    }
+    lassign $odd a b
+    error "dm::pattern: $where: devices $a and $b have odd unit counts per\
+        row ([lindex $per $a] and [lindex $per $b]) and cannot share a\
+        centroid: a mirrored row has one middle site, so at most one device\
+        may be odd per row"
+}
+
+# ---------------------------------------------------------------- place
+
+# Even spread of devices: COUNTS[k] picks of device k, interleaved so that
+# device k's j-th pick lands near (j + 1/2) / COUNTS[k] of the sequence.
+# Integer comparison; ties go to the lower index.
+proc dm::pattern::spread {counts} {
+    set given [lrepeat [llength $counts] 0]
+    set seq {}
+    set total [tcl::mathop::+ 0 {*}$counts]
+    for {set t 0} {$t < $total} {incr t} {
+        set best -1
+        for {set k 0} {$k < [llength $counts]} {incr k} {
+            set c [lindex $counts $k]
+            set g [lindex $given $k]
+            if {$g >= $c} continue
+            if {$best < 0 || (2*$g + 1) * $cb < (2*$gb + 1) * $c} {
+                lassign [list $k $c $g] best cb gb
+            }
+        }
+        lappend seq $best
+        lset given $best [expr {$gb + 1}]
+    }
+    return $seq
+}
+
+# A mirrored row of per-device COUNTS: half, middle (odd device), half.
+proc dm::pattern::mirrored_row {counts} {
+    set half [spread [lmap c $counts {expr {$c / 2}}]]
+    return [concat $half [odd $counts] [lreverse $half]]
+}
+
+# Interdigitated inner rows: the same mirrored row R times.
+proc dm::pattern::inner_id {counts r} {
+    set row [mirrored_row [lmap c $counts {expr {$c / $r}}]]
+    return [lrepeat $r $row]
+}
+
+# Common-centroid inner rows: mirrored pairs (x,y) and (L-1-x, R-1-y) take
+# the spread sequence in snake order over the lower half of the array; the
+# odd device, if any, takes the centre site.
+proc dm::pattern::inner_cc {counts r} {
+    set n [tcl::mathop::+ {*}$counts]
+    set l [expr {$n / $r}]
+    set seq [spread [lmap c $counts {expr {$c / 2}}]]
+    set grid [lrepeat $r [lrepeat $l {}]]
+    set i 0
+    for {set y 0} {$y < $r} {incr y} {
+        for {set j 0} {$j < $l} {incr j} {
+            set x [expr {$y % 2 ? $l - 1 - $j : $j}]
+            if {2 * ($y * $l + $x) >= $n - 1} continue
+            set dev [lindex $seq $i]
+            incr i
+            lset grid $y $x $dev
+            lset grid [expr {$r - 1 - $y}] [expr {$l - 1 - $x}] $dev
+        }
+    }
+    foreach a [odd $counts] {
+        lset grid [expr {($r - 1) / 2}] [expr {($l - 1) / 2}] $a
+    }
+    return $grid
+}
+
+# Refuse ROWS unless device k holds exactly COUNTS[k] units, all rows have
+# one length and every row starts and ends with exactly D dummies.
+proc dm::pattern::check_rows {rows counts d} {
+    set len [llength [lindex $rows 0]]
+    foreach row $rows {
+        set inner [lrange $row $d end-$d]
+        if {[llength $row] != $len || "D" in $inner
+                || [lrange $row 0 $d-1] ne [lrepeat $d D]
+                || [lrange $row end-[expr {$d - 1}] end] ne [lrepeat $d D]} {
+            error "dm::pattern: place: internal: bad row '$row'"
+        }
+    }
+    set got [lmap k [indices [llength $counts]] {
+        llength [lsearch -all -exact [concat {*}$rows] $k]
+    }]
+    if {$got ne $counts} {
+        error "dm::pattern: place: internal: unit counts $got, asked $counts"
+    }
+}
+
+# PAT -> list of rows, bottom first; tokens are device indices or D.
+proc dm::pattern::place {pat} {
+    check $pat
+    set counts [units $pat]
+    set r [dict get $pat rows]
+    set d [dict get $pat dummies]
+    set pad [lrepeat $d D]
+    set rows [lmap row [inner_[dict get $pat order] $counts $r] {
+        concat $pad $row $pad
+    }]
+    check_rows $rows $counts $d
+    prove $rows [list [indices [llength $counts]]]
+    return $rows
+}
+
+# ---------------------------------------------------------------- prove
+
+# ROWS -> dict device-index -> {sumx sumy count}, exact integers,
+# keys in increasing index order.
+proc dm::pattern::centroids {rows} {
+    set acc [dict create]
+    set y 0
+    foreach row $rows {
+        set x 0
+        foreach t $row {
+            if {$t ne "D"} {
+                if {![regexp {^(0|[1-9][0-9]*)$} $t]} {
+                    error "dm::pattern: centroids: row $y position $x:\
+                        token '$t' is neither a device index nor D"
+                }
+                dict lappend acc $t $x $y
+            }
+            incr x
+        }
+        incr y
+    }
+    set out [dict create]
+    foreach k [lsort -integer [dict keys $acc]] {
+        set sx 0
+        set sy 0
+        foreach {x y} [dict get $acc $k] {
+            incr sx $x
+            incr sy $y
+        }
+        dict set out $k [list $sx $sy [expr {[llength [dict get $acc $k]] / 2}]]
+    }
+    return $out
+}
+
+# Refuse unless devices A and B of centroid dict C share one centroid.
+proc dm::pattern::same {c a b} {
+    lassign [dict get $c $a] xa ya na
+    lassign [dict get $c $b] xb yb nb
+    foreach axis {x y} sa [list $xa $ya] sb [list $xb $yb] {
+        if {$sa * $nb != $sb * $na} {
+            error "dm::pattern: prove: devices $a and $b do not share a\
+                centroid: $axis sum/count $sa/$na != $sb/$nb\
+                ($sa*$nb = [expr {$sa * $nb}], $sb*$na = [expr {$sb * $na}])"
+        }
+    }
+}
+
+# ROWS GROUPS -> centroid dict; errors unless every pair in every group
+# has the same centroid (exact cross-multiplication, no floats).
+proc dm::pattern::prove {rows groups} {
+    if {[llength $rows] == 0} {
+        error "dm::pattern: prove: no rows given; nothing can be proven"
+    }
+    if {[llength $groups] == 0} {
+        error "dm::pattern: prove: no partner group given; nothing would\
+            be proven"
+    }
+    set c [centroids $rows]
+    foreach group $groups {
+        if {[llength $group] < 2} {
+            error "dm::pattern: prove: partner group '$group' has fewer\
+                than 2 devices; nothing would be proven"
+        }
+        if {[llength [lsort -unique $group]] != [llength $group]} {
+            error "dm::pattern: prove: partner group '$group' names a\
+                device twice"
+        }
+        foreach k $group {
+            if {![dict exists $c $k]} {
+                error "dm::pattern: prove: device '$k' of group '$group'\
+                    has no unit in the rows"
+            }
+        }
+        for {set i 0} {$i < [llength $group]} {incr i} {
+            foreach b [lrange $group $i+1 end] {
+                same $c [lindex $group $i] $b
+            }
+        }
+    }
+    return $c
+}
+
+# ---------------------------------------------------------------- names
+
+# The ratio part of a cell name: ':' -> x, '/' -> s (1/4:1 -> 1s4x1).
+proc dm::pattern::ratio_name {pat} {
+    string map {: x / s} [ratio_text $pat]
+}
+
+# Suffixes of the extra options that are set, in option-name order.
+proc dm::pattern::suffixes {pat} {
+    variable suffix
+    set out ""
+    set options [dict get $pat options]
+    foreach opt [lsort [dict keys $options]] {
+        set value [dict get $options $opt]
+        if {![dict exists $suffix $opt]} {
+            error "dm::pattern: cell_name: option $opt has no cell-name\
+                suffix; add it to dm::pattern::suffix"
+        }
+        if {$value ni {0 1}} {
+            error "dm::pattern: cell_name: $opt '$value': a flag must be 0\
+                or 1"
+        }
+        if {$value} {append out _[dict get $suffix $opt]}
+    }
+    return $out
+}
+
+# PRIMITIVE POLARITY PAT -> cell name, e.g. dm_mirror_n_1x4_cc_r2_d2_ss.
+proc dm::pattern::cell_name {primitive polarity pat} {
+    foreach {what text} [list primitive $primitive polarity $polarity] {
+        if {![regexp {^[A-Za-z0-9_]+$} $text]} {
+            error "dm::pattern: cell_name: $what '$text' may hold only\
+                letters, digits and underscores"
+        }
+    }
+    set name dm_${primitive}_${polarity}_[ratio_name $pat]
+    append name _[dict get $pat order]_r[dict get $pat rows]
+    append name _d[dict get $pat dummies] [suffixes $pat]
+    return $name
+}

@@ -1,0 +1,110 @@
+# lib/views.tcl: the SPICE subcircuit, LEF abstract and symbol listing of a plan (pure Tcl).
+# Each view is written from the same plan that lib/magic.tcl draws, never extracted.
+# Lengths in the LEF are um; the plan is in Magic internal units (0.005 um).
+namespace eval dm::views {
+    variable model [dict create n sky130_fd_pr__nfet_g5v0d10v5 p sky130_fd_pr__pfet_g5v0d10v5]
+}
+
+proc dm::views::um {u} {
+    return [format %.3f [expr {$u / double($::dm::grid::units_per_um)}]]
+}
+
+# SPICE: one line per unit, in row order. Dummies have every terminal and the body on the ring net, so they are
+# fully shorted and are not listed (architecture section 3: the netlist lists every dummy that is not).
+proc dm::views::spice {plan} {
+    variable model
+    set name [dict get $plan name]
+    set pol [dict get $plan polarity]
+    set body [dict get $plan ring net]
+    set w $::dm::grid::unit_w_um
+    set l $::dm::grid::unit_l_um
+    set out "* $name: [dict get $plan kind], written by lib/views.tcl from the plan that lib/magic.tcl draws (make).\n"
+    append out "* pattern: [dict get $plan pattern]\n"
+    append out ".subckt $name [join [dict get $plan ports] { }]\n"
+    set n 0
+    foreach row [dict get $plan rows] {
+        foreach token $row {
+            if {$token eq "D"} { continue }
+            set t [dict get $plan devices $token]
+            append out "XU$n [dict get $t d] [dict get $t g] [dict get $t s] $body [dict get $model $pol] w=$w l=$l\n"
+            incr n
+        }
+    }
+    append out ".ends $name\n"
+    return $out
+}
+
+# The met2 bus pieces that are not pin squares: each bus rectangle with its pin square cut out.
+proc dm::views::obs_met2 {plan} {
+    set pins [dict get $plan pins]
+    set out {}
+    foreach r [dict get $plan rects] {
+        lassign $r layer x0 y0 x1 y1
+        if {$layer ne "metal2"} { continue }
+        set pieces [list [list $x0 $x1]]
+        foreach p $pins {
+            lassign $p net px py h
+            if {$py - $h < $y0 || $py + $h > $y1} { continue }
+            set next {}
+            foreach span $pieces {
+                lassign $span a b
+                if {$px + $h <= $a || $px - $h >= $b} { lappend next $span; continue }
+                if {$px - $h > $a} { lappend next [list $a [expr {$px - $h}]] }
+                if {$px + $h < $b} { lappend next [list [expr {$px + $h}] $b] }
+            }
+            set pieces $next
+        }
+        foreach span $pieces { lappend out [list [lindex $span 0] $y0 [lindex $span 1] $y1] }
+    }
+    return $out
+}
+
+proc dm::views::lef_rect {x0 y0 x1 y1} {
+    return "        RECT [um $x0] [um $y0] [um $x1] [um $y1] ;\n"
+}
+
+# LEF: CLASS BLOCK, SIZE from the prBoundary, one met2 pin square per port, li1 and met1 obstructed whole,
+# met2 obstructed where it is not a pin.
+proc dm::views::lef {plan} {
+    set name [dict get $plan name]
+    set W [dict get $plan W]
+    set H [dict get $plan H]
+    set out "# $name: LEF abstract, written by lib/views.tcl from the plan that lib/magic.tcl draws (make).\n"
+    append out "VERSION 5.7 ;\nBUSBITCHARS \"\[\]\" ;\nDIVIDERCHAR \"/\" ;\n"
+    append out "MACRO $name\n  CLASS BLOCK ;\n  FOREIGN $name 0 0 ;\n  ORIGIN 0 0 ;\n  SIZE [um $W] BY [um $H] ;\n"
+    foreach p [dict get $plan pins] {
+        lassign $p net x y h
+        set use [expr {$net eq [dict get $plan ring net] ? ([dict get $plan polarity] eq "n" ? "GROUND" : "POWER") : "SIGNAL"}]
+        append out "  PIN $net\n    DIRECTION INOUT ;\n    USE $use ;\n    PORT\n      LAYER met2 ;\n"
+        append out [lef_rect [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]]
+        append out "    END\n  END $net\n"
+    }
+    append out "  OBS\n      LAYER li1 ;\n[lef_rect 0 0 $W $H]      LAYER met1 ;\n[lef_rect 0 0 $W $H]"
+    append out "      LAYER via ;\n[lef_rect 0 0 $W $H]      LAYER met2 ;\n"
+    foreach r [obs_met2 $plan] { append out [lef_rect {*}$r] }
+    append out "  END\nEND $name\n\nEND LIBRARY\n"
+    return $out
+}
+
+# Symbol listing: one line per pin (name, direction, side, order, track coordinate), then the pattern.
+proc dm::views::sym {plan} {
+    set T $::dm::grid::track
+    set name [dict get $plan name]
+    set out "# $name: symbol listing, written by lib/views.tcl from the plan that lib/magic.tcl draws (make).\n"
+    append out "# pin NAME DIRECTION SIDE ORDER X_TRACK Y_TRACK (track crossings from the prBoundary's lower-left corner)\n"
+    append out "cell $name [dict get $plan kind]\n"
+    append out "size_tracks [expr {[dict get $plan W] / $T}] [expr {[dict get $plan H] / $T}]\n"
+    set order 1
+    foreach p [dict get $plan pins] {
+        lassign $p net x y h
+        append out "pin $net inout right $order [expr {$x / $T}] [expr {$y / $T}]\n"
+        incr order
+    }
+    append out "pattern [dict get $plan pattern]\n"
+    set r 0
+    foreach row [dict get $plan rows] {
+        append out "row $r [join $row { }]\n"
+        incr r
+    }
+    return $out
+}

@@ -1,0 +1,23 @@
+# tech/grid.tcl: the one place for the library's grid numbers (architecture section 4).
+# Every line below is `variable NAME VALUE`; checks/layout.py parses the same lines.
+# Internal units are Magic's for sky130A with magscale 1 2: 1 unit = 0.005 um, the manufacturing grid.
+# These numbers never change once a chip uses the library: a change is a new library.
+namespace eval dm::grid {
+    variable grid_um 0.005          ;# manufacturing grid, um (one grid step)
+    variable units_per_um 200       ;# Magic internal units per um
+    variable track 92               ;# track pitch in x and y, units (0.46 um)
+    variable halo_tracks 1          ;# bare halo between the ring's outer edge and the prBoundary, tracks
+    variable ring_tracks 1          ;# guard-ring width, tracks
+    variable ring_gap_tracks 1      ;# gap between the ring's inner edge and the array, tracks
+    variable unit_tracks 11         ;# leaf unit footprint, tracks in x and in y (5.06 um)
+    variable nwell_gap_tracks 5     ;# two n-well cells stand 0 or at least this many tracks apart (nwell.8: 2.0 um)
+    variable ntap_well_margin_um 0.33 ;# n-well beyond an MV n-tap (diff/tap.19)
+    variable ptap_bare_tracks 1     ;# bare substrate between a p-tap ring and the boundary, tracks
+    variable wire 52                ;# met1 strap and stub width, units (0.26 um); one via1 region
+    variable bus 56                 ;# met2 bus width, units (0.28 um)
+    variable pin 56                 ;# met2 pin square side, units (0.28 um), centred on a track crossing
+    variable via 52                 ;# Magic via1 region side, units (0.26 um: one 0.15 um cut)
+    variable via_end 12             ;# met1 or met2 beyond a via1 region at a wire's end, units (0.06 um)
+    variable unit_w_um 4            ;# frozen unit gate width, um (docs/unit-study.md)
+    variable unit_l_um 4            ;# frozen unit gate length, um
+}
