@@ -13,7 +13,7 @@
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .temp 27
 
-.param w_unit=4 l_unit=4 n_first=1 n_last=12
+.param w_unit=4 l_unit=4 n_first=1 n_last=24
 .param it_count=12
 .param n_units=1
 .csparam n_first={n_first}

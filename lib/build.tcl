@@ -1,6 +1,7 @@
 # lib/build.tcl: builds case cells from tests/cases/cases.tcl. Runs inside Magic (see the Makefile):
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc lib/build.tcl
-# Environment: DM_CELLS (cell names, or empty for every case), DM_BUILD (the build folder, default build).
+# Environment: DM_CELLS (cell names, or empty for every case), DM_BUILD (the build folder, default build),
+# DM_CASES (the cases file, default tests/cases/cases.tcl), DM_LEAF (the leaf folder, default leaf).
 # For each cell it plans, draws, and writes build/gds/CELL.gds and build/views/{spice,lef,sym}/CELL.*,
 # each under a temporary name first; the files are renamed only when every view of every asked cell is written.
 # Any error stops the run with a message naming the input, exits 1, and leaves the last good build.
@@ -49,8 +50,14 @@ proc dm::build::main {} {
     load_lib
     variable build
     if {[info exists ::env(DM_BUILD)] && $::env(DM_BUILD) ne ""} { set build [file normalize $::env(DM_BUILD)] }
+    set casefile [file join $root tests cases cases.tcl]
+    if {[info exists ::env(DM_CASES)] && $::env(DM_CASES) ne ""} { set casefile [file normalize $::env(DM_CASES)] }
+    if {[info exists ::env(DM_LEAF)] && $::env(DM_LEAF) ne ""} { set leafdir [file normalize $::env(DM_LEAF)] }
+    foreach leaf {nunit punit ndummy pdummy ptap_corner ptap_edge_h ptap_edge_v ntap_corner ntap_edge_h ntap_edge_v} {
+        if {![file readable [file join $leafdir dm_$leaf.mag]]} { error "leaf cell dm_$leaf.mag is missing from $leafdir" }
+    }
     set wanted [expr {[info exists ::env(DM_CELLS)] ? $::env(DM_CELLS) : ""}]
-    set cases [dm::cases::read [file join $root tests cases cases.tcl]]
+    set cases [dm::cases::read $casefile]
     set chosen [dm::cases::select $cases $wanted]
     foreach d {gds views/spice views/lef views/sym} { file mkdir [file join $build $d] }
     addpath $leafdir
