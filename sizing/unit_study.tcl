@@ -561,6 +561,10 @@ proc dm::unit_study::main {argv} {
                 [dict get $uni sigma_dii_pct] [dict get $main sigma_dii_pct] $ratio] mc_${cp}_units
     }
 
+    if {!$do_checks} {
+        check mismatch_proof 0 "not run: -points leaves out $check_point, where the seed and mismatch checks run"
+    }
+
     # Figures per point, with the Pelgrom hand check.
     set rows {}
     foreach p $plist {

@@ -1,0 +1,31 @@
+# Design review table
+
+One row per finding of the plan's review (R1 to R12, in the shared design review) and per case of the second
+review (issue 6). Each row names the test or run that covers it, or the stage that will.
+A row marked "open" stands in signoff/pending with its reason.
+
+## First review (R1 to R12)
+
+| finding | subject | covered by | state |
+|---|---|---|---|
+| R1 | partner rule for series devices, the Vb diode and resistors | lib/pattern.tcl proves centroids over whole devices (units of one device summed, p/s devices counted as p·s units): tests/pattern.test; the klayout.db check is stage 2 (issue 3), series devices in layout are stage 3 (issue 4) | partly; open rows brief:invariant:centroid, brief:primitive:cascode_mirror |
+| R2 | rebuilt views compared with themselves; CI built nothing | generators write build/views/; only `make views` writes views/; signoff/primitives.toml [[rebuilt]] compares views/ with build/views/ (spice, lef, sym: 36 items pass); .ci/run runs `make` first; tests/build.test `make-builds-every-case` | met for the mirror cases |
+| R3 | outline at the ring's edge cannot abut | tech/grid.tcl: prBoundary (235/4, from FIXED_BBOX) with a halo of 1 track; p-tap cells keep 1 track of bare substrate; n-tap cells carry the n-well to the boundary (lib/magic.tcl); the abutted pairs are stage 3 (issue 4) | outline drawn; open row brief:cases:abutment |
+| R4 | checker without resistor, well and implant layers | checks/layout.py, stage 2 (issue 3) | open: brief:invariant:* |
+| R5 | names could not tell cases apart | dm::pattern::cell_name encodes primitive, polarity, ratio (':' → x, '/' → s), order, rows, dummies and options; lib/cases.tcl refuses a repeated name; lib/build.tcl refuses a case whose name differs from the generator's: tests/pattern.test (name tests), tests/build.test `build-refuses-repeated-name`, `build-refuses-name-mismatch` | met |
+| R6 | a zero-current reference passed rows 2, 3, 6a | bmref benches, stage 4 | open: bmref:spec:* |
+| R7 | start-up figures passed a reference that never starts | bmref start-up bench, stage 4 | open: bmref:spec:startup_time, startup_current |
+| R8 | bmref sign-off over 35 min | docs/budget.md, timed before stage 5 | open: bmref:* |
+| R9 | series-stack start-up of 1 500 units | docs/startup-study.md, stage 4 | open: brief:study:startup |
+| R10 | six faults rebuilt and rechecked every case | one [[fault]] entry per fault and primitive on one fixed cell, stage 2 (issue 3) | open: brief:fault:* |
+| R11 | about 95 cells against a cap of 60 | tests/cases/cases.tcl: 12 mirror cases now (3 sizes × 2 orders × 2 polarities, dummies 1 and 2 alternating); the full table is at most 60 | met for the mirror; open row brief:cases |
+| R12 | no budget for one design iteration | docs/budget.md; the block iteration is stage 5 | open: bmref:* |
+
+## Second review (issue 6)
+
+Both cases hold for the plan: each is true of architecture sections 8 and 10 as written.
+
+| case | subject | what the project does | state |
+|---|---|---|---|
+| 6.1 | start-up current injected into the core bypasses VSSU, so row 6b does not see it | The start-up branch is every injector, detector and bleed device. All of their static current returns through VSSU. No device of the branch sources current from VDD into a core node; an injector sinks from a core node (VBP) into VSSU. The rule stands in docs/startup-study.md; the start-up circuit is not built yet. | not built yet; open row bmref:review:startup_return |
+| 6.2 | row 5 passes with sigma 0 % when every Monte Carlo sample is dead | A Monte Carlo bench prints no figure for a sample whose I1 or I4 is under 5 µA, so the sample is an error and never adds a value to the statistic. benches/mirror_mc.sp follows the rule now; planted fault tests/faults/mc_dead_output.patch leaves D4 open in all 200 samples and signoff's faults check shows row mirror_mismatch failing (run: `signoff run signoff/primitives.toml --only faults`, 2026-12-25). The bmref mc bench is not built yet; the rule stands in benches/README.md. | fixed for the mirror bench; bmref: not built yet, open row bmref:review:mc_dead_samples |
