@@ -428,20 +428,13 @@ proc dm::unit_study::g {x} {return [format %.6g $x]}
 
 # ---------------------------------------------------------------- main
 
-proc dm::unit_study::main {argv} {
-    variable out
+# Read the options into the namespace variables; return the list of points.
+proc dm::unit_study::options {argv} {
     variable points
     variable order
     variable samples
     variable check_samples
     variable jobs
-    variable seed_first
-    variable seed_other
-    variable vov_target
-    variable check_point
-    variable runs
-    variable checks
-    variable failures
     set plist $order
     if {[llength $argv] % 2} {die "option [lindex $argv end] has no value"}
     foreach {opt val} $argv {
@@ -458,26 +451,29 @@ proc dm::unit_study::main {argv} {
     foreach p $plist {
         if {![dict exists $points $p]} {die "-points: unknown point $p (known: [dict keys $points])"}
     }
+    return $plist
+}
+
+# Check the tools and the kit; return {library-path ngspice-version}.
+proc dm::unit_study::tools {} {
     if {![info exists ::env(PDK_ROOT)]} {die "PDK_ROOT is not set"}
     set lib [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
     if {![file readable $lib]} {die "$lib is not readable"}
     if {[catch {exec ngspice --version} ver]} {die "ngspice --version failed: $ver"}
-    regexp {ngspice-[0-9]+} $ver ngver
-    file mkdir $out
-    set t0 [clock milliseconds]
-    set started [clock format [clock seconds] -format "%Y-%m-%d %H:%M:%S %Z"]
-    set cores [exec nproc]
-    puts "unit_study: points $plist; $samples samples from seed $seed_first; at most $jobs ngspice runs at once;\
-        $cores cores; $ngver"
+    if {![regexp {ngspice-[0-9]+} $ver ngver]} {die "ngspice --version names no version: $ver"}
+    return [list $lib $ngver]
+}
 
-    # Phase 1: operating points, n for Vov nearest 0.2 V.
-    set ops [op_phase $plist]
+# From the op sweeps OPS pick, per point, the record whose nfet Vov is nearest the target; check that the
+# sweep brackets the target for both polarities. Return dict point -> record.
+proc dm::unit_study::choose {plist ops} {
+    variable vov_target
     set chosen [dict create]
     foreach p $plist {
-        set r [nearest [dict get $ops $p] nfet_vov_v $vov_target]
+        set recs [dict get $ops $p]
+        set r [nearest $recs nfet_vov_v $vov_target]
         dict set chosen $p $r
         foreach pol {nfet pfet} {
-            set recs [dict get $ops $p]
             set lo [dict get [lindex $recs end] ${pol}_vov_v]
             set hi [dict get [lindex $recs 0] ${pol}_vov_v]
             check bracket_${pol}_$p [expr {$lo < $vov_target && $hi > $vov_target}] \
@@ -487,27 +483,38 @@ proc dm::unit_study::main {argv} {
         puts [format "op    %s: n = %d, Vov = %.4f V, Vgs = %.6f V" $p [dict get $r n_units] \
             [dict get $r nfet_vov_v] [dict get $r nfet_vgs_v]]
     }
+    return $chosen
+}
 
-    # Phase 2: Monte Carlo at the chosen n, and the checks at the check point.
+# The Monte Carlo jobs: one per point at its chosen n; the seed and mismatch checks at the check point.
+proc dm::unit_study::mc_jobs {plist chosen} {
+    variable samples
+    variable check_samples
+    variable seed_first
+    variable seed_other
+    variable check_point
     set joblist {}
     foreach p $plist {
         set r [dict get $chosen $p]
         lappend joblist [mc_job mc_$p $p [dict get $r n_units] [dict get $r nfet_vgs_v] $seed_first $samples]
     }
-    set do_checks [expr {$check_point in $plist}]
-    if {$do_checks} {
-        set r [dict get $chosen $check_point]
-        set n [dict get $r n_units]
-        set vg [dict get $r nfet_vgs_v]
-        set cp $check_point
-        lappend joblist [mc_job mc_${cp}_repeat $cp $n $vg $seed_first $samples]
-        lappend joblist [mc_job mc_${cp}_otherseed $cp $n $vg $seed_other $check_samples]
-        lappend joblist [mc_job mc_${cp}_reseed $cp $n $vg [expr {$seed_first + 7}] 3]
-        lappend joblist [mc_job mc_${cp}_mmoff $cp $n $vg $seed_first $check_samples tt]
-        lappend joblist [mc_job mc_${cp}_units $cp $n $vg $seed_other $samples "" 1]
-    }
-    run_all $joblist
+    if {$check_point ni $plist} {return $joblist}
+    set cp $check_point
+    set r [dict get $chosen $cp]
+    set n [dict get $r n_units]
+    set vg [dict get $r nfet_vgs_v]
+    lappend joblist [mc_job mc_${cp}_repeat $cp $n $vg $seed_first $samples]
+    lappend joblist [mc_job mc_${cp}_otherseed $cp $n $vg $seed_other $check_samples]
+    lappend joblist [mc_job mc_${cp}_reseed $cp $n $vg [expr {$seed_first + 7}] 3]
+    lappend joblist [mc_job mc_${cp}_mmoff $cp $n $vg $seed_first $check_samples tt]
+    lappend joblist [mc_job mc_${cp}_units $cp $n $vg $seed_other $samples "" 1]
+    return $joblist
+}
 
+# Parse each point's Monte Carlo run; return dict point -> result.
+proc dm::unit_study::mc_points {plist} {
+    variable samples
+    variable seed_first
     set mcs [dict create]
     foreach p $plist {
         set res [mc_result mc_$p $samples $seed_first]
@@ -517,91 +524,95 @@ proc dm::unit_study::main {argv} {
         check lag1_$p [expr {abs([dict get $res lag1]) < 0.2}] \
             [format "correlation of sample k with k+1 = %.3f" [dict get $res lag1]] mc_$p
     }
+    return $mcs
+}
 
-    set kit_mm [kit_mm_vth0]
-    set avt_kit_mvum [expr {sqrt(2.0) * $kit_mm * 1e3}]
-    if {$do_checks} {
-        set cp $check_point
-        set main [dict get $mcs $cp]
-        set rep [mc_result mc_${cp}_repeat $samples $seed_first]
-        set same [expr {[dict get $main recs] eq [dict get $rep recs]}]
-        check same_seed_same_figures $same \
-            [format "%d of %d samples equal in every printed digit; sigma %.6f %% and %.6f %%" \
-                [expr {$same ? $samples : 0}] $samples [dict get $main sigma_dii_pct] [dict get $rep sigma_dii_pct]] \
-            mc_${cp}_repeat
-        set oth [mc_result mc_${cp}_otherseed $check_samples $seed_other]
-        set ndiff 0
-        foreach a [lrange [dict get $main recs] 0 [expr {$check_samples - 1}]] b [dict get $oth recs] {
-            if {[dict get $a dii_pct] != [dict get $b dii_pct]} {incr ndiff}
+# The proof that mismatch is on and seeded, at the check point; MAIN is its Monte Carlo result.
+proc dm::unit_study::proof {main} {
+    variable samples
+    variable check_samples
+    variable seed_first
+    variable seed_other
+    variable check_point
+    set cp $check_point
+    set rep [mc_result mc_${cp}_repeat $samples $seed_first]
+    set same [expr {[dict get $main recs] eq [dict get $rep recs]}]
+    check same_seed_same_figures $same \
+        [format "%d of %d samples equal in every printed digit; sigma %.6f %% and %.6f %%" \
+            [expr {$same ? $samples : 0}] $samples [dict get $main sigma_dii_pct] [dict get $rep sigma_dii_pct]] \
+        mc_${cp}_repeat
+    set oth [mc_result mc_${cp}_otherseed $check_samples $seed_other]
+    set ndiff 0
+    foreach a [lrange [dict get $main recs] 0 [expr {$check_samples - 1}]] b [dict get $oth recs] {
+        if {[dict get $a dii_pct] != [dict get $b dii_pct]} {incr ndiff}
+    }
+    check other_seed_other_figures [expr {$ndiff == $check_samples}] \
+        [format "%d of %d samples differ; sigma %.4f %% (seeds %d..)" $ndiff $check_samples \
+            [dict get $oth sigma_dii_pct] $seed_other] mc_${cp}_otherseed
+    set res [mc_result mc_${cp}_reseed 3 [expr {$seed_first + 7}]]
+    set ok 1
+    foreach k {0 1 2} {
+        set a [lindex [dict get $main recs] [expr {$k + 7}]]
+        set b [lindex [dict get $res recs] $k]
+        foreach key {ia_ua ib_ua dii_pct dvth_mv} {
+            if {[dict get $a $key] ne [dict get $b $key]} {set ok 0}
         }
-        check other_seed_other_figures [expr {$ndiff == $check_samples}] \
-            [format "%d of %d samples differ; sigma %.4f %% (seeds %d..)" $ndiff $check_samples \
-                [dict get $oth sigma_dii_pct] $seed_other] mc_${cp}_otherseed
-        set res [mc_result mc_${cp}_reseed 3 [expr {$seed_first + 7}]]
-        set ok 1
-        foreach k {0 1 2} {
-            set a [lindex [dict get $main recs] [expr {$k + 7}]]
-            set b [lindex [dict get $res recs] $k]
-            foreach key {ia_ua ib_ua dii_pct dvth_mv} {
-                if {[dict get $a $key] ne [dict get $b $key]} {set ok 0}
-            }
-        }
-        check seed_per_sample $ok "samples 7, 8, 9 of mc_$cp rerun alone from seeds [expr {$seed_first + 7}].. give equal figures" \
-            mc_${cp}_reseed
-        set off [mc_result mc_${cp}_mmoff $check_samples $seed_first]
-        set maxabs 0.0
-        foreach x [column [dict get $off recs] dii_pct] {if {abs($x) > $maxabs} {set maxabs [expr {abs($x)}]}}
-        check mismatch_off_section_tt [expr {$maxabs < 1e-6 && [dict get $off sigma_dvth_mv] == 0.0}] \
-            [format "section tt (MC_MM_SWITCH = 0): max |dI/I| = %g %% (limit 1e-6 %%), sigma(dVth) = %g mV" $maxabs \
-                [dict get $off sigma_dvth_mv]] mc_${cp}_mmoff
-        set uni [mc_result mc_${cp}_units $samples $seed_other 0]
-        set ratio [expr {[dict get $uni sigma_dii_pct] / [dict get $main sigma_dii_pct]}]
-        check units_equal_m_form [expr {$ratio > 0.9 && $ratio < 1.1}] \
-            [format "n separate units: sigma %.4f %%; one m = n instance: %.4f %%; ratio %.3f (limit 0.9 to 1.1)" \
-                [dict get $uni sigma_dii_pct] [dict get $main sigma_dii_pct] $ratio] mc_${cp}_units
     }
+    check seed_per_sample $ok \
+        "samples 7, 8, 9 of mc_$cp rerun alone from seeds [expr {$seed_first + 7}].. give equal figures" \
+        mc_${cp}_reseed
+    set off [mc_result mc_${cp}_mmoff $check_samples $seed_first]
+    set maxabs 0.0
+    foreach x [column [dict get $off recs] dii_pct] {set maxabs [expr {max($maxabs, abs($x))}]}
+    check mismatch_off_section_tt [expr {$maxabs < 1e-6 && [dict get $off sigma_dvth_mv] == 0.0}] \
+        [format "section tt (MC_MM_SWITCH = 0): max |dI/I| = %g %% (limit 1e-6 %%), sigma(dVth) = %g mV" \
+            $maxabs [dict get $off sigma_dvth_mv]] mc_${cp}_mmoff
+    set uni [mc_result mc_${cp}_units $samples $seed_other 0]
+    set ratio [expr {[dict get $uni sigma_dii_pct] / [dict get $main sigma_dii_pct]}]
+    # Two independent sigma estimates of N samples each: their ratio has a standard error of 1 / sqrt(N - 1).
+    set tol [expr {4.0 / sqrt($samples - 1)}]
+    check units_equal_m_form [expr {abs($ratio - 1.0) < $tol}] \
+        [format "n separate units: sigma %.4f %%; one m = n instance: %.4f %%; ratio %.3f (limit 1 +- %.3f)" \
+            [dict get $uni sigma_dii_pct] [dict get $main sigma_dii_pct] $ratio $tol] mc_${cp}_units
+}
 
-    if {!$do_checks} {
-        check mismatch_proof 0 "not run: -points leaves out $check_point, where the seed and mismatch checks run"
-    }
+# One results.csv row for point P, with the Pelgrom hand check.
+proc dm::unit_study::point_row {p op mc pop avt_kit_mvum} {
+    variable points
+    variable samples
+    variable seed_first
+    lassign [dict get $points $p] w l
+    set n [dict get $op n_units]
+    set area [expr {$n * $w * $l}]
+    set gmid [dict get $op nfet_gmid_per_v]
+    set vov [dict get $op nfet_vov_v]
+    set sdv [dict get $mc sigma_dvth_mv]
+    set avt_eff [expr {$sdv * sqrt($area)}]
+    set hand_eff [expr {$gmid * $sdv * 1e-3 * 100}]
+    set hand_kit [expr {$gmid * $avt_kit_mvum / sqrt($area) * 1e-3 * 100}]
+    set hand_sq [expr {2.0 / $vov * $sdv * 1e-3 * 100}]
+    set sim [dict get $mc sigma_dii_pct]
+    set ratio [expr {$sim / $hand_eff}]
+    check pelgrom_$p [expr {$ratio > 0.5 && $ratio < 2.0}] \
+        [format "simulated %.4f %% against (gm/Id) sigma(dVth) = %.4f %%: ratio %.3f (limit 0.5 to 2)" \
+            $sim $hand_eff $ratio] mc_$p
+    set pn [dict get $pop n_units]
+    return [list $p $w $l $n [g $area] [g [dict get $op nfet_vgs_v]] [g [dict get $op nfet_vth_v]] [g $vov] \
+        [g [dict get $op nfet_vdsat_v]] [g $gmid] [g [dict get $op nfet_gm_us]] [g [dict get $op nfet_gds_ns]] \
+        [g [expr {2 * $vov}]] $samples $seed_first [expr {$seed_first + $samples - 1}] \
+        [g $sim] [g [dict get $mc mean_dii_pct]] [g [dict get $mc ia_mean_ua]] [g $sdv] [g $avt_eff] \
+        [g $avt_kit_mvum] [g $hand_eff] [g $hand_kit] [g $hand_sq] [g $ratio] [g [dict get $mc correl_dii_dvth]] \
+        $pn [g [expr {$pn * $w * $l}]] [g [dict get $pop pfet_vov_v]] [g [dict get $pop pfet_vth_v]] \
+        [g [dict get $pop pfet_gmid_per_v]] op_$p mc_$p]
+}
 
-    # Figures per point, with the Pelgrom hand check.
-    set rows {}
-    foreach p $plist {
-        lassign [dict get $points $p] w l
-        set r [dict get $chosen $p]
-        set m [dict get $mcs $p]
-        set n [dict get $r n_units]
-        set area [expr {$n * $w * $l}]
-        set gmid [dict get $r nfet_gmid_per_v]
-        set vov [dict get $r nfet_vov_v]
-        set sdv [dict get $m sigma_dvth_mv]
-        set avt_eff [expr {$sdv * sqrt($area)}]
-        set hand_eff [expr {$gmid * $sdv * 1e-3 * 100}]
-        set hand_kit [expr {$gmid * $avt_kit_mvum / sqrt($area) * 1e-3 * 100}]
-        set hand_sq [expr {2.0 / $vov * $sdv * 1e-3 * 100}]
-        set sim [dict get $m sigma_dii_pct]
-        set ratio [expr {$sim / $hand_eff}]
-        check pelgrom_$p [expr {$ratio > 0.5 && $ratio < 2.0}] \
-            [format "simulated %.4f %% against (gm/Id) sigma(dVth) = %.4f %%: ratio %.3f (limit 0.5 to 2)" \
-                $sim $hand_eff $ratio] mc_$p
-        set pr [nearest [dict get $ops $p] pfet_vov_v $vov_target]
-        set pn [dict get $pr n_units]
-        lappend rows [list $p $w $l $n [g $area] [g [dict get $r nfet_vgs_v]] [g [dict get $r nfet_vth_v]] [g $vov] \
-            [g [dict get $r nfet_vdsat_v]] [g $gmid] [g [dict get $r nfet_gm_us]] [g [dict get $r nfet_gds_ns]] \
-            [g [expr {2 * $vov}]] $samples $seed_first [expr {$seed_first + $samples - 1}] \
-            [g $sim] [g [dict get $m mean_dii_pct]] [g [dict get $m ia_mean_ua]] [g $sdv] [g $avt_eff] [g $avt_kit_mvum] \
-            [g $hand_eff] [g $hand_kit] [g $hand_sq] [g $ratio] [g [dict get $m correl_dii_dvth]] \
-            $pn [g [expr {$pn * $w * $l}]] [g [dict get $pr pfet_vov_v]] [g [dict get $pr pfet_vth_v]] \
-            [g [dict get $pr pfet_gmid_per_v]] op_$p mc_$p]
-    }
-    write_csv results.csv {point w_um l_um n_units area_um2 vgs_v vth_v vov_v vdsat_v gmid_per_v gm_us gds_ns
-        two_vov_v samples seed_first seed_last sigma_dii_pct mean_dii_pct ia_mean_ua sigma_dvth_mv avt_eff_mvum
-        avt_kit_mvum hand_gmid_sdvth_pct hand_gmid_avtkit_pct hand_sqlaw_pct sim_over_hand correl_dii_dvth
-        pfet_n_units pfet_area_um2 pfet_vov_v pfet_vth_v pfet_gmid_per_v op_run mc_run} $rows
-
-    set rows {}
+# Write op-sweep.csv, checks.csv and runs.csv.
+proc dm::unit_study::write_tables {plist ops} {
+    variable points
     variable op_keys
+    variable checks
+    variable runs
+    set rows {}
     foreach p $plist {
         lassign [dict get $points $p] w l
         foreach r [dict get $ops $p] {
@@ -613,13 +624,54 @@ proc dm::unit_study::main {argv} {
     }
     write_csv op-sweep.csv [concat {point w_um l_um} $op_keys {run}] $rows
     write_csv checks.csv {check run figure result} $checks
-
     set rows {}
     dict for {name r} $runs {
         lappend rows [list $name [dict get $r command] \
             [format %.1f [expr {([dict get $r end] - [dict get $r start]) / 1000.0}]] [dict get $r rc]]
     }
     write_csv runs.csv {run command seconds exit_code} $rows
+}
+
+proc dm::unit_study::main {argv} {
+    variable out
+    variable samples
+    variable jobs
+    variable seed_first
+    variable vov_target
+    variable check_point
+    variable failures
+    set plist [options $argv]
+    lassign [tools] lib ngver
+    file mkdir $out
+    set t0 [clock milliseconds]
+    set started [clock format [clock seconds] -format "%Y-%m-%d %H:%M:%S %Z"]
+    set cores [exec nproc]
+    puts "unit_study: points $plist; $samples samples from seed $seed_first; at most $jobs ngspice runs at once;\
+        $cores cores; $ngver"
+
+    # Phase 1: operating points; n for the nfet Vov nearest 0.2 V.
+    set ops [op_phase $plist]
+    set chosen [choose $plist $ops]
+    # Phase 2: Monte Carlo at the chosen n, and the seed and mismatch checks.
+    run_all [mc_jobs $plist $chosen]
+    set mcs [mc_points $plist]
+    if {$check_point in $plist} {
+        proof [dict get $mcs $check_point]
+    } else {
+        check mismatch_proof 0 "not run: -points leaves out $check_point, where the seed and mismatch checks run"
+    }
+    # Figures per point.
+    set avt_kit_mvum [expr {sqrt(2.0) * [kit_mm_vth0] * 1e3}]
+    set rows {}
+    foreach p $plist {
+        set pop [nearest [dict get $ops $p] pfet_vov_v $vov_target]
+        lappend rows [point_row $p [dict get $chosen $p] [dict get $mcs $p] $pop $avt_kit_mvum]
+    }
+    write_csv results.csv {point w_um l_um n_units area_um2 vgs_v vth_v vov_v vdsat_v gmid_per_v gm_us gds_ns
+        two_vov_v samples seed_first seed_last sigma_dii_pct mean_dii_pct ia_mean_ua sigma_dvth_mv avt_eff_mvum
+        avt_kit_mvum hand_gmid_sdvth_pct hand_gmid_avtkit_pct hand_sqlaw_pct sim_over_hand correl_dii_dvth
+        pfet_n_units pfet_area_um2 pfet_vov_v pfet_vth_v pfet_gmid_per_v op_run mc_run} $rows
+    write_tables $plist $ops
     set secs [expr {([clock milliseconds] - $t0) / 1000.0}]
     set f [open [file join $out summary.txt] w]
     puts $f "command: tclsh sizing/unit_study.tcl $argv"
