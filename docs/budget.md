@@ -7,7 +7,7 @@ Times are benchmarks written here, never timed tests.
 
 | budget | limit | measured | run |
 |---|---|---|---|
-| .ci/run on a 2-core machine | ≤ 60 min (hard limit 120 min) | 31 s on 8 cores (clean clone, empty HOME) | `bash .ci/run`, commit 8a0ab75 tree, 2026-12-25 |
+| .ci/run on a 2-core machine | ≤ 60 min (hard limit 120 min) | 31 s on 8 cores (clean clone, empty HOME) | `bash .ci/run`, commit c75682f, 2026-12-25 |
 | primitives sign-off on 2 cores | ≤ 12 min | 40 s for 12 cells (2 cores); 11 s (8 cores) | `taskset -c 0,1 signoff run signoff/primitives.toml`, 2026-12-25 |
 | one ngspice run | one thread | mirror_mc: 200 operating points in about 9 s on 8 cores | `signoff run signoff/primitives.toml`, spec check, 2026-12-25 |
 
