@@ -2,15 +2,18 @@
 # make            every case cell of tests/cases/cases.tcl: build/gds/CELL.gds and build/views/{spice,lef,sym}/
 # make case CELL=NAME   one case cell
 # make views      copies build/views/ into the committed views/ (the only step that writes committed files)
-# make test       the tests (tclsh tests/all.tcl)
+# make check-layout [CELL=NAME]   the layout invariants (checks/layout.py) on every case cell, or on one
+# make test       the tests: tclsh tests/all.tcl, then $(PYTHON_EXE) tests/run_py.py
 # make signoff    signoff run signoff/primitives.toml
 SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= /opt/eda/bin/python3
+CASES := $(shell awk '$$1 == "case" {print $$2}' tests/cases/cases.tcl)
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 CELL ?=
 
-.PHONY: all cases case leaf views test signoff clean
+.PHONY: all cases case leaf views check-layout test signoff clean
 
 all: cases
 
@@ -29,8 +32,17 @@ views: cases
 	mkdir -p views
 	cp -r build/views/spice build/views/lef build/views/sym views/
 
+check-layout:
+	@test -n "$(CASES)" || { echo "check-layout: tests/cases/cases.tcl lists no case" >&2; exit 2; }
+	$(PYTHON_EXE) checks/layout.py $(if $(CELL),build/gds/$(CELL).gds,$(foreach c,$(CASES),build/gds/$(c).gds))
+
+# Both runners print 'N passed, N failed'; the last line adds them up.
 test:
-	tclsh tests/all.tcl
+	@mkdir -p build; rm -f build/test-failed
+	tclsh tests/all.tcl 2>&1 | tee build/test-tcl.out; test $${PIPESTATUS[0]} -eq 0 || touch build/test-failed
+	$(PYTHON_EXE) tests/run_py.py 2>&1 | tee build/test-py.out; test $${PIPESTATUS[0]} -eq 0 || touch build/test-failed
+	@tail -n 1 build/test-tcl.out build/test-py.out | awk '/passed, / {p += $$1; f += $$3} END {print p " passed, " f " failed"}'
+	@if [ -e build/test-failed ]; then rm -f build/test-failed; exit 1; fi
 
 signoff:
 	signoff run signoff/primitives.toml
