@@ -4,8 +4,8 @@
 # It is the one place that decides geometry: a fix here fixes every primitive.
 #
 # Layout of a plan (x and y in tracks of 0.46 um, from the prBoundary's lower-left corner):
-#   halo (1) | ring (1) | gap (1) | spines, one per net, only with 2 rows or more | gap (1) |
-#   units, 11 tracks each | gap to the pin line (1) | pin line | gap (1) | ring (1) | halo (1)
+#   halo (2 for n, 1 for p) | ring (1) | gap (1) | spines, one per net, only with 2 rows or more | gap (1) |
+#   units, 11 tracks each | gap to the pin line (1) | pin line | gap (1) | ring (1) | halo
 #   Every row of units has a channel above it: one met2 bus per net on a track line, dummies' net lowest.
 #   Each unit's source, gate and drain rise on met1 stubs to a via1 on its net's bus.
 #   Spines (met1, vertical) join one net's buses across channels. The ring net's bus ends on the ring itself.
@@ -16,10 +16,19 @@ namespace eval dm::array {
     variable term_x [dict create s 78 g 506 d 934]
     variable stub_y0 948
     variable leaf_size 1012
+    # Tap strip under a row, per polarity: {bottom top} below the row's leaf origin, units. The leaf's
+    # diffusion starts 46 units above its origin: MV p-tap to MV n-diffusion >= 0.37 um (Magic: diff/tap.15b),
+    # MV n-tap to MV p-diffusion >= 0.37 um (diff/tap.15b).
+    variable strip [dict create n {78 28} p {78 28}]
 }
 
 # Track pitch and the other grid numbers come from tech/grid.tcl alone.
 proc dm::array::T {} { return $::dm::grid::track }
+
+# The halo of a cell by its polarity: n (nfet devices, p-tap ring) or p (pfet devices, n-tap ring).
+proc dm::array::halo {polarity} {
+    return [expr {$polarity eq "n" ? $::dm::grid::halo_tracks_n : $::dm::grid::halo_tracks_p}]
+}
 
 # The leaf cell of one token: a unit of the polarity, or its dummy.
 proc dm::array::leaf_of {polarity token} {
@@ -27,20 +36,65 @@ proc dm::array::leaf_of {polarity token} {
     return dm_${polarity}unit
 }
 
-# The channel's net order: the dummies' net first (lowest track), then the ports in order.
-proc dm::array::bus_nets {ports dummy_net} {
-    set nets [list $dummy_net]
-    foreach p $ports { if {$p ne $dummy_net} { lappend nets $p } }
+# The channel's net order, lowest track first: the ports in order, then the inner nets (series-string joints
+# and the like) in order of first use, then the ring net (the dummies' net) on top, next to the tap strip
+# under the row above.
+proc dm::array::bus_nets {ports ring_net units} {
+    set nets {}
+    foreach p $ports { if {$p ne $ring_net} { lappend nets $p } }
+    foreach u $units {
+        foreach term {d g s} {
+            set net [dict get $u $term]
+            if {$net ni $nets && $net ne $ring_net} { lappend nets $net }
+        }
+    }
+    lappend nets $ring_net
     return $nets
 }
 
-# Net of each terminal of a unit token, from the device table (dict index -> {d NET g NET s NET}).
-proc dm::array::terminals {devices token dummy_net} {
-    if {$token eq "D"} { return [dict create g $dummy_net] }
-    if {![dict exists $devices $token]} {
-        error "dm::array: unit token '$token' names no device of the net map"
+# The inner net between units m and m+1 of string j of a series device whose drain net is D.
+proc dm::array::joint {device j m} { return N${device}_${j}_$m }
+
+# Terminal nets of every placed unit, row by row from the bottom, left to right. A device of ser > 1 is par
+# strings of ser units: the device's k-th placed unit is unit k % ser of string k / ser; unit 0 takes the drain
+# net, the last unit takes the source net, and neighbours meet on a joint net. Returns a list of dicts
+# {row col token d g s}; a dummy has d, g and s on the dummy net.
+proc dm::array::units {rows devices dummy_net} {
+    set seen [dict create]
+    set out {}
+    set r 0
+    foreach row $rows {
+        set c 0
+        foreach token $row {
+            if {$token eq "D"} {
+                lappend out [dict create row $r col $c token D d $dummy_net g $dummy_net s $dummy_net]
+                incr c
+                continue
+            }
+            if {![dict exists $devices $token]} {
+                error "dm::array: unit token '$token' names no device of the net map"
+            }
+            set dev [dict get $devices $token]
+            set ser [expr {[dict exists $dev ser] ? [dict get $dev ser] : 1}]
+            set k [expr {[dict exists $seen $token] ? [dict get $seen $token] : 0}]
+            dict set seen $token [expr {$k + 1}]
+            set j [expr {$k / $ser}]
+            set m [expr {$k % $ser}]
+            set d [expr {$m == 0 ? [dict get $dev d] : [joint $token $j [expr {$m - 1}]]}]
+            set s [expr {$m == $ser - 1 ? [dict get $dev s] : [joint $token $j $m]}]
+            lappend out [dict create row $r col $c token $token d $d g [dict get $dev g] s $s]
+            incr c
+        }
+        incr r
     }
-    return [dict get $devices $token]
+    dict for {token dev} $devices {
+        set ser [expr {[dict exists $dev ser] ? [dict get $dev ser] : 1}]
+        set k [expr {[dict exists $seen $token] ? [dict get $seen $token] : 0}]
+        if {$k == 0 || $k % $ser} {
+            error "dm::array: device $token has $k placed units, not a whole number of strings of $ser"
+        }
+    }
+    return $out
 }
 
 proc dm::array::rect {layer x0 y0 x1 y1} { return [list $layer $x0 $y0 $x1 $y1] }
@@ -64,9 +118,10 @@ proc dm::array::plan {args_dict} {
     foreach row $rows {
         if {[llength $row] != $C} { error "dm::array: rows of $name differ in length" }
     }
-    set nets [bus_nets $ports $ring_net]
+    set units [units $rows $devices $ring_net]
+    set nets [bus_nets $ports $ring_net $units]
     set nb [llength $nets]
-    set spine_nets [expr {$R > 1 ? [lrange $nets 1 end] : {}}]
+    set spine_nets [expr {$R > 1 ? [lrange $nets 0 end-1] : {}}]
     set ns [llength $spine_nets]
     set unit [expr {$::dm::grid::unit_tracks * $T}]
     set w $::dm::grid::wire
@@ -77,21 +132,22 @@ proc dm::array::plan {args_dict} {
     set hp [expr {$::dm::grid::pin / 2}]
 
     # x positions
-    set x_ring0 [expr {$::dm::grid::halo_tracks * $T}]
+    set halo [halo $polarity]
+    set x_ring0 [expr {$halo * $T}]
     set x_inner0 [expr {$x_ring0 + $::dm::grid::ring_tracks * $T}]
     set x_a [expr {$ns > 0 ? $x_inner0 + ($ns + 2) * $T : $x_inner0 + $::dm::grid::ring_gap_tracks * $T}]
     set x_e [expr {$x_a + $C * $unit}]
     set x_pin [expr {$x_e + $T}]
     set x_inner1 [expr {$x_pin + 2 * $T}]
     set x_ring1 [expr {$x_inner1 + $::dm::grid::ring_tracks * $T}]
-    set W [expr {$x_ring1 + $::dm::grid::halo_tracks * $T}]
+    set W [expr {$x_ring1 + $halo * $T}]
     # y positions: row r starts at y_row(r); its channel's bus t lies on y_row(r) + unit + (t+1)*T
-    set y_inner0 [expr {($::dm::grid::halo_tracks + $::dm::grid::ring_tracks) * $T}]
+    set y_inner0 [expr {($halo + $::dm::grid::ring_tracks) * $T}]
     set y_first [expr {$y_inner0 + $::dm::grid::ring_gap_tracks * $T}]
     set pitch_y [expr {$unit + ($nb + 1) * $T}]
     set y_inner1 [expr {$y_first + $R * $pitch_y}]
     set y_ring1 [expr {$y_inner1 + $::dm::grid::ring_tracks * $T}]
-    set H [expr {$y_ring1 + $::dm::grid::halo_tracks * $T}]
+    set H [expr {$y_ring1 + $halo * $T}]
 
     set insts {}
     set rects {}
@@ -104,18 +160,19 @@ proc dm::array::plan {args_dict} {
             set bus_y($r,$net) [expr {$y_row + $unit + ($t + 1) * $T}]
             incr t
         }
-        set c 0
-        foreach token [lindex $rows $r] {
-            set x0 [expr {$x_a + $c * $unit}]
+        foreach u $units {
+            if {[dict get $u row] != $r} { continue }
+            set token [dict get $u token]
+            set x0 [expr {$x_a + [dict get $u col] * $unit}]
             lappend insts [list [leaf_of $polarity $token] $x0 $y_row $token]
-            dict for {term net} [terminals $devices $token $ring_net] {
-                if {$net ni $nets} { error "dm::array: net '$net' of unit $token is not a port of $name" }
+            set terms [expr {$token eq "D" ? {g} : {s g d}}]
+            foreach term $terms {
+                set net [dict get $u $term]
                 set xc [expr {$x0 + [dict get $term_x $term]}]
                 set yb $bus_y($r,$net)
                 lappend rects [rect metal1 [expr {$xc - $hw}] [expr {$y_row + $stub_y0}] [expr {$xc + $hw}] [expr {$yb + $hv + $ve}]]
                 lappend vias [list $xc $yb]
             }
-            incr c
         }
         # buses of this channel
         foreach net $nets {
@@ -129,13 +186,37 @@ proc dm::array::plan {args_dict} {
                 set k [lsearch $spine_nets $net]
                 set xs [expr {$x_inner0 + ($k + 1) * $T}]
                 set xl [expr {$xs - $hv - $ve}]
-                set xr [expr {$x_pin + $hp}]
+                set xr [expr {$net in $ports ? $x_pin + $hp : $x_e}]
                 lappend vias [list $xs $yb]
             } else {
                 set xl [expr {$x_a}]
-                set xr [expr {$x_pin + $hp}]
+                set xr [expr {$net in $ports ? $x_pin + $hp : $x_e}]
             }
             lappend rects [rect metal2 $xl [expr {$yb - $hb}] $xr [expr {$yb + $hb}]]
+        }
+    }
+    # tap strips: under every row but the lowest, a strip of the ring's tap (li1 strapped, one licon a track),
+    # tied at both ends by met1 to the ring net's bus just below, so that no diffusion lies more than the
+    # latch-up distance (LU.2, LU.3: 15 um) from a tap. The strips do not touch the ring.
+    set taps {}
+    for {set r 1} {$r < $R} {incr r} {
+        set y_row [expr {$y_first + $r * $pitch_y}]
+        lassign [dict get $::dm::array::strip $polarity] lo hi
+        set yl [expr {$y_row - $lo}]
+        set yh [expr {$y_row - $hi}]
+        set yc [expr {($yl + $yh) / 2}]
+        set xl [expr {$x_a - $T}]
+        set xr [expr {$x_e + $T}]
+        lappend taps [list tap $xl $yl $xr $yh]
+        lappend taps [list li1 $xl [expr {$yl - 4}] $xr [expr {$yh + 4}]]
+        for {set x [expr {$x_a + $T / 2}]} {$x < $x_e} {incr x $T} {
+            lappend taps [list tapcont [expr {$x - 17}] [expr {$yc - 17}] [expr {$x + 17}] [expr {$yc + 17}]]
+        }
+        set yb $bus_y([expr {$r - 1}],$ring_net)
+        foreach xm [list [expr {$x_a - $T / 2}] [expr {$x_e + $T / 2}]] {
+            lappend taps [list mcon [expr {$xm - 17}] [expr {$yc - 17}] [expr {$xm + 17}] [expr {$yc + 17}]]
+            lappend rects [rect metal1 [expr {$xm - $hw}] [expr {$yb - $hv - $ve}] [expr {$xm + $hw}] [expr {$yc + 17 + $ve}]]
+            lappend vias [list $xm $yb]
         }
     }
     # spines: one per net, from its bus in the lowest channel to its bus in the highest
@@ -157,6 +238,6 @@ proc dm::array::plan {args_dict} {
         plain_rows $ring_spots]
     set kind [expr {[dict exists $args_dict kind] ? [dict get $args_dict kind] : "matched array"}]
     return [dict create name $name kind $kind polarity $polarity W $W H $H insts $insts rects $rects vias $vias \
-        pins $pins ports $ports ring $ring devices $devices rows $rows pattern $pattern \
+        pins $pins taps $taps ports $ports ring $ring devices $devices rows $rows units $units pattern $pattern \
         nwell [expr {$polarity eq "p"}]]
 }

@@ -2,7 +2,9 @@
 # A case line is: case NAME PRIMITIVE ARG ...   One line per generated case cell.
 namespace eval dm::cases {
     # primitive name -> the proc that plans it from an argument list
-    variable primitives [dict create mirror dm::mirror::plan]
+    variable primitives [dict create mirror dm::mirror::plan cascode dm::cascode::plan ring dm::ring::wrap pair dm::pair::plan]
+    # the cases of the current run, for a primitive that builds on other cases (dm::pair)
+    variable current {}
 }
 
 # Read a cases file; refuse a repeated name, an unknown primitive or a malformed line.
@@ -32,7 +34,16 @@ proc dm::cases::read {path} {
         lappend cases [list $name $primitive [lrange $line 3 end]]
     }
     if {![llength $cases]} { error "dm::cases: $path lists no case" }
+    variable current $cases
     return $cases
+}
+
+# The plan of another case of the current run, by name.
+proc dm::cases::plan_of {name} {
+    variable current
+    set hit [lsearch -inline -index 0 -exact $current $name]
+    if {$hit eq ""} { error "dm::cases: '$name' is not a case of the cases file" }
+    return [plan [lindex $hit 1] [lindex $hit 2]]
 }
 
 # The cases named in WANTED (all when empty); refuse a name that is not a case.

@@ -23,6 +23,13 @@ proc dm::magic::paint_rect {layer x0 y0 x1 y1} {
 proc dm::magic::draw {plan} {
     set name [dict get $plan name]
     if {[lsearch [cellname list allcells] $name] >= 0} { error "dm::magic: cell '$name' is drawn twice" }
+    # cells that this one places and that are drawn from their own plans (an abutted pair's two cells)
+    if {[dict exists $plan subplans]} {
+        foreach sub [dict get $plan subplans] {
+            if {[lsearch [cellname list allcells] [dict get $sub name]] < 0} { draw $sub }
+        }
+        load $name -silent
+    }
     load $name -silent
     units internal
     snap internal
@@ -32,11 +39,17 @@ proc dm::magic::draw {plan} {
         lassign $inst cell x y
         place $cell $x $y
     }
-    foreach piece [dm::ring::pieces [dict get $plan ring]] {
+    foreach piece [expr {[dict size [dict get $plan ring]] ? [dm::ring::pieces [dict get $plan ring]] : {}}] {
         lassign $piece cell x y
         place $cell $x $y
     }
     foreach r [dict get $plan rects] { paint_rect {*}$r }
+    set tap [dict get {n {mvpsubdiff mvpsubdiffcont} p {mvnsubdiff mvnsubdiffcont}} [dict get $plan polarity]]
+    foreach t [dict get $plan taps] {
+        lassign $t kind x0 y0 x1 y1
+        set layer [dict get [dict create tap [lindex $tap 0] tapcont [lindex $tap 1] li1 locali mcon viali] $kind]
+        paint_rect $layer $x0 $y0 $x1 $y1
+    }
     set hv [expr {$::dm::grid::via / 2}]
     foreach v [dict get $plan vias] {
         lassign $v x y
@@ -49,7 +62,7 @@ proc dm::magic::draw {plan} {
         setbox [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
         label $net c metal2
         port make $order
-        port use [expr {$net eq [dict get $plan ring net] ? ([dict get $plan polarity] eq "n" ? "ground" : "power") : "signal"}]
+        port use [expr {[dict size [dict get $plan ring]] && $net eq [dict get $plan ring net] ? ([dict get $plan polarity] eq "n" ? "ground" : "power") : "signal"}]
         port class inout
         incr order
     }

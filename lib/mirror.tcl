@@ -1,6 +1,8 @@
 # lib/mirror.tcl: the ratioed mirror, a recipe over the array engine.
 # Ports: D0 (reference, diode-connected: its gate is D0), D1..Dk, S, B (body and guard-ring net).
-# Every device's gate is D0; every source is S. n polarity sinks to S; p polarity mirrors it to VDD.
+# Every device's gate is D0; every source is S, or with -split_source 1 each device i has its own source Si
+# (the beta-multiplier core pair, with Rs in the K side). A device p/s is p strings of s series units.
+# n polarity sinks to S; p polarity mirrors it to VDD.
 namespace eval dm::mirror {}
 
 # Split -polarity off an argument list; the rest is the pattern argument.
@@ -14,16 +16,21 @@ proc dm::mirror::take_polarity {arglist} {
 
 proc dm::mirror::plan {arglist} {
     lassign [take_polarity $arglist] polarity rest
-    set pat [dm::pattern::parse $rest]
+    set pat [dm::pattern::parse $rest {-split_source}]
     set rows [dm::pattern::place $pat]
-    set k [llength [dict get $pat devices]]
+    set split [expr {[dict exists $pat options -split_source] && [dict get $pat options -split_source]}]
     set ports {}
+    set sources {}
     set devices [dict create]
-    for {set i 0} {$i < $k} {incr i} {
+    set i 0
+    foreach dev [dict get $pat devices] {
         lappend ports D$i
-        dict set devices $i [dict create s S g D0 d D$i]
+        set s [expr {$split ? "S$i" : "S"}]
+        if {$s ni $sources} { lappend sources $s }
+        dict set devices $i [dict create s $s g D0 d D$i ser [dict get $dev ser]]
+        incr i
     }
-    lappend ports S B
+    lappend ports {*}$sources B
     set name [dm::pattern::cell_name mirror $polarity $pat]
     return [dm::array::plan [dict create name $name polarity $polarity rows $rows devices $devices \
         ports $ports ring_net B pattern "-polarity $polarity $rest" kind "ratioed mirror"]]

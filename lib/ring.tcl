@@ -36,3 +36,103 @@ proc dm::ring::pieces {ring} {
     }
     return $out
 }
+
+# --- dm::ring around any cell -------------------------------------------------------------------------------
+# A wrapped cell is a Magic cell in leaf/ with a FIXED_BBOX whose sides are whole tracks, port labels on met2
+# squares centred on track crossings, and a SPICE subcircuit beside it (leaf/CELL.spice) whose last port is
+# the body. dm::ring::wrap places it inside a closed ring tied to one of its ports (-net), on the grid, with
+# the outline rules of architecture section 4: halo, ring, one track of gap, the cell, one track, ring, halo.
+
+# Read what the ring needs from a .mag file: FIXED_BBOX, port labels on metal2, metal2 and via1 rectangles.
+proc dm::ring::read_mag {path} {
+    if {![file readable $path]} { error "dm::ring: -cell: no leaf cell '[file tail $path]' in leaf/" }
+    set f [open $path]
+    set lines [split [read $f] \n]
+    close $f
+    set section ""
+    set ports {}
+    set metal2 {}
+    set bbox {}
+    set last ""
+    foreach line $lines {
+        if {[regexp {^<< (\S+) >>$} $line -> section]} { continue }
+        if {[regexp {^string FIXED_BBOX (-?\d+) (-?\d+) (-?\d+) (-?\d+)$} $line -> a b c d]} { set bbox [list $a $b $c $d] }
+        if {$section in {metal2 via1} && [regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)$} $line -> a b c d]} {
+            lappend metal2 [list $a $b $c $d]
+        }
+        if {$section eq "labels" && [regexp {^rlabel metal2 (-?\d+) (-?\d+) (-?\d+) (-?\d+) \d+ (\S+)$} $line -> a b c d text]} {
+            set last [list $text $a $b $c $d]
+        }
+        if {$section eq "labels" && [regexp {^port \d+} $line] && $last ne ""} { lappend ports $last; set last "" }
+    }
+    if {$bbox eq ""} { error "dm::ring: -cell [file tail $path]: no FIXED_BBOX property" }
+    if {![llength $ports]} { error "dm::ring: -cell [file tail $path]: no port label on metal2" }
+    return [dict create bbox $bbox ports $ports metal2 $metal2]
+}
+
+proc dm::ring::option {arglist name} {
+    set i [lsearch -exact $arglist $name]
+    if {$i < 0 || $i % 2} { error "dm::ring: $name is required" }
+    return [lindex $arglist [expr {$i + 1}]]
+}
+
+proc dm::ring::wrap {arglist} {
+    set T $::dm::grid::track
+    foreach {opt value} $arglist {
+        if {$opt ni {-cell -polarity -net}} { error "dm::ring: unknown option '$opt' (known: -cell -polarity -net)" }
+    }
+    set cell [option $arglist -cell]
+    set polarity [option $arglist -polarity]
+    set net [option $arglist -net]
+    if {$polarity ni {n p}} { error "dm::ring: -polarity '$polarity': must be n (p-tap ring) or p (n-tap ring)" }
+    set mag [read_mag [file join $::dm::build::leafdir $cell.mag]]
+    lassign [dict get $mag bbox] bx0 by0 bx1 by1
+    foreach v [list $bx0 $by0 $bx1 $by1] {
+        if {$v % $T} { error "dm::ring: -cell $cell: FIXED_BBOX $bx0 $by0 $bx1 $by1 is not on whole tracks" }
+    }
+    set names [lmap p [dict get $mag ports] {lindex $p 0}]
+    if {$net ni $names} { error "dm::ring: -net '$net': the ring net must be a port of $cell (ports: $names)" }
+    set halo [dm::array::halo $polarity]
+    set o [expr {($halo + $::dm::grid::ring_tracks + $::dm::grid::ring_gap_tracks) * $T}]
+    set dx [expr {$o - $bx0}]
+    set dy [expr {$o - $by0}]
+    set W [expr {$bx1 - $bx0 + 2 * $o}]
+    set H [expr {$by1 - $by0 + 2 * $o}]
+    set x_ring0 [expr {$halo * $T}]
+    set hv [expr {$::dm::grid::via / 2}]
+    set hb [expr {$::dm::grid::bus / 2}]
+    set pins {}
+    set rects {}
+    set vias {}
+    set plain {}
+    foreach p [dict get $mag ports] {
+        lassign $p text a b c d
+        set x [expr {($a + $c) / 2 + $dx}]
+        set y [expr {($b + $d) / 2 + $dy}]
+        lappend pins [list $text $x $y [expr {($c - $a) / 2}]]
+        if {$text eq $net} {
+            # the ring net's pin joins the ring's left side on met2
+            set xv [expr {$x_ring0 + $T / 2}]
+            lappend rects [list metal2 [expr {$xv - $hv - $::dm::grid::via_end}] [expr {$y - $hb}] $x [expr {$y + $hb}]]
+            lappend vias [list $xv $y]
+            lappend plain [expr {$y / $T}]
+        }
+    }
+    set obs [lmap r [dict get $mag metal2] {
+        lassign $r a b c d
+        list metal2 [expr {$a + $dx}] [expr {$b + $dy}] [expr {$c + $dx}] [expr {$d + $dy}]
+    }]
+    set ring [dict create net $net polarity $polarity x0 $x_ring0 y0 $x_ring0 \
+        nx [expr {($W - 2 * $x_ring0) / $T}] ny [expr {($H - 2 * $x_ring0) / $T}] plain_rows $plain]
+    set name "dm_ring_${polarity}_[string map {dm_ {}} $cell]_net$net"
+    set f [open [file join $::dm::build::leafdir $cell.spice]]
+    set sub [read $f]
+    close $f
+    set spice "* $name: guard ring around $cell, written by lib/views.tcl from the plan that lib/magic.tcl draws (make).\n"
+    append spice "* pattern: -cell $cell -polarity $polarity -net $net\n$sub"
+    append spice ".subckt $name [join $names { }]\nX0 [join $names { }] $net $cell\n.ends $name\n"
+    return [dict create name $name kind "guard ring" polarity $polarity W $W H $H \
+        insts [list [list $cell $dx $dy W]] rects $rects vias $vias pins $pins taps {} obs $obs ports $names \
+        ring $ring devices {} rows {} units {} pattern "-cell $cell -polarity $polarity -net $net" \
+        nwell [expr {$polarity eq "p"}] spice $spice]
+}

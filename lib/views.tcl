@@ -13,6 +13,7 @@ proc dm::views::um {u} {
 # fully shorted and are not listed (architecture section 3: the netlist lists every dummy that is not).
 proc dm::views::spice {plan} {
     variable model
+    if {[dict exists $plan spice]} { return [dict get $plan spice] }
     set name [dict get $plan name]
     set pol [dict get $plan polarity]
     set body [dict get $plan ring net]
@@ -22,13 +23,10 @@ proc dm::views::spice {plan} {
     append out "* pattern: [dict get $plan pattern]\n"
     append out ".subckt $name [join [dict get $plan ports] { }]\n"
     set n 0
-    foreach row [dict get $plan rows] {
-        foreach token $row {
-            if {$token eq "D"} { continue }
-            set t [dict get $plan devices $token]
-            append out "XU$n [dict get $t d] [dict get $t g] [dict get $t s] $body [dict get $model $pol] w=$w l=$l\n"
-            incr n
-        }
+    foreach u [dict get $plan units] {
+        if {[dict get $u token] eq "D"} { continue }
+        append out "XU$n [dict get $u d] [dict get $u g] [dict get $u s] $body [dict get $model $pol] w=$w l=$l\n"
+        incr n
     }
     append out ".ends $name\n"
     return $out
@@ -38,7 +36,8 @@ proc dm::views::spice {plan} {
 proc dm::views::obs_met2 {plan} {
     set pins [dict get $plan pins]
     set out {}
-    foreach r [dict get $plan rects] {
+    set extra [expr {[dict exists $plan obs] ? [dict get $plan obs] : {}}]
+    foreach r [concat [dict get $plan rects] $extra] {
         lassign $r layer x0 y0 x1 y1
         if {$layer ne "metal2"} { continue }
         set pieces [list [list $x0 $x1]]
@@ -74,7 +73,7 @@ proc dm::views::lef {plan} {
     append out "MACRO $name\n  CLASS BLOCK ;\n  FOREIGN $name 0 0 ;\n  ORIGIN 0 0 ;\n  SIZE [um $W] BY [um $H] ;\n"
     foreach p [dict get $plan pins] {
         lassign $p net x y h
-        set use [expr {$net eq [dict get $plan ring net] ? ([dict get $plan polarity] eq "n" ? "GROUND" : "POWER") : "SIGNAL"}]
+        set use [expr {[dict size [dict get $plan ring]] && $net eq [dict get $plan ring net] ? ([dict get $plan polarity] eq "n" ? "GROUND" : "POWER") : "SIGNAL"}]
         append out "  PIN $net\n    DIRECTION INOUT ;\n    USE $use ;\n    PORT\n      LAYER met2 ;\n"
         append out [lef_rect [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]]
         append out "    END\n  END $net\n"
@@ -101,6 +100,9 @@ proc dm::views::sym {plan} {
         incr order
     }
     append out "pattern [dict get $plan pattern]\n"
+    if {[dict exists $plan insts] && ![llength [dict get $plan rows]]} {
+        foreach i [dict get $plan insts] { append out "wraps [lindex $i 0] at_tracks [expr {[lindex $i 1] / $T}] [expr {[lindex $i 2] / $T}]\n" }
+    }
     set r 0
     foreach row [dict get $plan rows] {
         append out "row $r [join $row { }]\n"

@@ -6,13 +6,17 @@ namespace eval dm::grid {
     variable grid_um 0.005          ;# manufacturing grid, um (one grid step)
     variable units_per_um 200       ;# Magic internal units per um
     variable track 92               ;# track pitch in x and y, units (0.46 um)
-    variable halo_tracks 1          ;# bare halo between the ring's outer edge and the prBoundary, tracks
+    variable halo_tracks_n 2        ;# halo between a p-tap ring (n cells) and the prBoundary, tracks: 0.92 um of bare
+                                    ;# substrate keeps the cell's thick-oxide area (MV tap + 0.185 um) 0.735 um from the
+                                    ;# boundary, so any neighbour's thick oxide is >= 0.7 um away (hvi.2a)
+    variable halo_tracks_p 1        ;# halo between an n-tap ring (p cells) and the prBoundary, tracks; the n-well (and
+                                    ;# with it the thick-oxide area) runs out to the boundary, so neighbours' wells merge
     variable ring_tracks 1          ;# guard-ring width, tracks
     variable ring_gap_tracks 1      ;# gap between the ring's inner edge and the array, tracks
     variable unit_tracks 11         ;# leaf unit footprint, tracks in x and in y (5.06 um)
     variable nwell_gap_tracks 5     ;# two n-well cells stand 0 or at least this many tracks apart (nwell.8: 2.0 um)
     variable ntap_well_margin_um 0.33 ;# n-well beyond an MV n-tap (diff/tap.19)
-    variable ptap_bare_tracks 1     ;# bare substrate between a p-tap ring and the boundary, tracks
+    variable ptap_bare_tracks 1     ;# at least this bare substrate between a p-tap ring and the boundary, tracks
     variable wire 52                ;# met1 strap and stub width, units (0.26 um); one via1 region
     variable bus 56                 ;# met2 bus width, units (0.28 um)
     variable pin 56                 ;# met2 pin square side, units (0.28 um), centred on a track crossing
@@ -21,3 +25,4 @@ namespace eval dm::grid {
     variable unit_w_um 4            ;# frozen unit gate width, um (docs/unit-study.md)
     variable unit_l_um 4            ;# frozen unit gate length, um
 }
+

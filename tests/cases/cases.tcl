@@ -15,3 +15,29 @@ case dm_mirror_n_4x8x8x8x8_cc_r2_d1  mirror -polarity n -ratio 4:8:8:8:8 -order 
 case dm_mirror_n_4x8x8x8x8_id_r2_d2  mirror -polarity n -ratio 4:8:8:8:8 -order id -rows 2 -dummies 2
 case dm_mirror_p_4x8x8x8x8_cc_r2_d2  mirror -polarity p -ratio 4:8:8:8:8 -order cc -dummies 2
 case dm_mirror_p_4x8x8x8x8_id_r2_d1  mirror -polarity p -ratio 4:8:8:8:8 -order id -rows 2 -dummies 1
+# Wide-swing cascode mirror: 3 sizes x 2 orders x 2 polarities, dummies 1 and 2 alternating; Vb diode 1/4.
+case dm_cascode_n_2x2_vb1s4_cc_r2_d1          cascode -polarity n -ratio 2:2 -vb 1/4 -order cc -dummies 1
+case dm_cascode_n_2x2_vb1s4_id_r1_d2          cascode -polarity n -ratio 2:2 -vb 1/4 -order id -dummies 2
+case dm_cascode_p_2x2_vb1s4_cc_r2_d2          cascode -polarity p -ratio 2:2 -vb 1/4 -order cc -dummies 2
+case dm_cascode_p_2x2_vb1s4_id_r1_d1          cascode -polarity p -ratio 2:2 -vb 1/4 -order id -dummies 1
+case dm_cascode_n_2x8_vb1s4_cc_r2_d2          cascode -polarity n -ratio 2:8 -vb 1/4 -order cc -dummies 2
+case dm_cascode_n_2x8_vb1s4_id_r1_d1          cascode -polarity n -ratio 2:8 -vb 1/4 -order id -dummies 1
+case dm_cascode_p_2x8_vb1s4_cc_r2_d1          cascode -polarity p -ratio 2:8 -vb 1/4 -order cc -dummies 1
+case dm_cascode_p_2x8_vb1s4_id_r1_d2          cascode -polarity p -ratio 2:8 -vb 1/4 -order id -dummies 2
+case dm_cascode_n_4x4x4x4x4_vb1s4_cc_r2_d1    cascode -polarity n -ratio 4:4:4:4:4 -vb 1/4 -order cc -dummies 1
+case dm_cascode_n_4x4x4x4x4_vb1s4_id_r2_d2    cascode -polarity n -ratio 4:4:4:4:4 -vb 1/4 -order id -rows 2 -dummies 2
+case dm_cascode_p_4x4x4x4x4_vb1s4_cc_r2_d2    cascode -polarity p -ratio 4:4:4:4:4 -vb 1/4 -order cc -dummies 2
+case dm_cascode_p_4x4x4x4x4_vb1s4_id_r2_d1    cascode -polarity p -ratio 4:4:4:4:4 -vb 1/4 -order id -rows 2 -dummies 1
+# Ratioed mirror options: split sources (the beta-multiplier core pair), a series device (1/4), more rows.
+case dm_mirror_n_2x8_cc_r2_d1_ss              mirror -polarity n -ratio 2:8 -order cc -dummies 1 -split_source 1
+case dm_mirror_p_2x8_id_r1_d2_ss              mirror -polarity p -ratio 2:8 -order id -dummies 2 -split_source 1
+case dm_mirror_n_4x1s4_cc_r2_d2               mirror -polarity n -ratio 4:1/4 -order cc -dummies 2
+case dm_mirror_p_4x8x8x8x8_cc_r4_d1           mirror -polarity p -ratio 4:8:8:8:8 -order cc -rows 4 -dummies 1
+# Guard ring around a plain hand-drawn cell (leaf/dm_plain_*.mag), tied to the cell's source port.
+case dm_ring_n_plain_nfet_netS               ring -cell dm_plain_nfet -polarity n -net S
+case dm_ring_p_plain_pfet_netS               ring -cell dm_plain_pfet -polarity p -net S
+# Abutted pairs at 0 tracks (architecture section 4, design review R3): n beside p, p beside p, n beside n, stacked.
+case dm_pair_right_mirror_n_1x2_id_r1_d2_mirror_p_1x2_id_r1_d1   pair -a dm_mirror_n_1x2_id_r1_d2 -b dm_mirror_p_1x2_id_r1_d1 -side right
+case dm_pair_right_mirror_p_1x2_id_r1_d1_mirror_p_1x2_id_r1_d1   pair -a dm_mirror_p_1x2_id_r1_d1 -b dm_mirror_p_1x2_id_r1_d1 -side right
+case dm_pair_right_mirror_n_1x2_id_r1_d2_mirror_n_1x2_id_r1_d2   pair -a dm_mirror_n_1x2_id_r1_d2 -b dm_mirror_n_1x2_id_r1_d2 -side right
+case dm_pair_top_mirror_n_1x2_id_r1_d2_mirror_p_1x2_id_r1_d1     pair -a dm_mirror_n_1x2_id_r1_d2 -b dm_mirror_p_1x2_id_r1_d1 -side top
