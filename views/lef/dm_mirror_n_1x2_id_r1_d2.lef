@@ -6,13 +6,13 @@ MACRO dm_mirror_n_1x2_id_r1_d2
   CLASS BLOCK ;
   FOREIGN dm_mirror_n_1x2_id_r1_d2 0 0 ;
   ORIGIN 0 0 ;
-  SIZE 39.100 BY 9.660 ;
+  SIZE 40.020 BY 10.580 ;
   PIN D0
     DIRECTION INOUT ;
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 37.120 7.220 37.400 7.500 ;
+        RECT 37.580 7.220 37.860 7.500 ;
     END
   END D0
   PIN D1
@@ -20,7 +20,7 @@ MACRO dm_mirror_n_1x2_id_r1_d2
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 37.120 7.680 37.400 7.960 ;
+        RECT 37.580 7.680 37.860 7.960 ;
     END
   END D1
   PIN S
@@ -28,7 +28,7 @@ MACRO dm_mirror_n_1x2_id_r1_d2
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 37.120 8.140 37.400 8.420 ;
+        RECT 37.580 8.140 37.860 8.420 ;
     END
   END S
   PIN B
@@ -36,22 +36,22 @@ MACRO dm_mirror_n_1x2_id_r1_d2
     USE GROUND ;
     PORT
       LAYER met2 ;
-        RECT 37.120 6.760 37.400 7.040 ;
+        RECT 37.580 8.600 37.860 8.880 ;
     END
   END B
   OBS
       LAYER li1 ;
-        RECT 0.000 0.000 39.100 9.660 ;
+        RECT 0.000 0.000 40.020 10.580 ;
       LAYER met1 ;
-        RECT 0.000 0.000 39.100 9.660 ;
+        RECT 0.000 0.000 40.020 10.580 ;
       LAYER via ;
-        RECT 0.000 0.000 39.100 9.660 ;
+        RECT 0.000 0.000 40.020 10.580 ;
       LAYER met2 ;
-        RECT 0.500 6.760 37.120 7.040 ;
-        RECT 37.400 6.760 38.600 7.040 ;
-        RECT 1.380 7.220 37.120 7.500 ;
-        RECT 1.380 7.680 37.120 7.960 ;
-        RECT 1.380 8.140 37.120 8.420 ;
+        RECT 1.840 7.220 37.580 7.500 ;
+        RECT 1.840 7.680 37.580 7.960 ;
+        RECT 1.840 8.140 37.580 8.420 ;
+        RECT 0.960 8.600 37.580 8.880 ;
+        RECT 37.860 8.600 39.060 8.880 ;
   END
 END dm_mirror_n_1x2_id_r1_d2
 

@@ -6,13 +6,13 @@ MACRO dm_mirror_n_2x8_id_r1_d1
   CLASS BLOCK ;
   FOREIGN dm_mirror_n_2x8_id_r1_d1 0 0 ;
   ORIGIN 0 0 ;
-  SIZE 64.400 BY 9.660 ;
+  SIZE 65.320 BY 10.580 ;
   PIN D0
     DIRECTION INOUT ;
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 62.420 7.220 62.700 7.500 ;
+        RECT 62.880 7.220 63.160 7.500 ;
     END
   END D0
   PIN D1
@@ -20,7 +20,7 @@ MACRO dm_mirror_n_2x8_id_r1_d1
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 62.420 7.680 62.700 7.960 ;
+        RECT 62.880 7.680 63.160 7.960 ;
     END
   END D1
   PIN S
@@ -28,7 +28,7 @@ MACRO dm_mirror_n_2x8_id_r1_d1
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 62.420 8.140 62.700 8.420 ;
+        RECT 62.880 8.140 63.160 8.420 ;
     END
   END S
   PIN B
@@ -36,22 +36,22 @@ MACRO dm_mirror_n_2x8_id_r1_d1
     USE GROUND ;
     PORT
       LAYER met2 ;
-        RECT 62.420 6.760 62.700 7.040 ;
+        RECT 62.880 8.600 63.160 8.880 ;
     END
   END B
   OBS
       LAYER li1 ;
-        RECT 0.000 0.000 64.400 9.660 ;
+        RECT 0.000 0.000 65.320 10.580 ;
       LAYER met1 ;
-        RECT 0.000 0.000 64.400 9.660 ;
+        RECT 0.000 0.000 65.320 10.580 ;
       LAYER via ;
-        RECT 0.000 0.000 64.400 9.660 ;
+        RECT 0.000 0.000 65.320 10.580 ;
       LAYER met2 ;
-        RECT 0.500 6.760 62.420 7.040 ;
-        RECT 62.700 6.760 63.900 7.040 ;
-        RECT 1.380 7.220 62.420 7.500 ;
-        RECT 1.380 7.680 62.420 7.960 ;
-        RECT 1.380 8.140 62.420 8.420 ;
+        RECT 1.840 7.220 62.880 7.500 ;
+        RECT 1.840 7.680 62.880 7.960 ;
+        RECT 1.840 8.140 62.880 8.420 ;
+        RECT 0.960 8.600 62.880 8.880 ;
+        RECT 63.160 8.600 64.360 8.880 ;
   END
 END dm_mirror_n_2x8_id_r1_d1
 

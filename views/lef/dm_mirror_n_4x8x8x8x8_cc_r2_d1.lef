@@ -6,13 +6,13 @@ MACRO dm_mirror_n_4x8x8x8x8_cc_r2_d1
   CLASS BLOCK ;
   FOREIGN dm_mirror_n_4x8x8x8x8_cc_r2_d1 0 0 ;
   ORIGIN 0 0 ;
-  SIZE 108.100 BY 19.780 ;
+  SIZE 109.020 BY 20.700 ;
   PIN D0
     DIRECTION INOUT ;
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 106.120 15.960 106.400 16.240 ;
+        RECT 106.580 15.960 106.860 16.240 ;
     END
   END D0
   PIN D1
@@ -20,7 +20,7 @@ MACRO dm_mirror_n_4x8x8x8x8_cc_r2_d1
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 106.120 16.420 106.400 16.700 ;
+        RECT 106.580 16.420 106.860 16.700 ;
     END
   END D1
   PIN D2
@@ -28,7 +28,7 @@ MACRO dm_mirror_n_4x8x8x8x8_cc_r2_d1
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 106.120 16.880 106.400 17.160 ;
+        RECT 106.580 16.880 106.860 17.160 ;
     END
   END D2
   PIN D3
@@ -36,7 +36,7 @@ MACRO dm_mirror_n_4x8x8x8x8_cc_r2_d1
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 106.120 17.340 106.400 17.620 ;
+        RECT 106.580 17.340 106.860 17.620 ;
     END
   END D3
   PIN D4
@@ -44,7 +44,7 @@ MACRO dm_mirror_n_4x8x8x8x8_cc_r2_d1
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 106.120 17.800 106.400 18.080 ;
+        RECT 106.580 17.800 106.860 18.080 ;
     END
   END D4
   PIN S
@@ -52,7 +52,7 @@ MACRO dm_mirror_n_4x8x8x8x8_cc_r2_d1
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 106.120 18.260 106.400 18.540 ;
+        RECT 106.580 18.260 106.860 18.540 ;
     END
   END S
   PIN B
@@ -60,32 +60,32 @@ MACRO dm_mirror_n_4x8x8x8x8_cc_r2_d1
     USE GROUND ;
     PORT
       LAYER met2 ;
-        RECT 106.120 15.500 106.400 15.780 ;
+        RECT 106.580 18.720 106.860 19.000 ;
     END
   END B
   OBS
       LAYER li1 ;
-        RECT 0.000 0.000 108.100 19.780 ;
+        RECT 0.000 0.000 109.020 20.700 ;
       LAYER met1 ;
-        RECT 0.000 0.000 108.100 19.780 ;
+        RECT 0.000 0.000 109.020 20.700 ;
       LAYER via ;
-        RECT 0.000 0.000 108.100 19.780 ;
+        RECT 0.000 0.000 109.020 20.700 ;
       LAYER met2 ;
-        RECT 0.500 6.760 107.600 7.040 ;
-        RECT 1.190 7.220 106.400 7.500 ;
-        RECT 1.650 7.680 106.400 7.960 ;
-        RECT 2.110 8.140 106.400 8.420 ;
-        RECT 2.570 8.600 106.400 8.880 ;
-        RECT 3.030 9.060 106.400 9.340 ;
-        RECT 3.490 9.520 106.400 9.800 ;
-        RECT 0.500 15.500 106.120 15.780 ;
-        RECT 106.400 15.500 107.600 15.780 ;
-        RECT 1.190 15.960 106.120 16.240 ;
-        RECT 1.650 16.420 106.120 16.700 ;
-        RECT 2.110 16.880 106.120 17.160 ;
-        RECT 2.570 17.340 106.120 17.620 ;
-        RECT 3.030 17.800 106.120 18.080 ;
-        RECT 3.490 18.260 106.120 18.540 ;
+        RECT 1.650 7.220 106.860 7.500 ;
+        RECT 2.110 7.680 106.860 7.960 ;
+        RECT 2.570 8.140 106.860 8.420 ;
+        RECT 3.030 8.600 106.860 8.880 ;
+        RECT 3.490 9.060 106.860 9.340 ;
+        RECT 3.950 9.520 106.860 9.800 ;
+        RECT 0.960 9.980 108.060 10.260 ;
+        RECT 1.650 15.960 106.580 16.240 ;
+        RECT 2.110 16.420 106.580 16.700 ;
+        RECT 2.570 16.880 106.580 17.160 ;
+        RECT 3.030 17.340 106.580 17.620 ;
+        RECT 3.490 17.800 106.580 18.080 ;
+        RECT 3.950 18.260 106.580 18.540 ;
+        RECT 0.960 18.720 106.580 19.000 ;
+        RECT 106.860 18.720 108.060 19.000 ;
   END
 END dm_mirror_n_4x8x8x8x8_cc_r2_d1
 

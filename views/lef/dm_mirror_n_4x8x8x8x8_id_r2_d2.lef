@@ -6,13 +6,13 @@ MACRO dm_mirror_n_4x8x8x8x8_id_r2_d2
   CLASS BLOCK ;
   FOREIGN dm_mirror_n_4x8x8x8x8_id_r2_d2 0 0 ;
   ORIGIN 0 0 ;
-  SIZE 118.220 BY 19.780 ;
+  SIZE 119.140 BY 20.700 ;
   PIN D0
     DIRECTION INOUT ;
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 116.240 15.960 116.520 16.240 ;
+        RECT 116.700 15.960 116.980 16.240 ;
     END
   END D0
   PIN D1
@@ -20,7 +20,7 @@ MACRO dm_mirror_n_4x8x8x8x8_id_r2_d2
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 116.240 16.420 116.520 16.700 ;
+        RECT 116.700 16.420 116.980 16.700 ;
     END
   END D1
   PIN D2
@@ -28,7 +28,7 @@ MACRO dm_mirror_n_4x8x8x8x8_id_r2_d2
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 116.240 16.880 116.520 17.160 ;
+        RECT 116.700 16.880 116.980 17.160 ;
     END
   END D2
   PIN D3
@@ -36,7 +36,7 @@ MACRO dm_mirror_n_4x8x8x8x8_id_r2_d2
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 116.240 17.340 116.520 17.620 ;
+        RECT 116.700 17.340 116.980 17.620 ;
     END
   END D3
   PIN D4
@@ -44,7 +44,7 @@ MACRO dm_mirror_n_4x8x8x8x8_id_r2_d2
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 116.240 17.800 116.520 18.080 ;
+        RECT 116.700 17.800 116.980 18.080 ;
     END
   END D4
   PIN S
@@ -52,7 +52,7 @@ MACRO dm_mirror_n_4x8x8x8x8_id_r2_d2
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 116.240 18.260 116.520 18.540 ;
+        RECT 116.700 18.260 116.980 18.540 ;
     END
   END S
   PIN B
@@ -60,32 +60,32 @@ MACRO dm_mirror_n_4x8x8x8x8_id_r2_d2
     USE GROUND ;
     PORT
       LAYER met2 ;
-        RECT 116.240 15.500 116.520 15.780 ;
+        RECT 116.700 18.720 116.980 19.000 ;
     END
   END B
   OBS
       LAYER li1 ;
-        RECT 0.000 0.000 118.220 19.780 ;
+        RECT 0.000 0.000 119.140 20.700 ;
       LAYER met1 ;
-        RECT 0.000 0.000 118.220 19.780 ;
+        RECT 0.000 0.000 119.140 20.700 ;
       LAYER via ;
-        RECT 0.000 0.000 118.220 19.780 ;
+        RECT 0.000 0.000 119.140 20.700 ;
       LAYER met2 ;
-        RECT 0.500 6.760 117.720 7.040 ;
-        RECT 1.190 7.220 116.520 7.500 ;
-        RECT 1.650 7.680 116.520 7.960 ;
-        RECT 2.110 8.140 116.520 8.420 ;
-        RECT 2.570 8.600 116.520 8.880 ;
-        RECT 3.030 9.060 116.520 9.340 ;
-        RECT 3.490 9.520 116.520 9.800 ;
-        RECT 0.500 15.500 116.240 15.780 ;
-        RECT 116.520 15.500 117.720 15.780 ;
-        RECT 1.190 15.960 116.240 16.240 ;
-        RECT 1.650 16.420 116.240 16.700 ;
-        RECT 2.110 16.880 116.240 17.160 ;
-        RECT 2.570 17.340 116.240 17.620 ;
-        RECT 3.030 17.800 116.240 18.080 ;
-        RECT 3.490 18.260 116.240 18.540 ;
+        RECT 1.650 7.220 116.980 7.500 ;
+        RECT 2.110 7.680 116.980 7.960 ;
+        RECT 2.570 8.140 116.980 8.420 ;
+        RECT 3.030 8.600 116.980 8.880 ;
+        RECT 3.490 9.060 116.980 9.340 ;
+        RECT 3.950 9.520 116.980 9.800 ;
+        RECT 0.960 9.980 118.180 10.260 ;
+        RECT 1.650 15.960 116.700 16.240 ;
+        RECT 2.110 16.420 116.700 16.700 ;
+        RECT 2.570 16.880 116.700 17.160 ;
+        RECT 3.030 17.340 116.700 17.620 ;
+        RECT 3.490 17.800 116.700 18.080 ;
+        RECT 3.950 18.260 116.700 18.540 ;
+        RECT 0.960 18.720 116.700 19.000 ;
+        RECT 116.980 18.720 118.180 19.000 ;
   END
 END dm_mirror_n_4x8x8x8x8_id_r2_d2
 

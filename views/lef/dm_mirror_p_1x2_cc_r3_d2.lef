@@ -12,7 +12,7 @@ MACRO dm_mirror_p_1x2_cc_r3_d2
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 28.840 21.940 29.120 22.220 ;
+        RECT 28.840 21.480 29.120 21.760 ;
     END
   END D0
   PIN D1
@@ -20,7 +20,7 @@ MACRO dm_mirror_p_1x2_cc_r3_d2
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 28.840 22.400 29.120 22.680 ;
+        RECT 28.840 21.940 29.120 22.220 ;
     END
   END D1
   PIN S
@@ -28,7 +28,7 @@ MACRO dm_mirror_p_1x2_cc_r3_d2
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 28.840 22.860 29.120 23.140 ;
+        RECT 28.840 22.400 29.120 22.680 ;
     END
   END S
   PIN B
@@ -36,7 +36,7 @@ MACRO dm_mirror_p_1x2_cc_r3_d2
     USE POWER ;
     PORT
       LAYER met2 ;
-        RECT 28.840 21.480 29.120 21.760 ;
+        RECT 28.840 22.860 29.120 23.140 ;
     END
   END B
   OBS
@@ -47,19 +47,19 @@ MACRO dm_mirror_p_1x2_cc_r3_d2
       LAYER via ;
         RECT 0.000 0.000 30.820 24.380 ;
       LAYER met2 ;
-        RECT 0.500 6.760 30.320 7.040 ;
-        RECT 1.190 7.220 29.120 7.500 ;
-        RECT 1.650 7.680 29.120 7.960 ;
-        RECT 2.110 8.140 29.120 8.420 ;
-        RECT 0.500 14.120 30.320 14.400 ;
-        RECT 1.190 14.580 29.120 14.860 ;
-        RECT 1.650 15.040 29.120 15.320 ;
-        RECT 2.110 15.500 29.120 15.780 ;
-        RECT 0.500 21.480 28.840 21.760 ;
-        RECT 29.120 21.480 30.320 21.760 ;
-        RECT 1.190 21.940 28.840 22.220 ;
-        RECT 1.650 22.400 28.840 22.680 ;
-        RECT 2.110 22.860 28.840 23.140 ;
+        RECT 1.190 6.760 29.120 7.040 ;
+        RECT 1.650 7.220 29.120 7.500 ;
+        RECT 2.110 7.680 29.120 7.960 ;
+        RECT 0.500 8.140 30.320 8.420 ;
+        RECT 1.190 14.120 29.120 14.400 ;
+        RECT 1.650 14.580 29.120 14.860 ;
+        RECT 2.110 15.040 29.120 15.320 ;
+        RECT 0.500 15.500 30.320 15.780 ;
+        RECT 1.190 21.480 28.840 21.760 ;
+        RECT 1.650 21.940 28.840 22.220 ;
+        RECT 2.110 22.400 28.840 22.680 ;
+        RECT 0.500 22.860 28.840 23.140 ;
+        RECT 29.120 22.860 30.320 23.140 ;
   END
 END dm_mirror_p_1x2_cc_r3_d2
 

@@ -12,7 +12,7 @@ MACRO dm_mirror_p_1x2_id_r1_d1
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 27.000 7.220 27.280 7.500 ;
+        RECT 27.000 6.760 27.280 7.040 ;
     END
   END D0
   PIN D1
@@ -20,7 +20,7 @@ MACRO dm_mirror_p_1x2_id_r1_d1
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 27.000 7.680 27.280 7.960 ;
+        RECT 27.000 7.220 27.280 7.500 ;
     END
   END D1
   PIN S
@@ -28,7 +28,7 @@ MACRO dm_mirror_p_1x2_id_r1_d1
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 27.000 8.140 27.280 8.420 ;
+        RECT 27.000 7.680 27.280 7.960 ;
     END
   END S
   PIN B
@@ -36,7 +36,7 @@ MACRO dm_mirror_p_1x2_id_r1_d1
     USE POWER ;
     PORT
       LAYER met2 ;
-        RECT 27.000 6.760 27.280 7.040 ;
+        RECT 27.000 8.140 27.280 8.420 ;
     END
   END B
   OBS
@@ -47,11 +47,11 @@ MACRO dm_mirror_p_1x2_id_r1_d1
       LAYER via ;
         RECT 0.000 0.000 28.980 9.660 ;
       LAYER met2 ;
-        RECT 0.500 6.760 27.000 7.040 ;
-        RECT 27.280 6.760 28.480 7.040 ;
+        RECT 1.380 6.760 27.000 7.040 ;
         RECT 1.380 7.220 27.000 7.500 ;
         RECT 1.380 7.680 27.000 7.960 ;
-        RECT 1.380 8.140 27.000 8.420 ;
+        RECT 0.500 8.140 27.000 8.420 ;
+        RECT 27.280 8.140 28.480 8.420 ;
   END
 END dm_mirror_p_1x2_id_r1_d1
 

@@ -12,7 +12,7 @@ MACRO dm_mirror_p_2x8_id_r1_d2
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 72.540 7.220 72.820 7.500 ;
+        RECT 72.540 6.760 72.820 7.040 ;
     END
   END D0
   PIN D1
@@ -20,7 +20,7 @@ MACRO dm_mirror_p_2x8_id_r1_d2
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 72.540 7.680 72.820 7.960 ;
+        RECT 72.540 7.220 72.820 7.500 ;
     END
   END D1
   PIN S
@@ -28,7 +28,7 @@ MACRO dm_mirror_p_2x8_id_r1_d2
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 72.540 8.140 72.820 8.420 ;
+        RECT 72.540 7.680 72.820 7.960 ;
     END
   END S
   PIN B
@@ -36,7 +36,7 @@ MACRO dm_mirror_p_2x8_id_r1_d2
     USE POWER ;
     PORT
       LAYER met2 ;
-        RECT 72.540 6.760 72.820 7.040 ;
+        RECT 72.540 8.140 72.820 8.420 ;
     END
   END B
   OBS
@@ -47,11 +47,11 @@ MACRO dm_mirror_p_2x8_id_r1_d2
       LAYER via ;
         RECT 0.000 0.000 74.520 9.660 ;
       LAYER met2 ;
-        RECT 0.500 6.760 72.540 7.040 ;
-        RECT 72.820 6.760 74.020 7.040 ;
+        RECT 1.380 6.760 72.540 7.040 ;
         RECT 1.380 7.220 72.540 7.500 ;
         RECT 1.380 7.680 72.540 7.960 ;
-        RECT 1.380 8.140 72.540 8.420 ;
+        RECT 0.500 8.140 72.540 8.420 ;
+        RECT 72.820 8.140 74.020 8.420 ;
   END
 END dm_mirror_p_2x8_id_r1_d2
 

@@ -12,7 +12,7 @@ MACRO dm_mirror_p_4x8x8x8x8_cc_r2_d2
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 116.240 15.960 116.520 16.240 ;
+        RECT 116.240 15.500 116.520 15.780 ;
     END
   END D0
   PIN D1
@@ -20,7 +20,7 @@ MACRO dm_mirror_p_4x8x8x8x8_cc_r2_d2
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 116.240 16.420 116.520 16.700 ;
+        RECT 116.240 15.960 116.520 16.240 ;
     END
   END D1
   PIN D2
@@ -28,7 +28,7 @@ MACRO dm_mirror_p_4x8x8x8x8_cc_r2_d2
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 116.240 16.880 116.520 17.160 ;
+        RECT 116.240 16.420 116.520 16.700 ;
     END
   END D2
   PIN D3
@@ -36,7 +36,7 @@ MACRO dm_mirror_p_4x8x8x8x8_cc_r2_d2
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 116.240 17.340 116.520 17.620 ;
+        RECT 116.240 16.880 116.520 17.160 ;
     END
   END D3
   PIN D4
@@ -44,7 +44,7 @@ MACRO dm_mirror_p_4x8x8x8x8_cc_r2_d2
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 116.240 17.800 116.520 18.080 ;
+        RECT 116.240 17.340 116.520 17.620 ;
     END
   END D4
   PIN S
@@ -52,7 +52,7 @@ MACRO dm_mirror_p_4x8x8x8x8_cc_r2_d2
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 116.240 18.260 116.520 18.540 ;
+        RECT 116.240 17.800 116.520 18.080 ;
     END
   END S
   PIN B
@@ -60,7 +60,7 @@ MACRO dm_mirror_p_4x8x8x8x8_cc_r2_d2
     USE POWER ;
     PORT
       LAYER met2 ;
-        RECT 116.240 15.500 116.520 15.780 ;
+        RECT 116.240 18.260 116.520 18.540 ;
     END
   END B
   OBS
@@ -71,21 +71,21 @@ MACRO dm_mirror_p_4x8x8x8x8_cc_r2_d2
       LAYER via ;
         RECT 0.000 0.000 118.220 19.780 ;
       LAYER met2 ;
-        RECT 0.500 6.760 117.720 7.040 ;
-        RECT 1.190 7.220 116.520 7.500 ;
-        RECT 1.650 7.680 116.520 7.960 ;
-        RECT 2.110 8.140 116.520 8.420 ;
-        RECT 2.570 8.600 116.520 8.880 ;
-        RECT 3.030 9.060 116.520 9.340 ;
-        RECT 3.490 9.520 116.520 9.800 ;
-        RECT 0.500 15.500 116.240 15.780 ;
-        RECT 116.520 15.500 117.720 15.780 ;
-        RECT 1.190 15.960 116.240 16.240 ;
-        RECT 1.650 16.420 116.240 16.700 ;
-        RECT 2.110 16.880 116.240 17.160 ;
-        RECT 2.570 17.340 116.240 17.620 ;
-        RECT 3.030 17.800 116.240 18.080 ;
-        RECT 3.490 18.260 116.240 18.540 ;
+        RECT 1.190 6.760 116.520 7.040 ;
+        RECT 1.650 7.220 116.520 7.500 ;
+        RECT 2.110 7.680 116.520 7.960 ;
+        RECT 2.570 8.140 116.520 8.420 ;
+        RECT 3.030 8.600 116.520 8.880 ;
+        RECT 3.490 9.060 116.520 9.340 ;
+        RECT 0.500 9.520 117.720 9.800 ;
+        RECT 1.190 15.500 116.240 15.780 ;
+        RECT 1.650 15.960 116.240 16.240 ;
+        RECT 2.110 16.420 116.240 16.700 ;
+        RECT 2.570 16.880 116.240 17.160 ;
+        RECT 3.030 17.340 116.240 17.620 ;
+        RECT 3.490 17.800 116.240 18.080 ;
+        RECT 0.500 18.260 116.240 18.540 ;
+        RECT 116.520 18.260 117.720 18.540 ;
   END
 END dm_mirror_p_4x8x8x8x8_cc_r2_d2
 

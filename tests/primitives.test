@@ -1,0 +1,103 @@
+# tests/primitives.test: the primitives' recipes in pure Tcl (no Magic): ports, net maps, names, series strings,
+# and bad input refused with a message that names the argument, before anything is drawn.
+package require tcltest
+namespace import ::tcltest::*
+
+namespace eval dm::primtest {
+    variable root [file normalize [file join [file dirname [info script]] ..]]
+}
+foreach f {tech/grid.tcl lib/pattern.tcl lib/array.tcl lib/ring.tcl lib/mirror.tcl lib/cascode.tcl lib/pair.tcl lib/views.tcl lib/cases.tcl} {
+    source [file join $dm::primtest::root $f]
+}
+namespace eval dm::build { variable leafdir }
+set dm::build::leafdir [file join $dm::primtest::root leaf]
+
+# The devices of a plan's units as {token d g s} with dummies left out, sorted.
+proc dm::primtest::unit_nets {plan} {
+    set out {}
+    foreach u [dict get $plan units] {
+        if {[dict get $u token] ne "D"} { lappend out [list [dict get $u token] [dict get $u d] [dict get $u g] [dict get $u s]] }
+    }
+    return [lsort -unique $out]
+}
+
+test mirror-ports {the ratioed mirror's ports: D0..Dk, S, B} -body {
+    dict get [dm::mirror::plan {-polarity n -ratio 2:8 -order cc -dummies 1}] ports
+} -result {D0 D1 S B}
+
+test mirror-split-source-ports {-split_source 1 gives each device its own source port and the _ss name} -body {
+    set p [dm::mirror::plan {-polarity n -ratio 2:8 -order cc -dummies 1 -split_source 1}]
+    list [dict get $p name] [dict get $p ports] [dm::primtest::unit_nets $p]
+} -result {dm_mirror_n_2x8_cc_r2_d1_ss {D0 D1 S0 S1 B} {{0 D0 D0 S0} {1 D1 D0 S1}}}
+
+test mirror-series-device {a 1/4 device is one string of 4 units: drain, three joints, source} -body {
+    set p [dm::mirror::plan {-polarity n -ratio 4:1/4 -order cc -dummies 2}]
+    list [dict get $p name] [dm::primtest::unit_nets $p]
+} -result {dm_mirror_n_4x1s4_cc_r2_d2 {{0 D0 D0 S} {1 D1 D0 N1_0_0} {1 N1_0_0 D0 N1_0_1} {1 N1_0_1 D0 N1_0_2} {1 N1_0_2 D0 S}}}
+
+test mirror-series-joints-not-ports {joint nets are buses but no pins} -body {
+    set p [dm::mirror::plan {-polarity n -ratio 4:1/4 -order cc -dummies 2}]
+    lmap pin [dict get $p pins] {lindex $pin 0}
+} -result {D0 D1 S B}
+
+test cascode-net-map {the wide-swing cascode: bottoms gate IIN, cascodes gate IB, reference cascode drain IIN, Vb diode IB to S in series} -body {
+    set p [dm::cascode::plan {-polarity n -ratio 2:8 -vb 1/4 -order cc -dummies 1}]
+    list [dict get $p name] [dict get $p ports] [dm::primtest::unit_nets $p]
+} -result {dm_cascode_n_2x8_vb1s4_cc_r2_d1 {IIN IB OUT1 S B} {{0 X0 IIN S} {1 X1 IIN S} {2 IIN IB X0} {3 OUT1 IB X1} {4 IB IB N4_0_0} {4 N4_0_0 IB N4_0_1} {4 N4_0_1 IB N4_0_2} {4 N4_0_2 IB S}}}
+
+test cascode-vb-centroid {the Vb diode's units share the cascodes' centroid (one partner group of every device)} -body {
+    set p [dm::cascode::plan {-polarity p -ratio 4:4:4:4:4 -vb 1/4 -order id -rows 2 -dummies 2}]
+    dm::pattern::prove [dict get $p rows] {{0 1 2 3 4 5 6 7 8 9 10}}
+    dict get $p name
+} -result {dm_cascode_p_4x4x4x4x4_vb1s4_id_r2_d2}
+
+test ring-wrap-ports {dm::ring wraps a plain cell: its ports, its ring net, and the name} -body {
+    set p [dm::ring::wrap {-cell dm_plain_nfet -polarity n -net S}]
+    list [dict get $p name] [dict get $p ports] [dict get $p ring net]
+} -result {dm_ring_n_plain_nfet_netS {S G D} S}
+
+test ring-wrap-pins-on-grid {the wrapped cell's pins land on track crossings of the ring cell} -body {
+    set p [dm::ring::wrap {-cell dm_plain_pfet -polarity p -net S}]
+    set T $::dm::grid::track
+    lmap pin [dict get $p pins] {expr {[lindex $pin 1] % $T == 0 && [lindex $pin 2] % $T == 0}}
+} -result {1 1 1}
+
+# Bad input: each refusal names the argument.
+foreach {tname script words} {
+    cascode-no-vb {dm::cascode::plan {-polarity n -ratio 2:8 -order cc -dummies 1}} {*-vb is required*}
+    cascode-vb-not-whole {dm::cascode::plan {-polarity n -ratio 2:8 -vb 1/4.5 -order cc -dummies 1}} {*-vb '1/4.5'*whole series units*}
+    cascode-vb-series-zero {dm::cascode::plan {-polarity n -ratio 2:8 -vb 1/0 -order cc -dummies 1}} {*-vb '1/0'*}
+    cascode-vb-no-series {dm::cascode::plan {-polarity n -ratio 2:8 -vb 1 -order cc -dummies 1}} {*-vb '1'*}
+    cascode-vb-twice {dm::cascode::plan {-polarity n -ratio 2:8 -vb 1/4 -vb 1/5 -order cc -dummies 1}} {*-vb is given twice*}
+    cascode-unknown-option {dm::cascode::plan {-polarity n -ratio 2:8 -vb 1/4 -order cc -dummies 1 -fold 2}} {*unknown option*-fold*}
+    cascode-series-branch {dm::cascode::plan {-polarity n -ratio 2:1/4 -vb 1/4 -order cc -dummies 1}} {*a branch is parallel units only*}
+    mirror-series-zero {dm::mirror::plan {-polarity n -ratio 4:1/0 -order cc -dummies 1}} {*-ratio*}
+    mirror-no-polarity {dm::mirror::plan {-ratio 2:8 -order cc -dummies 1}} {*-polarity is required*}
+    ring-net-not-port {dm::ring::wrap {-cell dm_plain_nfet -polarity n -net VSS}} {*-net 'VSS': the ring net must be a port of dm_plain_nfet*}
+    ring-unknown-cell {dm::ring::wrap {-cell dm_nothing -polarity n -net S}} {*-cell: no leaf cell 'dm_nothing.mag'*}
+    ring-bad-polarity {dm::ring::wrap {-cell dm_plain_nfet -polarity x -net S}} {*-polarity 'x'*}
+    ring-unknown-option {dm::ring::wrap {-cell dm_plain_nfet -polarity n -net S -halo 3}} {*unknown option '-halo'*}
+    ring-cell-without-bbox {dm::ring::wrap {-cell dm_nunit -polarity n -net S}} {*no FIXED_BBOX property*}
+    pair-bad-side {dm::pair::plan {-a x -b y -side left}} {*-side 'left'*}
+    pair-missing-b {dm::pair::plan {-a x -side right}} {*-b is required*}
+} {
+    test refuses-$tname "bad input ($tname) is refused, naming the argument" -body $script \
+        -returnCodes error -match glob -result $words
+}
+
+test ring-cell-without-ports {a wrapped cell without a port label on metal2 is refused} -setup {
+    set dir [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] dm-primtest-[pid]]
+    file mkdir $dir
+    set f [open [file join $dir dm_noport.mag] w]
+    puts $f "magic\ntech sky130A\nmagscale 1 2\n<< labels >>\nrlabel metal1 0 0 56 56 0 A\nport 1 nsew\n<< properties >>\nstring FIXED_BBOX 0 0 920 920\n<< end >>"
+    close $f
+    set keep $dm::build::leafdir
+    set dm::build::leafdir $dir
+} -body {
+    dm::ring::wrap {-cell dm_noport -polarity n -net A}
+} -cleanup {
+    set dm::build::leafdir $keep
+    file delete -force $dir
+} -returnCodes error -match glob -result {*no port label on metal2*}
+
+cleanupTests
