@@ -1,0 +1,847 @@
+#!/usr/bin/env python3
+"""checks/layout.py: the five layout invariants of a generated cell (architecture section 7), measured with klayout.db.
+
+Usage: $PYTHON_EXE checks/layout.py CELL.gds [MORE.gds ...] [--lyp FILE] [--grid FILE]
+
+What it measures, from the layout's layers alone (never instance names, views/, .sym files or the generator's intent):
+  1. Layers: the numbers come from the kit's KLayout layer file at run time,
+     $PDK_ROOT/sky130A/libs.tech/klayout/tech/sky130A.lyp (entries "NAME - L/D"); this file names layers only.
+  2. Devices: klayout.db LayoutToNetlist extracts MOS4 units (gate = poly & diff; n-type where nsdm outside the
+     n-well, bulk the p-substrate; p-type where psdm in the n-well, bulk the n-well; thick oxide where hvi) and
+     resistor units (body = poly & poly_res, poly cut at the body). Nets run diff/tap-licon1-li1-mcon-met1-via-met2;
+     poly-licon1-li1; an n-tap in the n-well joins the well; a p-tap joins the substrate. Pin labels are met2.label
+     texts over met2.pin shapes.
+  3. Partner rule (the one of lib/pattern.tcl): parallel and series units merge into devices; dummies (every terminal
+     on one rail or ring net) are no device; partners share a gate net, or are a differential pair, or are the
+     resistors of one array.
+  4. Invariants; each prints its measured value on one line and a verdict line "PASS <invariant>" or
+     "FAIL <invariant>: <reason>". A check that cannot decide fails.
+     4.1 centroid: each device's gate-area centroid (resistor: body-area centroid); fails when two partners differ
+         by more than one grid step (tech/grid.tcl grid_um, 0.005 um) in x or in y. Prints the largest offset, nm.
+     4.2 dummies: rows are units (dummies included) whose gate or body y-spans overlap; fails when either end of a
+         row has fewer dummies than the cell name's _dN field asks, or when the name has no single _dN (N >= 1).
+     4.3 orientation: the current direction across each gate's source/drain edges (resistor: across its body's
+         terminal edges), degrees, 0 = current in x; fails when MOS gates, or resistor bodies, differ.
+     4.4 ring: the tap, and the li1 and met1 polygons over it, are each one polygon with one hole that encloses
+         every unit; the tap's net reaches a pin label.
+     4.5 pin_grid: each met2.pin shape's centre, from the prBoundary's lower-left corner, is less than one grid step
+         from a track crossing (tech/grid.tcl track / units_per_um, 0.46 um), and the shape lies inside the boundary.
+  5. The last line per cell is "layout: CELL PASS" or "layout: CELL FAIL (<invariants>)". A run-level error
+     (missing or unreadable GDS, no or several top cells, no devices, no prBoundary, a layer missing from the .lyp,
+     a pin label with no pin shape) prints "ERROR <reason>" and "layout: CELL FAIL (error)".
+Exit status: 0 when every cell passes every invariant; 1 otherwise.
+"""
+
+import argparse
+import math
+import os
+import re
+import sys
+import xml.etree.ElementTree as ET
+from fractions import Fraction
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+GRID_TCL = os.path.join(ROOT, "tech", "grid.tcl")
+LYP_REL = os.path.join("sky130A", "libs.tech", "klayout", "tech", "sky130A.lyp")
+PDK_ROOT_DEFAULT = "/opt/pdk"  # the Makefile's default PDK_ROOT
+
+INVARIANTS = ("centroid", "dummies", "orientation", "ring", "pin_grid")
+
+# The layers the checker needs: its own key -> the layer's name in the kit's .lyp (names only, no numbers).
+LAYER_NAMES = {
+    "diff": "diff.drawing",
+    "tap": "tap.drawing",
+    "nwell": "nwell.drawing",
+    "poly": "poly.drawing",
+    "licon": "licon1.drawing",
+    "li1": "li1.drawing",
+    "mcon": "mcon.drawing",
+    "met1": "met1.drawing",
+    "via": "via.drawing",
+    "met2": "met2.drawing",
+    "met2_pin": "met2.pin",
+    "met2_label": "met2.label",
+    "boundary": "prBoundary.boundary",
+    "psdm": "psdm.drawing",
+    "nsdm": "nsdm.drawing",
+    "hvi": "hvi.drawing",
+    "poly_res": "poly.res",
+    "rpm": "rpm.drawing",
+    "urpm": "urpm",
+}
+
+
+class CheckError(Exception):
+    """A run-level error: the cell cannot be checked at all."""
+
+
+# ---------------------------------------------------------------- inputs: layer file and grid
+
+
+def lyp_path():
+    """The kit's KLayout layer file under $PDK_ROOT (default /opt/pdk, as in the Makefile)."""
+    return os.path.join(os.environ.get("PDK_ROOT") or PDK_ROOT_DEFAULT, LYP_REL)
+
+
+def read_lyp(path):
+    """Every named entry of a KLayout .lyp file: name -> set of (layer, datatype). Refuses an unreadable file."""
+    try:
+        tree = ET.parse(path)
+    except (OSError, ET.ParseError) as e:
+        raise CheckError(f"layer file {path}: cannot read: {e}")
+    table = {}
+    for props in tree.iter("properties"):
+        name_el = props.find("name")
+        if name_el is None or not (name_el.text or "").strip():
+            continue
+        m = re.fullmatch(r"\s*(\S+)\s+-\s+(\d+)/(\d+)\s*", name_el.text)
+        if not m:
+            continue
+        name, num = m.group(1), (int(m.group(2)), int(m.group(3)))
+        src_el = props.find("source")
+        if src_el is not None and src_el.text:
+            s = re.fullmatch(r"\s*(\d+)/(\d+)(@\d+)?\s*", src_el.text)
+            if s and (int(s.group(1)), int(s.group(2))) != num:
+                raise CheckError(f"layer file {path}: entry '{name_el.text.strip()}' has source {src_el.text.strip()}")
+        table.setdefault(name, set()).add(num)
+    if not table:
+        raise CheckError(f"layer file {path}: no entry of the form 'NAME - L/D'")
+    return table
+
+
+def layer_numbers(path):
+    """The checker's layers -> (layer, datatype), looked up by name in the .lyp; a missing name is an error."""
+    table = read_lyp(path)
+    missing = [n for n in LAYER_NAMES.values() if n not in table]
+    if missing:
+        raise CheckError(f"layer file {path}: no entry named {', '.join(missing)}")
+    twice = [n for n in LAYER_NAMES.values() if len(table[n]) > 1]
+    if twice:
+        raise CheckError(f"layer file {path}: name(s) {', '.join(twice)} stand for more than one layer")
+    return {k: next(iter(table[n])) for k, n in LAYER_NAMES.items()}
+
+
+def read_grid(path=GRID_TCL):
+    """The grid numbers of tech/grid.tcl ('variable NAME VALUE' lines): grid step and track pitch in um."""
+    try:
+        with open(path, encoding="utf-8") as f:
+            text = f.read()
+    except OSError as e:
+        raise CheckError(f"grid file {path}: cannot read: {e}")
+    values = {}
+    for line in text.splitlines():
+        m = re.match(r"\s*variable\s+(\w+)\s+([^\s;]+)", line)
+        if m:
+            if m.group(1) in values:
+                raise CheckError(f"grid file {path}: variable {m.group(1)} is set twice")
+            values[m.group(1)] = m.group(2)
+    out = {}
+    for key in ("grid_um", "units_per_um", "track"):
+        if key not in values:
+            raise CheckError(f"grid file {path}: no 'variable {key}' line")
+        try:
+            out[key] = Fraction(values[key])
+        except ValueError:
+            raise CheckError(f"grid file {path}: variable {key} '{values[key]}' is not a number")
+        if out[key] <= 0:
+            raise CheckError(f"grid file {path}: variable {key} '{values[key]}' is not positive")
+    if out["grid_um"] * out["units_per_um"] != 1:
+        raise CheckError(f"grid file {path}: grid_um {values['grid_um']} is not 1/units_per_um {values['units_per_um']}")
+    return {"grid_um": out["grid_um"], "track_um": out["track"] / out["units_per_um"], "track_units": out["track"]}
+
+
+# ---------------------------------------------------------------- small helpers
+
+
+def plural(n, word, many=None):
+    """'1 unit', '2 units'."""
+    return f"{n} {word if n == 1 else (many or word + 's')}"
+
+
+def fmt(value):
+    """A Fraction as a short decimal (at most 3 places)."""
+    v = float(value)
+    if value == int(value):
+        return str(int(value))
+    return f"{v:.3f}".rstrip("0").rstrip(".")
+
+
+def poly_area_centroid(poly):
+    """Exact area and area-weighted centroid sums of a polygon with holes (dbu): (A, Sx, Sy), centroid = S/A."""
+    a_tot = sx_tot = sy_tot = Fraction(0)
+    contours = [list(poly.each_point_hull())] + [list(poly.each_point_hole(i)) for i in range(poly.holes())]
+    for k, pts in enumerate(contours):
+        a = sx = sy = 0
+        n = len(pts)
+        for i in range(n):
+            x0, y0 = pts[i].x, pts[i].y
+            x1, y1 = pts[(i + 1) % n].x, pts[(i + 1) % n].y
+            c = x0 * y1 - x1 * y0
+            a += c
+            sx += (x0 + x1) * c
+            sy += (y0 + y1) * c
+        # hull and holes are signed opposite; take magnitudes and subtract holes
+        sign = 1 if a > 0 else -1
+        a, sx, sy = sign * a, sign * sx, sign * sy
+        if k == 0:
+            a_tot += Fraction(a, 2)
+            sx_tot += Fraction(sx, 6)
+            sy_tot += Fraction(sy, 6)
+        else:
+            a_tot -= Fraction(a, 2)
+            sx_tot -= Fraction(sx, 6)
+            sy_tot -= Fraction(sy, 6)
+    return a_tot, sx_tot, sy_tot
+
+
+def region_centroid(polys):
+    """Area-weighted centroid (Fractions, dbu) of a list of polygons."""
+    a = sx = sy = Fraction(0)
+    for p in polys:
+        pa, px, py = poly_area_centroid(p)
+        a, sx, sy = a + pa, sx + px, sy + py
+    if a == 0:
+        return None
+    return sx / a, sy / a
+
+
+def inner_point(db, poly):
+    """A point inside a polygon: the vertex mean of its first convex piece."""
+    pieces = poly.decompose_convex() if hasattr(poly, "decompose_convex") else poly.decompose_trapezoids()
+    piece = pieces[0]
+    pts = list(piece.each_point())
+    return db.Point(round(sum(p.x for p in pts) / len(pts)), round(sum(p.y for p in pts) / len(pts)))
+
+
+def edge_angle(e):
+    """Current direction across an edge, degrees in [0, 180): 0 = current in x (the edge runs in y)."""
+    a = math.degrees(math.atan2(e.p2.y - e.p1.y, e.p2.x - e.p1.x)) + 90.0
+    a = round(a % 180.0, 3)
+    return 0.0 if a == 180.0 else a
+
+
+# ---------------------------------------------------------------- units and nets
+
+
+class Unit:
+    """One extracted device unit: a MOS gate or a resistor body."""
+
+    def __init__(self, kind, dtype, terms, polys):
+        self.kind = kind          # "mos" or "res"
+        self.dtype = dtype        # device class name, e.g. nfet_g5v0d10v5
+        self.terms = terms        # terminal -> net id (mos: S G D B; res: A B)
+        self.polys = polys        # gate or body polygons (dbu)
+        self.dummy = False
+        self.box = None
+        self.centroid = region_centroid(polys)
+        area = Fraction(0)
+        for p in polys:
+            area += poly_area_centroid(p)[0]
+        self.area = area
+
+    def ends(self):
+        return (self.terms["S"], self.terms["D"]) if self.kind == "mos" else (self.terms["A"], self.terms["B"])
+
+    def gate(self):
+        return self.terms["G"] if self.kind == "mos" else None
+
+
+class Device:
+    """Units merged by the partner rule (parallel and series)."""
+
+    def __init__(self, units, ends):
+        self.units = units
+        self.kind = units[0].kind
+        self.dtype = units[0].dtype
+        self.gate = units[0].gate()
+        self.ends = tuple(sorted(ends))
+        a = sx = sy = Fraction(0)
+        for u in units:
+            a += u.area
+            sx += u.area * u.centroid[0]
+            sy += u.area * u.centroid[1]
+        self.centroid = (sx / a, sy / a)
+
+
+def read_gds(db, path):
+    """The layout of one GDS file and its single top cell, flattened; refuses a missing or unreadable file."""
+    if not os.path.isfile(path):
+        raise CheckError(f"{path}: no such file")
+    if not os.access(path, os.R_OK):
+        raise CheckError(f"{path}: not readable")
+    ly = db.Layout()
+    try:
+        ly.read(path)
+    except Exception as e:  # klayout raises RuntimeError for a file it cannot parse
+        raise CheckError(f"{path}: unreadable GDS: {str(e).splitlines()[0] if str(e) else type(e).__name__}")
+    tops = ly.top_cells()
+    if len(tops) != 1:
+        raise CheckError(f"{path}: {len(tops)} top cells ({', '.join(c.name for c in tops) or 'none'}); one is needed")
+    top = tops[0]
+    top.flatten(-1, True)
+    return ly, top
+
+
+def boundary_box(top, li, name):
+    """The one prBoundary rectangle of the cell."""
+    shapes = [s for s in top.shapes(li).each() if s.is_box() or s.is_polygon() or s.is_path()]
+    if not shapes:
+        raise CheckError(f"{name}: no prBoundary shape")
+    if len(shapes) > 1:
+        raise CheckError(f"{name}: {len(shapes)} prBoundary shapes; one is needed")
+    poly = shapes[0].polygon
+    if not poly.is_box():
+        raise CheckError(f"{name}: the prBoundary shape is not a rectangle")
+    return poly.bbox()
+
+
+def refuse_leftover(name, dbu, region, what):
+    """Refuse a region that no device or tap class takes: the checker cannot decide what it is."""
+    if not region.is_empty():
+        c = region.bbox().center()
+        raise CheckError(f"{name}: {what} near ({fmt(c.x * dbu)}, {fmt(c.y * dbu)}) um: cannot decide")
+
+
+def derive(db, top, name, dbu, R):
+    """Derived regions: gates, source/drain diffusion, taps, substrate, poly conductor and resistor bodies."""
+    nwell = R["nwell"]
+    gate = R["poly"] & R["diff"]
+    sdiff = R["diff"] - R["poly"]
+    X = {}
+    X["ngate"] = (gate & R["nsdm"]) - nwell - R["psdm"]
+    X["pgate"] = (gate & R["psdm"] & nwell) - R["nsdm"]
+    refuse_leftover(name, dbu, gate - X["ngate"] - X["pgate"],
+                    "a gate neither n-type (nsdm outside the n-well) nor p-type (psdm in the n-well)")
+    X["nsd"] = (sdiff & R["nsdm"]) - nwell - R["psdm"]
+    X["psd"] = (sdiff & R["psdm"] & nwell) - R["nsdm"]
+    refuse_leftover(name, dbu, sdiff - X["nsd"] - X["psd"], "diffusion neither n+ outside the n-well nor p+ in it")
+    X["ptap"] = (R["tap"] & R["psdm"]) - nwell - R["nsdm"]
+    X["ntap"] = (R["tap"] & R["nsdm"] & nwell) - R["psdm"]
+    refuse_leftover(name, dbu, R["tap"] - X["ptap"] - X["ntap"],
+                    "tap neither a p-tap (psdm outside the n-well) nor an n-tap (nsdm in the n-well)")
+    X["psub"] = db.Region(top.bbox().enlarged(1000, 1000)) - nwell
+    X["polyc"] = R["poly"] - R["poly_res"]
+    body = R["poly"] & R["poly_res"]
+    for pol in ("n", "p"):
+        g = X[pol + "gate"].merged()
+        if g.overlapping(R["hvi"]).count() != g.inside(R["hvi"]).count():
+            raise CheckError(f"{name}: a {pol}-type gate lies partly under hvi: cannot decide its oxide")
+        X[pol + "g_hv"], X[pol + "g_lv"] = g.inside(R["hvi"]), g.outside(R["hvi"])
+    X["b_x"] = body.overlapping(R["urpm"]).outside(R["rpm"])
+    X["b_h"] = body.overlapping(R["rpm"]).outside(R["urpm"])
+    X["b_o"] = body - X["b_x"] - X["b_h"]
+    return X
+
+
+def extract(db, ly, top, name, dbu, idx):
+    """LayoutToNetlist of the cell: MOS4 and resistor units, nets traced from diffusion and poly to met2 pins."""
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(ly, top, []))
+    R = {}
+    for key in idx:
+        R[key] = l2n.make_text_layer(idx[key], key) if key == "met2_label" else l2n.make_layer(idx[key], key)
+    X = derive(db, top, name, dbu, R)
+    for k, r in X.items():
+        l2n.register(r, k)
+    mos = [("nfet_g5v0d10v5", X["ng_hv"], X["nsd"], X["psub"]), ("nfet_01v8", X["ng_lv"], X["nsd"], X["psub"]),
+           ("pfet_g5v0d10v5", X["pg_hv"], X["psd"], R["nwell"]), ("pfet_01v8", X["pg_lv"], X["psd"], R["nwell"])]
+    for cname, g, sd, bulk in mos:
+        if not g.is_empty():
+            l2n.extract_devices(db.DeviceExtractorMOS4Transistor(cname), {"SD": sd, "G": g, "P": X["polyc"], "W": bulk})
+    res = [("res_xhigh_po", X["b_x"]), ("res_high_po", X["b_h"]), ("res_generic_po", X["b_o"])]
+    for cname, b in res:
+        if not b.is_empty():
+            # sheet resistance 1 ohm per square: the checks use geometry and nets, never the value
+            l2n.extract_devices(db.DeviceExtractorResistor(cname, 1.0), {"R": b, "C": X["polyc"]})
+    L = dict(R, **X)
+    for a, b in [("nsd", "licon"), ("psd", "licon"), ("ptap", "licon"), ("ntap", "licon"), ("polyc", "licon"),
+                 ("licon", "li1"), ("li1", "mcon"), ("mcon", "met1"), ("met1", "via"), ("via", "met2"),
+                 ("met2", "met2_pin"), ("met2_pin", "met2_label"), ("ntap", "nwell")]:
+        l2n.connect(L[a], L[b])
+    for k in ("licon", "li1", "mcon", "met1", "via", "met2", "met2_pin", "nwell", "nsd", "psd", "ptap", "ntap",
+              "psub", "polyc"):
+        l2n.connect(L[k])
+    l2n.connect_global(X["ptap"], "SUBSTRATE")
+    l2n.connect_global(X["psub"], "SUBSTRATE")
+    l2n.extract_netlist()
+    errors = [e.to_s() for e in l2n.each_log_entry() if e.severity == db.LogEntryData.Error]
+    if errors:
+        raise CheckError(f"{name}: klayout.db extraction reports {plural(len(errors), 'error')}: {errors[0]}")
+    if l2n.netlist().top_circuit() is None:
+        raise CheckError(f"{name}: extraction gave no circuit")
+    return l2n, L, mos, res
+
+
+def pin_labels(db, top, li_pin, li_label, name, dbu, l2n, pin_layer):
+    """Pin shapes, labels (text, point) and label names per net; refuses a label with no met2.pin shape under it."""
+    pins = list(db.Region(top.begin_shapes_rec(li_pin)).merged().each())
+    labels, by_net = [], {}
+    for it in top.begin_shapes_rec(li_label):
+        sh = it.shape()
+        if not sh.is_text():
+            continue
+        t = sh.text.transformed(it.trans())
+        pt = db.Point(t.trans.disp.x, t.trans.disp.y)
+        if not any(q.inside(pt) for q in pins):
+            raise CheckError(f"{name}: pin label '{t.string}' at ({fmt(pt.x * dbu)}, {fmt(pt.y * dbu)}) um has no "
+                             f"met2.pin shape under it")
+        net = l2n.probe_net(pin_layer, pt)
+        if net is None:
+            raise CheckError(f"{name}: pin label '{t.string}': no net found under it")
+        by_net.setdefault(net.cluster_id, set()).add(t.string)
+        labels.append((t.string, pt))
+    return pins, labels, by_net
+
+
+def terminal_region(db, l2n, d, dc, tname):
+    """The geometry of one device terminal as a flat region."""
+    reg = db.Region()
+    for r in l2n.shapes_of_terminal(d.terminal_ref(dc.terminal_id(tname))).values():
+        reg += db.Region(list(r.each()))
+    return reg
+
+
+def collect_units(db, l2n, mos, res, name, net_id):
+    """Every extracted unit. A MOS unit's gate polygons are the gate-region polygons under its G terminal shape;
+    a resistor unit's body is the one body polygon that touches both its A and its B terminal shapes."""
+    gate_polys = {cname: list(g.merged().each()) for cname, g, _, _ in mos}
+    body_polys = {cname: list(b.merged().each()) for cname, b in res}
+    units = []
+    for d in l2n.netlist().top_circuit().each_device():
+        dc = d.device_class()
+        terms = {td.name: net_id(d.net_for_terminal(td.id())) for td in dc.terminal_definitions()}
+        if dc.name in body_polys:
+            ra, rb = terminal_region(db, l2n, d, dc, "A"), terminal_region(db, l2n, d, dc, "B")
+            polys = [p for p in body_polys[dc.name]
+                     if not (db.Region(p).sized(1) & ra).is_empty() and not (db.Region(p).sized(1) & rb).is_empty()]
+            if len(polys) != 1:
+                raise CheckError(f"{name}: a {dc.name} unit touches {len(polys)} resistor bodies at both ends: "
+                                 f"cannot decide its body")
+            u = Unit("res", dc.name, terms, polys)
+        else:
+            rg = terminal_region(db, l2n, d, dc, "G")
+            u = Unit("mos", dc.name, terms, [p for p in gate_polys[dc.name] if not (db.Region(p) & rg).is_empty()])
+        if not u.polys or u.centroid is None:
+            raise CheckError(f"{name}: a {u.dtype} unit has no gate or body geometry: cannot decide")
+        u.box = db.Box()
+        for p in u.polys:
+            u.box += p.bbox()
+        units.append(u)
+    if not units:
+        raise CheckError(f"{name}: no devices (no MOS gate and no resistor body)")
+    return units
+
+
+def ring_nets_of(db, l2n, L, net_id):
+    """The tap polygons and the set of nets they are on."""
+    taps = list((L["ptap"] + L["ntap"]).merged().each())
+    nets = set()
+    for p in taps:
+        layer = L["ptap"] if not (db.Region(p) & L["ptap"]).is_empty() else L["ntap"]
+        net = l2n.probe_net(layer, inner_point(db, p))
+        if net is not None:
+            nets.add(net_id(net))
+    return taps, nets
+
+
+def analyse(path, layers, grid):
+    """Read, extract and check one GDS; returns (cell name, output lines, {invariant: passed})."""
+    import klayout.db as db
+
+    ly, top = read_gds(db, path)
+    name = top.name
+    dbu = Fraction(str(ly.dbu))
+    step = grid["grid_um"] / dbu          # one grid step in dbu
+    track = grid["track_um"] / dbu        # track pitch in dbu
+    if step.denominator != 1 or track.denominator != 1:
+        raise CheckError(f"{path}: database unit {ly.dbu} um does not divide the grid step or the track")
+    idx = {}
+    for key, (ln, dt) in layers.items():
+        li = ly.find_layer(ln, dt)
+        idx[key] = li if li is not None else ly.layer(ln, dt)
+    bbox = boundary_box(top, idx["boundary"], name)
+    l2n, L, mos, res = extract(db, ly, top, name, dbu, idx)
+    pins, labels, labels_by_net = pin_labels(db, top, idx["met2_pin"], idx["met2_label"], name, dbu, l2n,
+                                             L["met2_pin"])
+    names = {}
+
+    def net_id(net):
+        """A net's cluster id; its display name is its pin labels, else klayout.db's name."""
+        if net is None:
+            return None
+        cid = net.cluster_id
+        if cid not in names:
+            lab = labels_by_net.get(cid)
+            names[cid] = ",".join(sorted(lab)) if lab else f"${net.expanded_name().lstrip('$')}"
+        return cid
+
+    units = collect_units(db, l2n, mos, res, name, net_id)
+    taps, ring_nets = ring_nets_of(db, l2n, L, net_id)
+    pinned = set(labels_by_net)
+    # partner rule 2, dummies: every terminal on one net that reaches a pin (a rail) or is the ring net
+    for u in units:
+        nets = set(u.terms.values())
+        u.dummy = len(nets) == 1 and None not in nets and (nets <= pinned or nets <= ring_nets)
+    active = [u for u in units if not u.dummy]
+    if not active:
+        raise CheckError(f"{name}: no devices: all {len(units)} units are dummies")
+    devices = merge_units(active, pinned)
+    n_mos = sum(1 for u in units if u.kind == "mos")
+    lines = [f"cell: {name} from {path}",
+             f"devices: {plural(len(units), 'unit')} ({plural(n_mos, 'MOS gate')}, "
+             f"{plural(len(units) - n_mos, 'resistor body', 'resistor bodies')}), "
+             f"{plural(len(units) - len(active), 'dummy', 'dummies')}, {plural(len(devices), 'device')}"]
+    ctx = dict(db=db, name=name, dbu=dbu, nm=Fraction(1, 1000) / dbu, step=step, track=track, bbox=bbox,
+               units=units, devices=devices, names=names, pinned=pinned, labels_by_net=labels_by_net,
+               labels=labels, pins=pins, L=L, ring_nets=ring_nets, taps=taps)
+    results = {}
+    for inv in INVARIANTS:
+        ok, measured, reason = CHECKS[inv](ctx)
+        lines.append(f"{inv}: {measured}")
+        lines.append(f"PASS {inv}" if ok else f"FAIL {inv}: {reason}")
+        results[inv] = ok
+    return name, lines, results
+
+
+def merge_units(active, pinned):
+    """Partner rule 1: series chains through inner nets, then parallel strings, into devices."""
+    # inner nets: reach no pin, touch exactly two channel ends of two units of one type and one gate net,
+    # and are no unit's gate or bulk
+    touches = {}
+    other_use = set()
+    for i, u in enumerate(active):
+        for n in u.ends():
+            touches.setdefault(n, []).append(i)
+        if u.kind == "mos":
+            other_use.add(u.terms["G"])
+            other_use.add(u.terms["B"])
+    parent = list(range(len(active)))
+
+    def find(i):
+        while parent[i] != i:
+            parent[i] = parent[parent[i]]
+            i = parent[i]
+        return i
+
+    inner = set()
+    for n, idxs in touches.items():
+        if n in pinned or n in other_use or n is None or len(idxs) != 2 or idxs[0] == idxs[1]:
+            continue
+        a, b = active[idxs[0]], active[idxs[1]]
+        if a.kind != b.kind or a.dtype != b.dtype or a.gate() != b.gate():
+            continue
+        if a.kind == "mos" and a.terms["B"] != b.terms["B"]:
+            continue
+        inner.add(n)
+        parent[find(idxs[0])] = find(idxs[1])
+    chains = {}
+    for i in range(len(active)):
+        chains.setdefault(find(i), []).append(active[i])
+    strings = []
+    for members in chains.values():
+        ends = [n for u in members for n in u.ends() if n not in inner]
+        strings.append((members, ends))
+    # parallel: strings of one type with the same gate, bulk and (unordered) end nets
+    groups = {}
+    for members, ends in strings:
+        u = members[0]
+        key = (u.kind, u.dtype, u.gate(), u.terms.get("B"), tuple(sorted(ends, key=str)))
+        groups.setdefault(key, []).append((members, ends))
+    devices = []
+    for key, items in groups.items():
+        members = [m for ms, _ in items for m in ms]
+        devices.append(Device(members, list(key[4])))
+    devices.sort(key=lambda d: (d.kind, d.dtype, str(d.gate), d.ends, d.centroid))
+    return devices
+
+
+def describe(dev, names):
+    """A device by its type, nets and unit count, e.g. 'nfet_g5v0d10v5 g=D0 sd=D1/S (2 units)'."""
+    ends = "/".join(sorted(names.get(n, "?") for n in dev.ends))
+    g = f" g={names.get(dev.gate, '?')}" if dev.kind == "mos" else ""
+    term = "sd" if dev.kind == "mos" else "ab"
+    return f"{dev.dtype}{g} {term}={ends} ({plural(len(dev.units), 'unit')})"
+
+
+def partner_groups(devices):
+    """Partner rule 3: shared gate net; differential pair; all resistors of one type (one array)."""
+    groups = []
+    by_gate = {}
+    for d in devices:
+        if d.kind == "mos":
+            by_gate.setdefault((d.dtype, d.gate), []).append(d)
+    for key, ds in by_gate.items():
+        if len(ds) >= 2:
+            groups.append(("gate", ds))
+    single = [d for d in devices if d.kind == "mos" and len(by_gate[(d.dtype, d.gate)]) == 1]
+    by_src = {}
+    for d in single:
+        for n in set(d.ends):
+            by_src.setdefault((d.dtype, n), []).append(d)
+    for key, ds in by_src.items():
+        if len(ds) >= 2:
+            groups.append(("pair", ds))
+    by_res = {}
+    for d in devices:
+        if d.kind == "res":
+            by_res.setdefault(d.dtype, []).append(d)
+    for key, ds in by_res.items():
+        if len(ds) >= 2:
+            groups.append(("array", ds))
+    return groups
+
+
+# ---------------------------------------------------------------- the five invariants
+
+
+def check_centroid(c):
+    groups = partner_groups(c["devices"])
+    if not groups:
+        return False, "no partner devices", "cannot decide: no two devices are partners by the rule"
+    worst = None
+    for kind, ds in groups:
+        for i in range(len(ds)):
+            for j in range(i + 1, len(ds)):
+                a, b = ds[i], ds[j]
+                dx = abs(a.centroid[0] - b.centroid[0])
+                dy = abs(a.centroid[1] - b.centroid[1])
+                off = max(dx, dy)
+                if worst is None or off > worst[0]:
+                    worst = (off, dx, dy, a, b)
+    off, dx, dy, a, b = worst
+    nm = c["nm"]
+    n_groups = len(groups)
+    n_dev = sum(len(ds) for _, ds in groups)
+    measured = (f"largest partner offset {fmt(off / nm)} nm (x {fmt(dx / nm)} nm, y {fmt(dy / nm)} nm) between "
+                f"{describe(a, c['names'])} and {describe(b, c['names'])}; "
+                f"{plural(n_groups, 'partner group')} of {plural(n_dev, 'device')}")
+    if off > c["step"]:
+        return False, measured, f"offset {fmt(off / nm)} nm > one grid step {fmt(c['step'] / nm)} nm"
+    return True, measured, ""
+
+
+def cell_dummies(name):
+    """The requested dummy count from the cell name's _dN field, or None."""
+    found = re.findall(r"(?:^|_)d(\d+)(?=_|$)", name)
+    if len(found) != 1:
+        return None
+    n = int(found[0])
+    return n if n >= 1 else None
+
+
+def rows_of(units):
+    """Rows of units: groups whose gate (or body) y-spans overlap, bottom first; each row sorted by x."""
+    order = sorted(units, key=lambda u: (u.box.bottom, u.box.top))
+    rows = []
+    top = None
+    for u in order:
+        if rows and u.box.bottom < top:
+            rows[-1].append(u)
+            top = max(top, u.box.top)
+        else:
+            rows.append([u])
+            top = u.box.top
+    return [sorted(r, key=lambda u: (u.box.left + u.box.right, u.box.bottom)) for r in rows]
+
+
+def check_dummies(c):
+    asked = cell_dummies(c["name"])
+    rows = rows_of(c["units"])
+    parts = []
+    short = []
+    for k, row in enumerate(rows):
+        left = 0
+        while left < len(row) and row[left].dummy:
+            left += 1
+        right = 0
+        while right < len(row) and row[len(row) - 1 - right].dummy:
+            right += 1
+        y0 = min(u.box.bottom for u in row) * c["dbu"]
+        y1 = max(u.box.top for u in row) * c["dbu"]
+        parts.append(f"row {k} (y {fmt(y0)} to {fmt(y1)} um, {plural(len(row), 'unit')}): left {left}, right {right}")
+        if asked is not None:
+            if left < asked:
+                short.append(f"row {k} left end {left}")
+            if right < asked:
+                short.append(f"row {k} right end {right}")
+    head = f"asked {asked if asked is not None else '?'} per end; "
+    measured = head + "; ".join(parts)
+    if asked is None:
+        return False, measured, f"cannot decide: cell name '{c['name']}' has no single _dN field (N >= 1)"
+    if short:
+        return False, measured, f"fewer than {asked} dummies at " + ", ".join(short)
+    return True, measured, ""
+
+
+def check_orientation(c):
+    db = c["db"]
+    sd = c["L"]["nsd"] + c["L"]["psd"]
+    sd_edges = sd.merged().edges()
+    polyc_edges = c["L"]["polyc"].merged().edges()
+    found = {}
+    undecided = 0
+    for u in c["units"]:
+        ref = sd_edges if u.kind == "mos" else polyc_edges
+        e = db.Region(u.polys).merged().edges() & ref
+        angles = set(edge_angle(x) for x in e.each() if x.length() > 0)
+        if not angles:
+            undecided += 1
+        key = (u.kind, tuple(sorted(angles)))
+        found.setdefault(key, []).append(u)
+    parts = []
+    for kind in ("mos", "res"):
+        keys = sorted(k for k in found if k[0] == kind)
+        for k in keys:
+            what = "MOS channel" if kind == "mos" else "resistor body"
+            ang = "+".join(fmt(Fraction(a).limit_denominator(1000)) for a in k[1]) or "none"
+            n = len(found[k])
+            parts.append(f"{what} {ang} deg ({plural(n, 'gate') if kind == 'mos' else plural(n, 'body', 'bodies')})")
+    measured = "; ".join(parts)
+    if undecided:
+        return False, measured, f"cannot decide: {undecided} unit(s) have no source/drain or terminal edge"
+    for kind in ("mos", "res"):
+        keys = [k for k in found if k[0] == kind]
+        if len(keys) > 1 or any(len(k[1]) > 1 for k in keys):
+            return False, measured, f"{'gates' if kind == 'mos' else 'resistor bodies'} differ in direction"
+    return True, measured, ""
+
+
+def check_ring(c):
+    db = c["db"]
+    units_reg = db.Region()
+    for u in c["units"]:
+        units_reg += db.Region(u.polys)
+    tap_reg = (c["L"]["ptap"] + c["L"]["ntap"]).merged()
+    layers = [("tap", c["taps"])]
+    for key in ("li1", "met1"):
+        layers.append((key, list(c["L"][key].merged().overlapping(tap_reg).each())))
+    parts = []
+    bad = []
+    for key, polys in layers:
+        holes = [p.holes() for p in polys]
+        encl = ""
+        if len(polys) == 1 and holes[0] == 1:
+            hole = db.Region(db.Polygon(list(polys[0].each_point_hole(0))))
+            outside = units_reg - hole
+            n_out = sum(1 for u in c["units"] if not (db.Region(u.polys) - hole).is_empty())
+            encl = f", hole encloses {len(c['units']) - n_out} of {plural(len(c['units']), 'unit')}"
+            if not outside.is_empty():
+                bad.append(f"{key} hole leaves {n_out} unit(s) outside")
+        else:
+            bad.append(f"{key} is {plural(len(polys), 'polygon')} with {plural(sum(holes), 'hole')}, "
+                       f"not one loop with one hole")
+        parts.append(f"{key} {plural(len(polys), 'polygon')} {plural(sum(holes), 'hole')}{encl}")
+    ring_nets = sorted(c["ring_nets"])
+    rn = ",".join(c["names"].get(n, "?") for n in ring_nets) or "none"
+    pinned = [n for n in ring_nets if n in c["pinned"]]
+    parts.append(f"ring net {rn}" + (f" reaches pin {','.join(sorted(c['labels_by_net'][pinned[0]]))}"
+                                     if len(ring_nets) == 1 and pinned else " reaches no pin"))
+    if len(ring_nets) != 1:
+        bad.append(f"the tap is on {len(ring_nets)} nets")
+    elif not pinned:
+        bad.append("the ring net reaches no pin label")
+    measured = "; ".join(parts)
+    if bad:
+        return False, measured, "; ".join(bad)
+    return True, measured, ""
+
+
+def check_pin_grid(c):
+    db = c["db"]
+    pins = c["pins"]
+    if not pins:
+        return False, "no met2.pin shape", "cannot decide: the cell has no pin shape"
+    bbox = c["bbox"]
+    breg = db.Region(bbox)
+    track = c["track"]
+    nm = c["nm"]
+    worst = None
+    outside = []
+    for p in pins:
+        b = p.bbox()
+        cx = Fraction(b.left + b.right, 2) - bbox.left
+        cy = Fraction(b.bottom + b.top, 2) - bbox.bottom
+        ox = abs(cx - round(cx / track) * track)
+        oy = abs(cy - round(cy / track) * track)
+        off = max(ox, oy)
+        names = sorted(n for n, pt in c["labels"] if p.inside(pt)) or ["(unlabelled)"]
+        if worst is None or off > worst[0]:
+            worst = (off, ox, oy, ",".join(names), cx, cy)
+        if not (db.Region(p) - breg).is_empty():
+            outside.append(",".join(names))
+    off, ox, oy, pname, cx, cy = worst
+    measured = (f"{plural(len(pins), 'pin')}, largest offset {fmt(off / nm)} nm (x {fmt(ox / nm)} nm, y {fmt(oy / nm)} nm) at pin "
+                f"{pname} ({fmt(cx * c['dbu'])}, {fmt(cy * c['dbu'])}) um from the boundary's corner; track "
+                f"{fmt(track * c['dbu'])} um; {len(pins) - len(outside)} of {len(pins)} inside the boundary")
+    bad = []
+    if off >= c["step"]:
+        bad.append(f"pin {pname} is {fmt(off / nm)} nm off a track crossing (limit: under {fmt(c['step'] / nm)} nm)")
+    if outside:
+        bad.append(f"pin(s) {', '.join(outside)} outside the boundary")
+    if bad:
+        return False, measured, "; ".join(bad)
+    return True, measured, ""
+
+
+CHECKS = {"centroid": check_centroid, "dummies": check_dummies, "orientation": check_orientation,
+          "ring": check_ring, "pin_grid": check_pin_grid}
+
+
+# ---------------------------------------------------------------- main
+
+
+def run(paths, lyp=None, grid_file=None, out=sys.stdout):
+    """Check every GDS; print the report; return the exit status (0 all pass, 1 otherwise)."""
+    status = 0
+    lyp = lyp or lyp_path()
+    setup_error = None
+    try:
+        import klayout.db  # noqa: F401  (the extraction needs it; a missing module fails every cell)
+        layers = layer_numbers(lyp)
+        grid = read_grid(grid_file or GRID_TCL)
+    except ImportError as e:
+        setup_error = f"python {sys.executable}: no klayout.db module ({e})"
+    except CheckError as e:
+        setup_error = str(e)
+    for path in paths:
+        label = os.path.splitext(os.path.basename(path))[0] or path
+        if setup_error:
+            print(f"ERROR {setup_error}", file=out)
+            print(f"layout: {label} FAIL (error)", file=out)
+            status = 1
+            continue
+        try:
+            name, lines, results = analyse(path, layers, grid)
+        except CheckError as e:
+            print(f"ERROR {e}", file=out)
+            print(f"layout: {label} FAIL (error)", file=out)
+            status = 1
+            continue
+        except Exception as e:  # a crash is never a pass: report it as this cell's error
+            print(f"ERROR {path}: internal error {type(e).__name__}: {e}", file=out)
+            print(f"layout: {label} FAIL (error)", file=out)
+            status = 1
+            continue
+        print(f"layers: {lyp}; grid: {grid_file or GRID_TCL} (track {fmt(grid['track_um'])} um, "
+              f"grid step {fmt(grid['grid_um'])} um)", file=out)
+        for line in lines:
+            print(line, file=out)
+        failed = [k for k in INVARIANTS if not results[k]]
+        if failed:
+            status = 1
+            print(f"layout: {name} FAIL ({', '.join(failed)})", file=out)
+        else:
+            print(f"layout: {name} PASS", file=out)
+    return status
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description="Layout invariants of generated cells (architecture section 7).")
+    ap.add_argument("gds", nargs="+", help="GDS files, one top cell each")
+    ap.add_argument("--lyp", help="KLayout layer file (default: $PDK_ROOT/" + LYP_REL + ")")
+    ap.add_argument("--grid", help="grid file (default: tech/grid.tcl of this repository)")
+    a = ap.parse_args(argv)
+    return run(a.gds, a.lyp, a.grid)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,406 @@
+"""tests/test_layout.py: unittest cases for checks/layout.py, the five layout invariants (architecture section 7).
+
+Run from the repository root: $PYTHON_EXE tests/run_py.py (or $PYTHON_EXE -m unittest tests/test_layout.py).
+The fixtures are drawn at test time by tests/fixtures/draw.py into build/fixtures/ (no GDS is committed).
+Each checker run is a subprocess of this interpreter: $PYTHON_EXE checks/layout.py FILE.gds; its exit status and
+its printed lines are what the cases assert.
+Coordinates: fixture units are 11 tracks of 0.46 um = 5060 nm wide; the database unit is 1 nm.
+"""
+
+import importlib.util
+import glob
+import os
+import random
+import re
+import subprocess
+import sys
+import tempfile
+import unittest
+
+sys.dont_write_bytecode = True  # no __pycache__ in the source tree
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CHECKER = os.path.join(ROOT, "checks", "layout.py")
+FIXDIR = os.path.join(ROOT, "build", "fixtures")
+
+
+def _load(name, path):
+    spec = importlib.util.spec_from_file_location(name, path)
+    mod = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(mod)
+    return mod
+
+
+layout = _load("layout", CHECKER)
+draw = _load("fixtures_draw", os.path.join(ROOT, "tests", "fixtures", "draw.py"))
+
+_paths = {}
+_runs = {}
+
+
+def setUpModule():
+    _paths.update(draw.draw_all(FIXDIR))
+
+
+def check(*args):
+    """Run the checker; returns (exit status, stdout lines). Results of a single fixture are cached."""
+    key = tuple(args)
+    if key not in _runs:
+        p = subprocess.run([sys.executable, CHECKER, *args], cwd=ROOT, capture_output=True, text=True, timeout=120)
+        _runs[key] = (p.returncode, p.stdout.splitlines(), p.stderr)
+    return _runs[key]
+
+
+def fixture(name):
+    return check(_paths[name])
+
+
+def line(lines, head):
+    """The one line that starts with HEAD."""
+    found = [s for s in lines if s.startswith(head)]
+    if len(found) != 1:
+        raise AssertionError(f"expected one line starting '{head}', got {len(found)}:\n" + "\n".join(lines))
+    return found[0]
+
+
+class Base(unittest.TestCase):
+    def assertPass(self, name):
+        rc, lines, err = fixture(name)
+        self.assertEqual(lines[-1], f"layout: {name} PASS", "\n".join(lines) + err)
+        self.assertEqual(rc, 0)
+        for inv in layout.INVARIANTS:
+            self.assertIn(f"PASS {inv}", lines)
+
+    def assertFails(self, name, invariant, alone=True):
+        rc, lines, err = fixture(name)
+        self.assertNotEqual(rc, 0, "\n".join(lines))
+        self.assertTrue(line(lines, f"FAIL {invariant}:"))
+        if alone:
+            self.assertEqual(lines[-1], f"layout: {name} FAIL ({invariant})", "\n".join(lines))
+        else:
+            self.assertRegex(lines[-1], rf"^layout: {name} FAIL \(.*\b{invariant}\b.*\)$")
+        return lines
+
+    def assertError(self, rc, lines, label, pattern):
+        self.assertNotEqual(rc, 0, "\n".join(lines))
+        self.assertRegex(line(lines, "ERROR"), pattern)
+        self.assertEqual(lines[-1], f"layout: {label} FAIL (error)")
+        for inv in layout.INVARIANTS:
+            self.assertNotIn(f"PASS {inv}", lines)
+
+
+# ---------------------------------------------------------------- inputs
+
+
+class TestInputs(Base):
+    def test_layers_come_from_the_lyp(self):
+        # architecture section 7 names poly_res 66/13 and urpm 79/20; the reader finds them by name in the kit's file
+        layers = layout.layer_numbers(layout.lyp_path())
+        self.assertEqual(layers["poly_res"], (66, 13))
+        self.assertEqual(layers["urpm"], (79, 20))
+        self.assertEqual(set(layers), set(layout.LAYER_NAMES))
+
+    def test_grid_from_grid_tcl(self):
+        g = layout.read_grid()
+        self.assertEqual(g["track_um"], layout.Fraction(46, 100))
+        self.assertEqual(g["grid_um"], layout.Fraction(5, 1000))
+
+    def test_area_centroid_hand_calculation(self):
+        import klayout.db as db
+        # L shape = [0,20]x[0,10] (area 200 nm2, centroid (10, 5)) + [0,10]x[10,20] (area 100 nm2, centroid (5, 15)):
+        # area 300 nm2; x = (200*10 + 100*5) / 300 = 25/3 nm; y = (200*5 + 100*15) / 300 = 25/3 nm.
+        L = db.Polygon([db.Point(0, 0), db.Point(20, 0), db.Point(20, 10), db.Point(10, 10), db.Point(10, 20),
+                        db.Point(0, 20)])
+        a, sx, sy = layout.poly_area_centroid(L)
+        self.assertEqual((a, sx / a, sy / a), (300, layout.Fraction(25, 3), layout.Fraction(25, 3)))
+        # [0,30]x[0,40] with the hole [10,20]x[10,20]: area 1200 - 100 = 1100 nm2;
+        # x = (1200*15 - 100*15) / 1100 = 15 nm; y = (1200*20 - 100*15) / 1100 = 22500/1100 = 225/11 nm.
+        ring = db.Polygon(db.Box(0, 0, 30, 40))
+        ring.insert_hole(db.Box(10, 10, 20, 20))
+        a, sx, sy = layout.poly_area_centroid(ring)
+        self.assertEqual((a, sx / a, sy / a), (1100, 15, layout.Fraction(225, 11)))
+
+    def test_missing_file(self):
+        rc, lines, _ = check(os.path.join(FIXDIR, "no_such_cell.gds"))
+        self.assertError(rc, lines, "no_such_cell", r"no such file")
+
+    def test_garbled_file(self):
+        rnd = random.Random(20261225)
+        path = os.path.join(FIXDIR, "garbled.gds")
+        with open(path, "wb") as f:
+            f.write(bytes(rnd.randrange(256) for _ in range(4096)))
+        rc, lines, _ = check(path)
+        self.assertError(rc, lines, "garbled", r"unreadable GDS")
+
+    def test_truncated_file(self):
+        with open(_paths["fx_mirror_n_d1"], "rb") as f:
+            data = f.read()
+        path = os.path.join(FIXDIR, "truncated.gds")
+        with open(path, "wb") as f:
+            f.write(data[: len(data) // 2])
+        rc, lines, _ = check(path)
+        self.assertError(rc, lines, "truncated", r"unreadable GDS")
+
+    def test_no_top_cell(self):
+        rc, lines, _ = fixture("fx_err_empty_d1")
+        self.assertError(rc, lines, "fx_err_empty_d1", r"0 top cells")
+
+    def test_two_top_cells(self):
+        rc, lines, _ = fixture("fx_err_twotops_d1")
+        self.assertError(rc, lines, "fx_err_twotops_d1", r"2 top cells")
+
+    def test_no_boundary(self):
+        rc, lines, _ = fixture("fx_err_noboundary_d1")
+        self.assertError(rc, lines, "fx_err_noboundary_d1", r"no prBoundary")
+
+    def test_no_devices(self):
+        rc, lines, _ = fixture("fx_err_nodevices_d1")
+        self.assertError(rc, lines, "fx_err_nodevices_d1", r"no devices")
+
+    def test_dummies_only(self):
+        rc, lines, _ = fixture("fx_err_alldummies_d1")
+        self.assertError(rc, lines, "fx_err_alldummies_d1", r"no devices: all 2 units are dummies")
+
+    def test_label_without_pin_shape(self):
+        rc, lines, _ = fixture("fx_err_labeloff_d1")
+        self.assertError(rc, lines, "fx_err_labeloff_d1", r"pin label 'D1' .* has no met2.pin shape")
+
+    def test_layer_missing_from_lyp(self):
+        with open(layout.lyp_path(), encoding="utf-8") as f:
+            text = f.read()
+        self.assertEqual(text.count("<name>met2.pin - "), 1)
+        with tempfile.TemporaryDirectory() as d:
+            path = os.path.join(d, "cut.lyp")
+            with open(path, "w", encoding="utf-8") as f:
+                f.write(text.replace("<name>met2.pin - ", "<name>met2.pinx - "))
+            rc, lines, _ = check(_paths["fx_mirror_n_d1"], "--lyp", path)
+        self.assertError(rc, lines, "fx_mirror_n_d1", r"no entry named met2\.pin$")
+
+    def test_lyp_missing(self):
+        rc, lines, _ = check(_paths["fx_mirror_n_d1"], "--lyp", os.path.join(FIXDIR, "none.lyp"))
+        self.assertError(rc, lines, "fx_mirror_n_d1", r"cannot read")
+
+    def test_grid_without_track(self):
+        with open(layout.GRID_TCL, encoding="utf-8") as f:
+            text = f.read()
+        with tempfile.TemporaryDirectory() as d:
+            path = os.path.join(d, "grid.tcl")
+            with open(path, "w", encoding="utf-8") as f:
+                f.write(re.sub(r"(?m)^\s*variable track .*$", "", text))
+            rc, lines, _ = check(_paths["fx_mirror_n_d1"], "--grid", path)
+        self.assertError(rc, lines, "fx_mirror_n_d1", r"no 'variable track' line")
+
+    def test_unknown_gds_layer_is_ignored(self):
+        rc, lines, _ = fixture("fx_extra_layer_d1")
+        self.assertEqual((rc, lines[-1]), (0, "layout: fx_extra_layer_d1 PASS"), "\n".join(lines))
+
+    def test_several_files_one_run(self):
+        rc, lines, _ = check(_paths["fx_mirror_n_d1"], _paths["fx_dum_left_d1"])
+        self.assertNotEqual(rc, 0)
+        verdicts = [s for s in lines if s.startswith("layout: ")]
+        self.assertEqual(verdicts, ["layout: fx_mirror_n_d1 PASS", "layout: fx_dum_left_d1 FAIL (dummies)"])
+
+
+# ---------------------------------------------------------------- centroid
+
+
+class TestCentroid(Base):
+    def test_base_passes(self):
+        self.assertPass("fx_mirror_n_d1")
+        rc, lines, _ = fixture("fx_mirror_n_d1")
+        self.assertIn("largest partner offset 0 nm", line(lines, "centroid:"))
+
+    def test_one_grid_step_passes_hand_calculation(self):
+        # Row D A B B A D, unit pitch 5060 nm; gate area 4000 nm x 4000 nm in every unit.
+        # A's unit in column 1 is moved by (+10 nm, +5 nm); A's other unit (column 4) stays.
+        # A's centroid: x = (x1 + 10 + x4) / 2 = (x1 + x4) / 2 + 5 nm; y = (y + 5 + y) / 2 = y + 2.5 nm.
+        # B (columns 2 and 3): x = (x2 + x3) / 2 = (x1 + x4) / 2, since x2 + x3 = x1 + x4; y unchanged.
+        # Offset A - B: x 5 nm, y 2.5 nm; largest 5 nm = one grid step (0.005 um): not more, so it passes.
+        self.assertPass("fx_cen_step1_d1")
+        rc, lines, _ = fixture("fx_cen_step1_d1")
+        self.assertIn("largest partner offset 5 nm (x 5 nm, y 2.5 nm)", line(lines, "centroid:"))
+
+    def test_two_grid_steps_fail(self):
+        # A's unit moved by +20 nm: A's centroid moves by 10 nm = two grid steps.
+        lines = self.assertFails("fx_cen_step2_d1", "centroid")
+        self.assertIn("largest partner offset 10 nm (x 10 nm, y 0 nm)", line(lines, "centroid:"))
+
+    def test_worst_axis_x_then_y(self):
+        # moved by (40, 20) nm: offset (20, 10) nm; moved by (20, 40) nm: offset (10, 20) nm; both report 20 nm
+        lx = self.assertFails("fx_cen_xlarge_d1", "centroid")
+        ly = self.assertFails("fx_cen_ylarge_d1", "centroid")
+        self.assertIn("largest partner offset 20 nm (x 20 nm, y 10 nm)", line(lx, "centroid:"))
+        self.assertIn("largest partner offset 20 nm (x 10 nm, y 20 nm)", line(ly, "centroid:"))
+
+    def test_worst_pair_in_both_orders(self):
+        # Rows A B C / C B A share the centroid; A moved by +10 nm, C by +40 nm: pairs A-B 10, A-C 30, B-C 40 nm.
+        # Reversed (A +40, C +10): A-B 40, A-C 30, B-C 10 nm. The worst pair is reported in both orders.
+        # These two fixtures have no dummies (6 units in 2 rows), so dummies fails there too.
+        c = self.assertFails("fx_cen_three_cfar_d1", "centroid", alone=False)
+        a = self.assertFails("fx_cen_three_afar_d1", "centroid", alone=False)
+        lc, la = line(c, "centroid:"), line(a, "centroid:")
+        self.assertIn("largest partner offset 40 nm (x 40 nm, y 0 nm)", lc)
+        self.assertIn("largest partner offset 40 nm (x 40 nm, y 0 nm)", la)
+        self.assertRegex(lc, r"sd=D[12]/S .* and .*sd=D[12]/S ")
+        self.assertRegex(la, r"sd=D[01]/S .* and .*sd=D[01]/S ")
+
+    def test_swap_hand_calculation(self):
+        # Series fixture D A1 B1 B2 A2 D, swapped to D B1 A1 B2 A2 D: A in columns 2 and 4, B in columns 1 and 3.
+        # Centroid x: A = x0 + 5060 nm * (2 + 4) / 2 = x0 + 15180 nm; B = x0 + 5060 nm * (1 + 3) / 2 = x0 + 10120 nm.
+        # Offset 15180 nm - 10120 nm = 5060 nm in x, 0 nm in y.
+        lines = self.assertFails("fx_series_n_swap_d1", "centroid")
+        self.assertIn("largest partner offset 5060 nm (x 5060 nm, y 0 nm)", line(lines, "centroid:"))
+
+
+# ---------------------------------------------------------------- dummies
+
+
+class TestDummies(Base):
+    def test_name_field(self):
+        self.assertEqual(layout.cell_dummies("dm_mirror_n_2x8_cc_r2_d2"), 2)
+        self.assertEqual(layout.cell_dummies("dm_mirror_n_1x4_cc_r2_d2_ss"), 2)
+        self.assertIsNone(layout.cell_dummies("dm_mirror_n_1x4_cc_r2"))
+        self.assertIsNone(layout.cell_dummies("x_d1_d2"))
+        self.assertIsNone(layout.cell_dummies("x_d0"))
+        self.assertIsNone(layout.cell_dummies("x_diffpair"))
+
+    def test_one_per_end_passes(self):
+        rc, lines, _ = fixture("fx_mirror_n_d1")
+        self.assertRegex(line(lines, "dummies:"), r"^dummies: asked 1 per end; row 0 \(.*6 units\): left 1, right 1$")
+
+    def test_left_end_missing(self):
+        lines = self.assertFails("fx_dum_left_d1", "dummies")
+        self.assertRegex(line(lines, "dummies:"), r"left 0, right 1$")
+        self.assertIn("row 0 left end 0", line(lines, "FAIL dummies"))
+
+    def test_right_end_missing(self):
+        lines = self.assertFails("fx_dum_right_d1", "dummies")
+        self.assertRegex(line(lines, "dummies:"), r"left 1, right 0$")
+        self.assertIn("row 0 right end 0", line(lines, "FAIL dummies"))
+
+    def test_asked_two_has_one(self):
+        lines = self.assertFails("fx_dum_asks2_d2", "dummies")
+        self.assertRegex(line(lines, "dummies:"), r"^dummies: asked 2 per end; .*left 1, right 1$")
+
+    def test_name_without_field_cannot_decide(self):
+        lines = self.assertFails("fx_dum_noname", "dummies")
+        self.assertIn("cannot decide", line(lines, "FAIL dummies"))
+
+
+# ---------------------------------------------------------------- orientation
+
+
+class TestOrientation(Base):
+    def test_one_direction_passes(self):
+        rc, lines, _ = fixture("fx_mirror_n_d1")
+        self.assertEqual(line(lines, "orientation:"), "orientation: MOS channel 0 deg (6 gates)")
+
+    def test_left_unit_turned(self):
+        lines = self.assertFails("fx_ori_left_d1", "orientation")
+        self.assertEqual(line(lines, "orientation:"),
+                         "orientation: MOS channel 0 deg (5 gates); MOS channel 90 deg (1 gate)")
+
+    def test_right_unit_turned(self):
+        lines = self.assertFails("fx_ori_right_d1", "orientation")
+        self.assertEqual(line(lines, "orientation:"),
+                         "orientation: MOS channel 0 deg (5 gates); MOS channel 90 deg (1 gate)")
+
+    def test_resistor_bodies(self):
+        rc, lines, _ = fixture("fx_res_d1")
+        self.assertEqual(line(lines, "orientation:"), "orientation: resistor body 90 deg (6 bodies)")
+
+
+# ---------------------------------------------------------------- ring
+
+
+class TestRing(Base):
+    def test_closed_ring_passes(self):
+        rc, lines, _ = fixture("fx_mirror_n_d1")
+        self.assertEqual(line(lines, "ring:"),
+                         "ring: tap 1 polygon 1 hole, hole encloses 6 of 6 units; li1 1 polygon 1 hole, hole encloses "
+                         "6 of 6 units; met1 1 polygon 1 hole, hole encloses 6 of 6 units; ring net B reaches pin B")
+
+    def test_gap_of_one_grid_step(self):
+        for key in ("tap", "li1", "met1"):
+            with self.subTest(layer=key):
+                lines = self.assertFails(f"fx_ring_gap_{key}_d1", "ring")
+                self.assertIn(f"{key} 1 polygon 0 holes;", line(lines, "ring:"))
+                self.assertIn(f"{key} is 1 polygon with 0 holes", line(lines, "FAIL ring"))
+
+    def test_untied(self):
+        # the ring net's buses end short of the ring: the ring is the substrate net alone, with no pin label;
+        # the dummies' bodies are then apart from their other terminals, so dummies fails too
+        lines = self.assertFails("fx_ring_untied_d1", "ring", alone=False)
+        self.assertIn("reaches no pin", line(lines, "ring:"))
+
+    def test_unit_outside(self):
+        lines = self.assertFails("fx_ring_outside_d1", "ring", alone=False)
+        # 5 units inside the ring, one more above it
+        self.assertIn("tap 1 polygon 1 hole, hole encloses 5 of 6 units", line(lines, "ring:"))
+
+
+# ---------------------------------------------------------------- pin grid
+
+
+class TestPinGrid(Base):
+    def test_on_grid_passes(self):
+        rc, lines, _ = fixture("fx_mirror_n_d1")
+        self.assertRegex(line(lines, "pin_grid:"), r"^pin_grid: 4 pins, largest offset 0 nm .*4 of 4 inside")
+
+    def test_one_step_off_fails(self):
+        lines = self.assertFails("fx_pin_step1_d1", "pin_grid")
+        self.assertIn("largest offset 5 nm (x 5 nm, y 0 nm) at pin D1", line(lines, "pin_grid:"))
+
+    def test_worst_pin_in_both_orders(self):
+        a = self.assertFails("fx_pin_d0far_d1", "pin_grid")
+        b = self.assertFails("fx_pin_d1far_d1", "pin_grid")
+        self.assertIn("largest offset 10 nm (x 0 nm, y 10 nm) at pin D0", line(a, "pin_grid:"))
+        self.assertIn("largest offset 10 nm (x 0 nm, y 10 nm) at pin D1", line(b, "pin_grid:"))
+
+    def test_outside_boundary(self):
+        lines = self.assertFails("fx_pin_outside_d1", "pin_grid")
+        self.assertIn("3 of 4 inside the boundary", line(lines, "pin_grid:"))
+        self.assertIn("D1 outside the boundary", line(lines, "FAIL pin_grid"))
+
+
+# ---------------------------------------------------------------- device kinds and the partner rule
+
+
+class TestDeviceKinds(Base):
+    CASES = {
+        "fx_series_n": ("nfet_g5v0d10v5 g=D0 sd=D0/S (2 units)", "nfet_g5v0d10v5 g=D0 sd=D1/S (2 units)"),
+        "fx_cascode_n": ("nfet_g5v0d10v5 g=VB sd=S/VB (2 units)", "nfet_g5v0d10v5 g=VB sd=OUT/S (1 unit)"),
+        "fx_res": ("res_xhigh_po ab=A1/B1 (2 units)", "res_xhigh_po ab=A2/B2 (2 units)"),
+        "fx_mirror_p": ("pfet_g5v0d10v5 g=D0 sd=D0/S (2 units)", "pfet_g5v0d10v5 g=D0 sd=D1/S (2 units)"),
+        "fx_diffpair_n": ("nfet_g5v0d10v5 g=INP sd=DP/TAIL (2 units)", "nfet_g5v0d10v5 g=INN sd=DN/TAIL (2 units)"),
+    }
+
+    def test_pass_as_drawn_fail_after_swap(self):
+        for base, devices in self.CASES.items():
+            with self.subTest(fixture=base):
+                self.assertPass(base + "_d1")
+                rc, lines, _ = fixture(base + "_d1")
+                text = line(lines, "centroid:")
+                self.assertIn("1 partner group of 2 devices", text)
+                for d in devices:
+                    self.assertIn(d, text)
+                self.assertIn("2 devices", line(lines, "devices:"))
+                self.assertFails(base + "_swap_d1", "centroid")
+
+
+# ---------------------------------------------------------------- the built case cells
+
+
+class TestCaseCells(Base):
+    def test_every_built_cell_passes(self):
+        cells = sorted(glob.glob(os.path.join(ROOT, "build", "gds", "*.gds")))
+        if not cells:
+            self.skipTest("build/gds/ holds no GDS: run `make` first")
+        rc, lines, err = check(*cells)
+        verdicts = [s for s in lines if s.startswith("layout: ")]
+        names = [os.path.splitext(os.path.basename(c))[0] for c in cells]
+        self.assertEqual(verdicts, [f"layout: {n} PASS" for n in names], "\n".join(lines) + err)
+        self.assertEqual(rc, 0)
+
+
+if __name__ == "__main__":
+    unittest.main()

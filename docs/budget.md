@@ -19,5 +19,13 @@ Times are benchmarks written here, never timed tests.
 | `make test` (tclsh tests/all.tcl: 506 tests) | 12.8 s | `time tclsh tests/all.tcl`, 2026-12-25 |
 | signoff checks, 12 cells, 8 cores | drc 6 s, lvs 2 s, pex 2 s, lef 1 s, rebuilt 1 s, spec 9 s, faults 8 s | `signoff run signoff/primitives.toml`, 2026-12-25 |
 
+## Layout invariants and faults
+
+| step | measured | run |
+|---|---|---|
+| `make check-layout` (12 case cells, 5 invariants) | 1.5 s (8 cores) | `time make check-layout`, 2026-12-25 |
+| `$PYTHON_EXE tests/run_py.py` (43 tests, fixtures drawn at test time) | 14.4 s | `time $PYTHON_EXE tests/run_py.py`, 2026-12-25 |
+| signoff faults check (6 layout faults and mc_dead_output) | 150 s on 8 cores | `time signoff run signoff/primitives.toml --only faults`, 2026-12-25 |
+
 Not measured yet: the bmref sign-off terms (one extracted start-up transient, one extracted MC operating point),
 which architecture section 11 requires before the block layout.

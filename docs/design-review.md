@@ -8,16 +8,16 @@ A row marked "open" stands in signoff/pending with its reason.
 
 | finding | subject | covered by | state |
 |---|---|---|---|
-| R1 | partner rule for series devices, the Vb diode and resistors | lib/pattern.tcl proves centroids over whole devices (units of one device summed, p/s devices counted as p·s units): tests/pattern.test; the klayout.db check is stage 2 (issue 3), series devices in layout are stage 3 (issue 4) | partly; open rows brief:invariant:centroid, brief:primitive:cascode_mirror |
+| R1 | partner rule for series devices, the Vb diode and resistors | lib/pattern.tcl proves centroids over whole devices (p/s devices counted as p·s units): tests/pattern.test. checks/layout.py merges parallel and series units into devices before it pairs partners: tests/test_layout.py fixtures of a series device, a cascode with its Vb diode string, a resistor string and a p cell, each passing as drawn and failing after one swap. Series devices in generated layout are stage 3 (issue 4) | met in the checker; open row brief:primitive:cascode_mirror |
 | R2 | rebuilt views compared with themselves; CI built nothing | generators write build/views/; only `make views` writes views/; signoff/primitives.toml [[rebuilt]] compares views/ with build/views/ (spice, lef, sym: 36 items pass); .ci/run runs `make` first; tests/build.test `make-builds-every-case` | met for the mirror cases |
 | R3 | outline at the ring's edge cannot abut | tech/grid.tcl: prBoundary (235/4, from FIXED_BBOX) with a halo of 1 track; p-tap cells keep 1 track of bare substrate; n-tap cells carry the n-well to the boundary (lib/magic.tcl); the abutted pairs are stage 3 (issue 4) | outline drawn; open row brief:cases:abutment |
-| R4 | checker without resistor, well and implant layers | checks/layout.py, stage 2 (issue 3) | open: brief:invariant:* |
+| R4 | checker without resistor, well and implant layers | checks/layout.py reads every layer it uses (n-well, psdm, nsdm, hvi, poly_res, rpm, urpm among them) from the kit's sky130A.lyp at run time and fails on a missing one: tests/test_layout.py (resistor-string fixture, p-cell fixture, a .lyp without a needed layer) | met |
 | R5 | names could not tell cases apart | dm::pattern::cell_name encodes primitive, polarity, ratio (':' → x, '/' → s), order, rows, dummies and options; lib/cases.tcl refuses a repeated name; lib/build.tcl refuses a case whose name differs from the generator's: tests/pattern.test (name tests), tests/build.test `build-refuses-repeated-name`, `build-refuses-name-mismatch` | met |
 | R6 | a zero-current reference passed rows 2, 3, 6a | bmref benches, stage 4 | open: bmref:spec:* |
 | R7 | start-up figures passed a reference that never starts | bmref start-up bench, stage 4 | open: bmref:spec:startup_time, startup_current |
 | R8 | bmref sign-off over 35 min | docs/budget.md, timed before stage 5 | open: bmref:* |
 | R9 | series-stack start-up of 1 500 units | docs/startup-study.md, stage 4 | open: brief:study:startup |
-| R10 | six faults rebuilt and rechecked every case | one [[fault]] entry per fault and primitive on one fixed cell, stage 2 (issue 3) | open: brief:fault:* |
+| R10 | six faults rebuilt and rechecked every case | signoff/primitives.toml: one [[fault]] entry per fault and primitive, each building and checking one fixed cell (dm_mirror_n_2x8_cc_r2_d2 for the ratioed mirror); `signoff run signoff/primitives.toml --only faults`: 7 of 7 caught, 2026-12-25 | met for the mirror; cascode and ring entries come with those primitives |
 | R11 | about 95 cells against a cap of 60 | tests/cases/cases.tcl: 12 mirror cases now (3 sizes × 2 orders × 2 polarities, dummies 1 and 2 alternating); the full table is at most 60 | met for the mirror; open row brief:cases |
 | R12 | no budget for one design iteration | docs/budget.md; the block iteration is stage 5 | open: bmref:* |
 
