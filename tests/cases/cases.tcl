@@ -28,6 +28,9 @@ case dm_cascode_n_4x4x4x4x4_vb1s4_cc_r2_d1    cascode -polarity n -ratio 4:4:4:4
 case dm_cascode_n_4x4x4x4x4_vb1s4_id_r2_d2    cascode -polarity n -ratio 4:4:4:4:4 -vb 1/4 -order id -rows 2 -dummies 2
 case dm_cascode_p_4x4x4x4x4_vb1s4_cc_r2_d2    cascode -polarity p -ratio 4:4:4:4:4 -vb 1/4 -order cc -dummies 2
 case dm_cascode_p_4x4x4x4x4_vb1s4_id_r2_d1    cascode -polarity p -ratio 4:4:4:4:4 -vb 1/4 -order id -rows 2 -dummies 1
+# The Vb diode of (W/L)/5, "in practice 1/5" in the lecture slides' low-voltage cascode: 5 series units, odd, so
+# the interdigitated row gives it the middle site.
+case dm_cascode_n_2x8_vb1s5_id_r1_d1          cascode -polarity n -ratio 2:8 -vb 1/5 -order id -dummies 1
 # Ratioed mirror options: split sources (the beta-multiplier core pair), a series device (1/4), more rows.
 case dm_mirror_n_2x8_cc_r2_d1_ss              mirror -polarity n -ratio 2:8 -order cc -dummies 1 -split_source 1
 case dm_mirror_p_2x8_id_r1_d2_ss              mirror -polarity p -ratio 2:8 -order id -dummies 2 -split_source 1
@@ -37,7 +40,8 @@ case dm_mirror_p_4x8x8x8x8_cc_r4_d1           mirror -polarity p -ratio 4:8:8:8:
 case dm_ring_n_plain_nfet_netS               ring -cell dm_plain_nfet -polarity n -net S
 case dm_ring_p_plain_pfet_netS               ring -cell dm_plain_pfet -polarity p -net S
 # Abutted pairs at 0 tracks (architecture section 4, design review R3): n beside p, p beside p, n beside n, stacked.
-case dm_pair_right_mirror_n_1x2_id_r1_d2_mirror_p_1x2_id_r1_d1   pair -a dm_mirror_n_1x2_id_r1_d2 -b dm_mirror_p_1x2_id_r1_d1 -side right
-case dm_pair_right_mirror_p_1x2_id_r1_d1_mirror_p_1x2_id_r1_d1   pair -a dm_mirror_p_1x2_id_r1_d1 -b dm_mirror_p_1x2_id_r1_d1 -side right
+# Both halves of a pair have the same dummy count, so the pair's name asks one count.
+case dm_pair_right_mirror_n_1x2_id_r1_d2_mirror_p_1x2_cc_r3_d2   pair -a dm_mirror_n_1x2_id_r1_d2 -b dm_mirror_p_1x2_cc_r3_d2 -side right
+case dm_pair_right_mirror_p_1x2_cc_r3_d2_mirror_p_1x2_cc_r3_d2   pair -a dm_mirror_p_1x2_cc_r3_d2 -b dm_mirror_p_1x2_cc_r3_d2 -side right
 case dm_pair_right_mirror_n_1x2_id_r1_d2_mirror_n_1x2_id_r1_d2   pair -a dm_mirror_n_1x2_id_r1_d2 -b dm_mirror_n_1x2_id_r1_d2 -side right
-case dm_pair_top_mirror_n_1x2_id_r1_d2_mirror_p_1x2_id_r1_d1     pair -a dm_mirror_n_1x2_id_r1_d2 -b dm_mirror_p_1x2_id_r1_d1 -side top
+case dm_pair_top_mirror_n_1x2_id_r1_d2_mirror_p_1x2_cc_r3_d2     pair -a dm_mirror_n_1x2_id_r1_d2 -b dm_mirror_p_1x2_cc_r3_d2 -side top

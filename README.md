@@ -6,19 +6,24 @@ The library is proved on one block: bmref, a self-biased beta-multiplier current
 wide-swing cascode sink outputs.
 
 Built so far (signoff/pending lists everything that is not): the leaf cells, the pattern argument, the array engine,
-the ratioed mirror (n and p, common-centroid and interdigitated), the guard ring, the views, and 12 case cells.
+the ratioed mirror (n and p, common-centroid and interdigitated, split sources, series devices), the wide-swing
+cascode mirror with its Vb diode, the guard ring around an array or around any hand-drawn cell, abutted pairs,
+the views, the layout invariants (checks/layout.py), the planted faults, and 35 case cells.
+Not built yet: the differential pair, the resistor array, and the block bmref.
 
 ## Commands
 
     make          builds every case cell of tests/cases/cases.tcl: build/gds/CELL.gds and build/views/{spice,lef,sym}/
-    make test     runs the tests (tclsh tests/all.tcl); the last line is "N passed, N failed"
+    make test     runs the tests (tclsh tests/all.tcl, then $PYTHON_EXE tests/run_py.py); the last line is "N passed, N failed"
 
-More targets: `make case CELL=NAME` (one case cell), `make views` (copies build/views/ into the committed views/,
+More targets: `make case CELL=NAME` (one case cell), `make check-layout [CELL=NAME]` (the five layout invariants of
+architecture section 7 on every case, or on one), `make views` (copies build/views/ into the committed views/,
 the only step that writes committed files), `make signoff` (`signoff run signoff/primitives.toml`), `make clean`.
 
 ## Tools the project needs
 
-- Magic, ngspice, tclsh 8.6 with tcllib, and the sky130A kit under `$PDK_ROOT` (default /opt/pdk).
+- Magic, ngspice, tclsh 8.6 with tcllib, the sky130A kit under `$PDK_ROOT` (default /opt/pdk), and a Python with
+  the klayout module as `$PYTHON_EXE` (default /opt/eda/bin/python3) for checks/layout.py.
 - `signoff`, the machine's sign-off command: `signoff run signoff/primitives.toml` judges every case cell (DRC,
   LVS, extraction, LEF, the specification table, the rebuilt views, the planted faults, the lock). Its last line
   is the verdict. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure stands in
@@ -28,7 +33,9 @@ the only step that writes committed files), `make signoff` (`signoff run signoff
 
     tech/grid.tcl        the grid numbers (track 0.46 um, halo, ring width, unit footprint)
     leaf/                hand-drawn Magic leaf cells: units, dummies, guard-ring pieces
-    lib/                 Magic Tcl generator library, namespace dm:: (pattern, array engine, ring, mirror, views)
+    lib/                 Magic Tcl generator library, namespace dm:: (pattern, array engine, ring, mirror, cascode,
+                         pair, views, build)
+    checks/layout.py     the layout invariants, measured with klayout.db from the layers alone
     tests/cases/cases.tcl  one line per case cell
     views/               committed SPICE, LEF and symbol views of every case (make views)
     benches/             ngspice decks

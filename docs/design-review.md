@@ -8,11 +8,11 @@ A row marked "open" stands in signoff/pending with its reason.
 
 | finding | subject | covered by | state |
 |---|---|---|---|
-| R1 | partner rule for series devices, the Vb diode and resistors | lib/pattern.tcl proves centroids over whole devices (p/s devices counted as p·s units): tests/pattern.test. checks/layout.py merges parallel and series units into devices before it pairs partners: tests/test_layout.py fixtures of a series device, a cascode with its Vb diode string, a resistor string and a p cell, each passing as drawn and failing after one swap. Series devices in generated layout are stage 3 (issue 4) | met in the checker; open row brief:primitive:cascode_mirror |
+| R1 | partner rule for series devices, the Vb diode and resistors | lib/pattern.tcl proves centroids over whole devices (p/s devices counted as p·s units): tests/pattern.test. checks/layout.py merges parallel and series units into devices before it pairs partners: tests/test_layout.py fixtures of a series device, a cascode with its Vb diode string, a resistor string and a p cell, each passing as drawn and failing after one swap. Generated series devices: the Vb diode of every cascode case (1/4 and 1/5) and the mirror case dm_mirror_n_4x1s4_cc_r2_d2 pass LVS and the five invariants; tests/primitives.test `mirror-series-device`, `cascode-net-map`, `cascode-vb-centroid` | met |
 | R2 | rebuilt views compared with themselves; CI built nothing | generators write build/views/; only `make views` writes views/; signoff/primitives.toml [[rebuilt]] compares views/ with build/views/ (spice, lef, sym: 36 items pass); .ci/run runs `make` first; tests/build.test `make-builds-every-case` | met for the mirror cases |
-| R3 | outline at the ring's edge cannot abut | tech/grid.tcl: prBoundary (235/4, from FIXED_BBOX) with a halo of 1 track; p-tap cells keep 1 track of bare substrate; n-tap cells carry the n-well to the boundary (lib/magic.tcl); the abutted pairs are stage 3 (issue 4) | outline drawn; open row brief:cases:abutment |
+| R3 | outline at the ring's edge cannot abut | tech/grid.tcl: prBoundary (235/4, from FIXED_BBOX); n-tap cells carry the n-well to the boundary with a halo of 1 track; p-tap cells keep a halo of 2 tracks of bare substrate. Four abutted pairs at 0 tracks (n beside p, p beside p, n beside n, n under p) are case cells; signoff's DRC passes on all four. A first try with a 1-track halo on p-tap cells failed hvi.2a (thick-oxide spacing 0.7 µm: the p-tap ring's thick-oxide area ends 0.275 µm inside the boundary), a rule the plan's abutment arithmetic did not list; the 2-track halo puts it 0.735 µm inside | met |
 | R4 | checker without resistor, well and implant layers | checks/layout.py reads every layer it uses (n-well, psdm, nsdm, hvi, poly_res, rpm, urpm among them) from the kit's sky130A.lyp at run time and fails on a missing one: tests/test_layout.py (resistor-string fixture, p-cell fixture, a .lyp without a needed layer) | met |
-| R5 | names could not tell cases apart | dm::pattern::cell_name encodes primitive, polarity, ratio (':' → x, '/' → s), order, rows, dummies and options; lib/cases.tcl refuses a repeated name; lib/build.tcl refuses a case whose name differs from the generator's: tests/pattern.test (name tests), tests/build.test `build-refuses-repeated-name`, `build-refuses-name-mismatch` | met |
+| R5 | names could not tell cases apart | dm::pattern::cell_name encodes primitive, polarity, ratio (':' → x, '/' → s), order, rows, dummies and options (`_ss` for -split_source; the cascode adds `vb1s4`); tests/primitives.test `mirror-split-source-ports`, `mirror-series-device`; lib/cases.tcl refuses a repeated name; lib/build.tcl refuses a case whose name differs from the generator's: tests/pattern.test (name tests), tests/build.test `build-refuses-repeated-name`, `build-refuses-name-mismatch` | met |
 | R6 | a zero-current reference passed rows 2, 3, 6a | bmref benches, stage 4 | open: bmref:spec:* |
 | R7 | start-up figures passed a reference that never starts | bmref start-up bench, stage 4 | open: bmref:spec:startup_time, startup_current |
 | R8 | bmref sign-off over 35 min | docs/budget.md, timed before stage 5 | open: bmref:* |
