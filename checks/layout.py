@@ -18,17 +18,27 @@ What it measures, from the layout's layers alone (never instance names, views/, 
      "FAIL <invariant>: <reason>". A check that cannot decide fails.
      4.1 centroid: each device's gate-area centroid (resistor: body-area centroid); fails when two partners differ
          by more than one grid step (tech/grid.tcl grid_um, 0.005 um) in x or in y. Prints the largest offset, nm.
-     4.2 dummies: rows are units (dummies included) whose gate or body y-spans overlap; fails when either end of a
-         row has fewer dummies than the cell name's _dN field asks, or when the name has no single _dN (N >= 1).
+         A cell whose devices form no partner group (e.g. one device) passes and prints "no partner group: N devices".
+     4.2 dummies: the requested count N comes from the cell name's _dN fields (one per half of an abutted pair); all
+         fields must agree and N >= 1, else it cannot decide. Rows are the units (dummies included) of one ring
+         whose gate or body y-spans overlap; fails when either end of a row has fewer than N dummies. A name with
+         no _dN field asks 0 dummies: it passes only when the cell holds no dummy unit, and cannot decide otherwise.
      4.3 orientation: the current direction across each gate's source/drain edges (resistor: across its body's
          terminal edges), degrees, 0 = current in x; fails when MOS gates, or resistor bodies, differ.
-     4.4 ring: the tap, and the li1 and met1 polygons over it, are each one polygon with one hole that encloses
-         every unit; the tap's net reaches a pin label.
+     4.4 ring: a ring is a merged tap polygon with at least one hole; a tap polygon with no hole is an interior
+         tap strip and must lie inside some ring's hole (else it is a broken ring). Each ring has exactly one hole
+         and encloses at least one unit; every unit (dummies included) lies in the hole of exactly one ring. Per
+         ring, its li1 strap and its met1 strap (the merged li1, met1 polygons that overlap that ring's tap) are
+         each one polygon with one hole enclosing every unit of that ring; other li1, met1 polygons in the hole do
+         not count. Each ring's net (the net of its tap) reaches a pin label.
      4.5 pin_grid: each met2.pin shape's centre, from the prBoundary's lower-left corner, is less than one grid step
          from a track crossing (tech/grid.tcl track / units_per_um, 0.46 um), and the shape lies inside the boundary.
+     The prBoundary is the one drawn in the top cell itself; subcells' prBoundary shapes (the halves of an abutted
+     pair, a wrapped cell's FIXED_BBOX) are ignored.
   5. The last line per cell is "layout: CELL PASS" or "layout: CELL FAIL (<invariants>)". A run-level error
-     (missing or unreadable GDS, no or several top cells, no devices, no prBoundary, a layer missing from the .lyp,
-     a pin label with no pin shape) prints "ERROR <reason>" and "layout: CELL FAIL (error)".
+     (missing or unreadable GDS, no or several top cells, no devices, no or several prBoundary shapes in the top
+     cell, a layer missing from the .lyp, a pin label with no pin shape) prints "ERROR <reason>" and
+     "layout: CELL FAIL (error)".
 Exit status: 0 when every cell passes every invariant; 1 otherwise.
 """
 
@@ -264,7 +274,7 @@ class Device:
 
 
 def read_gds(db, path):
-    """The layout of one GDS file and its single top cell, flattened; refuses a missing or unreadable file."""
+    """The layout of one GDS file and its single top cell (not yet flattened); refuses a missing or unreadable file."""
     if not os.path.isfile(path):
         raise CheckError(f"{path}: no such file")
     if not os.access(path, os.R_OK):
@@ -277,18 +287,23 @@ def read_gds(db, path):
     tops = ly.top_cells()
     if len(tops) != 1:
         raise CheckError(f"{path}: {len(tops)} top cells ({', '.join(c.name for c in tops) or 'none'}); one is needed")
-    top = tops[0]
-    top.flatten(-1, True)
-    return ly, top
+    return ly, tops[0]
 
 
-def boundary_box(top, li, name):
-    """The one prBoundary rectangle of the cell."""
-    shapes = [s for s in top.shapes(li).each() if s.is_box() or s.is_polygon() or s.is_path()]
+def boundary_box(ly, top, li, name):
+    """The one prBoundary rectangle drawn in the top cell itself (read before flattening). Subcells' prBoundary
+    shapes (an abutted pair's halves, a wrapped cell's FIXED_BBOX) are the subcells' outlines: they are ignored."""
+    def own(cell):
+        return [s for s in cell.shapes(li).each() if s.is_box() or s.is_polygon() or s.is_path()]
+
+    shapes = own(top)
     if not shapes:
-        raise CheckError(f"{name}: no prBoundary shape")
+        in_sub = sum(len(own(ly.cell(ci))) for ci in top.called_cells())
+        raise CheckError(f"{name}: no prBoundary shape in the top cell"
+                         + (f" ({plural(in_sub, 'prBoundary shape')} in its subcells, which do not count)"
+                            if in_sub else ""))
     if len(shapes) > 1:
-        raise CheckError(f"{name}: {len(shapes)} prBoundary shapes; one is needed")
+        raise CheckError(f"{name}: {len(shapes)} prBoundary shapes in the top cell; one is needed")
     poly = shapes[0].polygon
     if not poly.is_box():
         raise CheckError(f"{name}: the prBoundary shape is not a rectangle")
@@ -431,16 +446,49 @@ def collect_units(db, l2n, mos, res, name, net_id):
     return units
 
 
-def ring_nets_of(db, l2n, L, net_id):
-    """The tap polygons and the set of nets they are on."""
-    taps = list((L["ptap"] + L["ntap"]).merged().each())
+class Ring:
+    """A guard ring: one merged tap polygon with at least one hole; its units and interior tap strips."""
+
+    def __init__(self, db, poly, net):
+        self.poly = poly
+        self.net = net            # net id of its tap, or None when no net was found
+        self.hole = db.Region()   # every hole of the polygon, filled
+        for i in range(poly.holes()):
+            self.hole += db.Region(db.Polygon(list(poly.each_point_hole(i))))
+        self.units = []           # units whose gate or body lies in this ring's hole
+        self.strips = []          # tap polygons with no hole that lie in this ring's hole
+
+    def encloses(self, db, polys):
+        return (db.Region(polys) - self.hole).is_empty()
+
+
+def find_rings(db, l2n, L, net_id, units):
+    """The merged tap polygons: rings (with a hole, ordered by lower-left corner, x first), interior strips (no
+    hole, inside a ring's hole) and broken rings (no hole, outside every ring's hole); each unit's rings (u.rings,
+    indices). Returns (rings, broken polygons, the set of nets of every tap polygon)."""
     nets = set()
-    for p in taps:
+    found = []
+    for p in (L["ptap"] + L["ntap"]).merged().each():
         layer = L["ptap"] if not (db.Region(p) & L["ptap"]).is_empty() else L["ntap"]
-        net = l2n.probe_net(layer, inner_point(db, p))
-        if net is not None:
-            nets.add(net_id(net))
-    return taps, nets
+        nid = net_id(l2n.probe_net(layer, inner_point(db, p)))
+        if nid is not None:
+            nets.add(nid)
+        found.append((p, nid))
+    rings = [Ring(db, p, nid) for p, nid in sorted((f for f in found if f[0].holes() > 0),
+                                                     key=lambda f: (f[0].bbox().left, f[0].bbox().bottom))]
+    broken = []
+    for p, _ in found:
+        if p.holes() == 0:
+            home = [r for r in rings if r.encloses(db, [p])]
+            if home:
+                home[0].strips.append(p)
+            else:
+                broken.append(p)
+    for u in units:
+        u.rings = [k for k, r in enumerate(rings) if r.encloses(db, u.polys)]
+        for k in u.rings:
+            rings[k].units.append(u)
+    return rings, broken, nets
 
 
 def analyse(path, layers, grid):
@@ -458,7 +506,8 @@ def analyse(path, layers, grid):
     for key, (ln, dt) in layers.items():
         li = ly.find_layer(ln, dt)
         idx[key] = li if li is not None else ly.layer(ln, dt)
-    bbox = boundary_box(top, idx["boundary"], name)
+    bbox = boundary_box(ly, top, idx["boundary"], name)
+    top.flatten(-1, True)
     l2n, L, mos, res = extract(db, ly, top, name, dbu, idx)
     pins, labels, labels_by_net = pin_labels(db, top, idx["met2_pin"], idx["met2_label"], name, dbu, l2n,
                                              L["met2_pin"])
@@ -475,7 +524,7 @@ def analyse(path, layers, grid):
         return cid
 
     units = collect_units(db, l2n, mos, res, name, net_id)
-    taps, ring_nets = ring_nets_of(db, l2n, L, net_id)
+    rings, broken, ring_nets = find_rings(db, l2n, L, net_id, units)
     pinned = set(labels_by_net)
     # partner rule 2, dummies: every terminal on one net that reaches a pin (a rail) or is the ring net
     for u in units:
@@ -492,7 +541,7 @@ def analyse(path, layers, grid):
              f"{plural(len(units) - len(active), 'dummy', 'dummies')}, {plural(len(devices), 'device')}"]
     ctx = dict(db=db, name=name, dbu=dbu, nm=Fraction(1, 1000) / dbu, step=step, track=track, bbox=bbox,
                units=units, devices=devices, names=names, pinned=pinned, labels_by_net=labels_by_net,
-               labels=labels, pins=pins, L=L, ring_nets=ring_nets, taps=taps)
+               labels=labels, pins=pins, L=L, ring_nets=ring_nets, rings=rings, broken=broken)
     results = {}
     for inv in INVARIANTS:
         ok, measured, reason = CHECKS[inv](ctx)
@@ -596,7 +645,8 @@ def partner_groups(devices):
 def check_centroid(c):
     groups = partner_groups(c["devices"])
     if not groups:
-        return False, "no partner devices", "cannot decide: no two devices are partners by the rule"
+        # nothing to match: one device, or devices of which no two are partners by the rule
+        return True, f"no partner group: {plural(len(c['devices']), 'device')}", ""
     worst = None
     for kind, ds in groups:
         for i in range(len(ds)):
@@ -619,13 +669,20 @@ def check_centroid(c):
     return True, measured, ""
 
 
+def dummy_fields(name):
+    """The N of every _dN field of a cell name, in order (an abutted pair's name has one per half)."""
+    return [int(n) for n in re.findall(r"(?:^|_)d(\d+)(?=_|$)", name)]
+
+
 def cell_dummies(name):
-    """The requested dummy count from the cell name's _dN field, or None."""
-    found = re.findall(r"(?:^|_)d(\d+)(?=_|$)", name)
-    if len(found) != 1:
+    """The requested dummy count per row end: 0 when the name has no _dN field; N when every _dN field is N and
+    N >= 1; None (cannot decide) when the fields disagree or ask 0."""
+    found = dummy_fields(name)
+    if not found:
+        return 0
+    if len(set(found)) != 1 or found[0] < 1:
         return None
-    n = int(found[0])
-    return n if n >= 1 else None
+    return found[0]
 
 
 def rows_of(units):
@@ -643,30 +700,59 @@ def rows_of(units):
     return [sorted(r, key=lambda u: (u.box.left + u.box.right, u.box.bottom)) for r in rows]
 
 
+def ring_groups(units, rings):
+    """Units by their ring, in ring order; units in no ring's hole, or in several, form a last group (key None)."""
+    groups = [(k, [u for u in units if u.rings == [k]]) for k in range(len(rings))]
+    rest = [u for u in units if len(u.rings) != 1]
+    groups = [(k, us) for k, us in groups if us]
+    if rest:
+        groups.append((None, rest))
+    return groups
+
+
 def check_dummies(c):
-    asked = cell_dummies(c["name"])
-    rows = rows_of(c["units"])
+    name = c["name"]
+    fields = dummy_fields(name)
+    asked = cell_dummies(name)
+    groups = ring_groups(c["units"], c["rings"])
+    n_dummy = sum(1 for u in c["units"] if u.dummy)
     parts = []
     short = []
-    for k, row in enumerate(rows):
-        left = 0
-        while left < len(row) and row[left].dummy:
-            left += 1
-        right = 0
-        while right < len(row) and row[len(row) - 1 - right].dummy:
-            right += 1
-        y0 = min(u.box.bottom for u in row) * c["dbu"]
-        y1 = max(u.box.top for u in row) * c["dbu"]
-        parts.append(f"row {k} (y {fmt(y0)} to {fmt(y1)} um, {plural(len(row), 'unit')}): left {left}, right {right}")
-        if asked is not None:
-            if left < asked:
-                short.append(f"row {k} left end {left}")
-            if right < asked:
-                short.append(f"row {k} right end {right}")
-    head = f"asked {asked if asked is not None else '?'} per end; "
-    measured = head + "; ".join(parts)
+    for key, members in groups:
+        if len(groups) == 1:
+            where = ""
+        else:
+            where = f"ring {key} " if key is not None else "outside the rings "
+        for k, row in enumerate(rows_of(members)):
+            left = 0
+            while left < len(row) and row[left].dummy:
+                left += 1
+            right = 0
+            while right < len(row) and row[len(row) - 1 - right].dummy:
+                right += 1
+            y0 = min(u.box.bottom for u in row) * c["dbu"]
+            y1 = max(u.box.top for u in row) * c["dbu"]
+            parts.append(f"{where}row {k} (y {fmt(y0)} to {fmt(y1)} um, {plural(len(row), 'unit')}): "
+                         f"left {left}, right {right}")
+            if asked:
+                if left < asked:
+                    short.append(f"{where}row {k} left end {left}")
+                if right < asked:
+                    short.append(f"{where}row {k} right end {right}")
+    if not fields:
+        head = f"asked 0 (no _dN in the name), found {n_dummy}"
+    elif asked is None:
+        head = f"asked ? per end (fields {', '.join(f'_d{n}' for n in fields)})"
+    else:
+        head = f"asked {asked} per end"
+    measured = "; ".join([head] + parts)
     if asked is None:
-        return False, measured, f"cannot decide: cell name '{c['name']}' has no single _dN field (N >= 1)"
+        why = "disagree" if len(set(fields)) > 1 else "ask 0 (N >= 1 is needed)"
+        return False, measured, (f"cannot decide: the _dN fields of cell name '{name}' "
+                                 f"({', '.join(f'_d{n}' for n in fields)}) {why}")
+    if asked == 0 and n_dummy:
+        return False, measured, (f"cannot decide: cell name '{name}' has no _dN field but the cell holds "
+                                 f"{plural(n_dummy, 'dummy unit')}")
     if short:
         return False, measured, f"fewer than {asked} dummies at " + ", ".join(short)
     return True, measured, ""
@@ -705,40 +791,64 @@ def check_orientation(c):
     return True, measured, ""
 
 
+def um_box(box, dbu):
+    """A box as '(x0, y0 to x1, y1 um)'."""
+    return f"({fmt(box.left * dbu)}, {fmt(box.bottom * dbu)} to {fmt(box.right * dbu)}, {fmt(box.top * dbu)} um)"
+
+
 def check_ring(c):
-    db = c["db"]
-    units_reg = db.Region()
-    for u in c["units"]:
-        units_reg += db.Region(u.polys)
-    tap_reg = (c["L"]["ptap"] + c["L"]["ntap"]).merged()
-    layers = [("tap", c["taps"])]
-    for key in ("li1", "met1"):
-        layers.append((key, list(c["L"][key].merged().overlapping(tap_reg).each())))
-    parts = []
+    db, dbu, units, rings = c["db"], c["dbu"], c["units"], c["rings"]
+    n_strips = sum(len(r.strips) for r in rings)
+    parts = [f"{plural(len(rings), 'ring')}, {plural(n_strips, 'interior strip')}, {plural(len(units), 'unit')}"]
     bad = []
-    for key, polys in layers:
-        holes = [p.holes() for p in polys]
-        encl = ""
-        if len(polys) == 1 and holes[0] == 1:
-            hole = db.Region(db.Polygon(list(polys[0].each_point_hole(0))))
-            outside = units_reg - hole
-            n_out = sum(1 for u in c["units"] if not (db.Region(u.polys) - hole).is_empty())
-            encl = f", hole encloses {len(c['units']) - n_out} of {plural(len(c['units']), 'unit')}"
-            if not outside.is_empty():
-                bad.append(f"{key} hole leaves {n_out} unit(s) outside")
+    if not rings:
+        bad.append("no tap polygon has a hole: no ring")
+    for k, r in enumerate(rings):
+        head = f"ring {k} {um_box(r.poly.bbox(), dbu)}"
+        n_in = len(r.units)
+        ring_parts = [f"{head}: tap {plural(r.poly.holes(), 'hole')}, hole encloses {n_in} of "
+                      f"{plural(len(units), 'unit')}, {plural(len(r.strips), 'interior strip')}"]
+        if r.poly.holes() != 1:
+            bad.append(f"ring {k} has {plural(r.poly.holes(), 'hole')}, not one")
+        if n_in == 0:
+            bad.append(f"ring {k} encloses no unit")
+        tap = db.Region(r.poly)
+        for key in ("li1", "met1"):
+            polys = list(c["L"][key].merged().overlapping(tap).each())
+            holes = sum(p.holes() for p in polys)
+            encl = ""
+            if len(polys) == 1 and holes == 1:
+                hole = db.Region(db.Polygon(list(polys[0].each_point_hole(0))))
+                n_encl = sum(1 for u in r.units if (db.Region(u.polys) - hole).is_empty())
+                encl = f", hole encloses {n_encl} of {n_in}"
+                if n_encl < n_in:
+                    bad.append(f"ring {k} {key} hole leaves {n_in - n_encl} of its {plural(n_in, 'unit')} outside")
+            else:
+                bad.append(f"ring {k} {key} is {plural(len(polys), 'polygon')} with {plural(holes, 'hole')}, "
+                           f"not one loop with one hole")
+            ring_parts.append(f"{key} {plural(len(polys), 'polygon')} {plural(holes, 'hole')}{encl}")
+        name = c["names"].get(r.net, "?") if r.net is not None else "none"
+        if r.net is None:
+            ring_parts.append("net none")
+            bad.append(f"ring {k}: cannot decide: no net found on its tap")
+        elif r.net in c["pinned"]:
+            ring_parts.append(f"net {name} reaches pin {','.join(sorted(c['labels_by_net'][r.net]))}")
         else:
-            bad.append(f"{key} is {plural(len(polys), 'polygon')} with {plural(sum(holes), 'hole')}, "
-                       f"not one loop with one hole")
-        parts.append(f"{key} {plural(len(polys), 'polygon')} {plural(sum(holes), 'hole')}{encl}")
-    ring_nets = sorted(c["ring_nets"])
-    rn = ",".join(c["names"].get(n, "?") for n in ring_nets) or "none"
-    pinned = [n for n in ring_nets if n in c["pinned"]]
-    parts.append(f"ring net {rn}" + (f" reaches pin {','.join(sorted(c['labels_by_net'][pinned[0]]))}"
-                                     if len(ring_nets) == 1 and pinned else " reaches no pin"))
-    if len(ring_nets) != 1:
-        bad.append(f"the tap is on {len(ring_nets)} nets")
-    elif not pinned:
-        bad.append("the ring net reaches no pin label")
+            ring_parts.append(f"net {name} reaches no pin")
+            bad.append(f"ring {k} net {name}: the ring net reaches no pin label")
+        parts.append(", ".join(ring_parts))
+    for p in c["broken"]:
+        where = um_box(p.bbox(), dbu)
+        parts.append(f"tap polygon {where} with 0 holes outside every ring's hole")
+        bad.append(f"tap polygon {where} has no hole and lies in no ring's hole: a broken ring")
+    nowhere = [u for u in units if not u.rings]
+    twice = [u for u in units if len(u.rings) > 1]
+    if nowhere:
+        parts.append(f"{plural(len(nowhere), 'unit')} in no ring's hole")
+        bad.append(f"{plural(len(nowhere), 'unit')} outside every ring's hole")
+    if twice:
+        parts.append(f"{plural(len(twice), 'unit')} in the holes of two or more rings")
+        bad.append(f"{plural(len(twice), 'unit')} in the holes of two or more rings")
     measured = "; ".join(parts)
     if bad:
         return False, measured, "; ".join(bad)
@@ -763,7 +873,7 @@ def check_pin_grid(c):
         ox = abs(cx - round(cx / track) * track)
         oy = abs(cy - round(cy / track) * track)
         off = max(ox, oy)
-        names = sorted(n for n, pt in c["labels"] if p.inside(pt)) or ["(unlabelled)"]
+        names = sorted(set(n for n, pt in c["labels"] if p.inside(pt))) or ["(unlabelled)"]
         if worst is None or off > worst[0]:
             worst = (off, ox, oy, ",".join(names), cx, cy)
         if not (db.Region(p) - breg).is_empty():

@@ -59,7 +59,8 @@ proc dm::magic::draw {plan} {
     set order 1
     foreach p [dict get $plan pins] {
         lassign $p net x y h
-        setbox [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+        # every pin square is the top cell's own met2, so its pin shape is whole whatever lies beneath
+        paint_rect metal2 [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
         label $net c metal2
         port make $order
         port use [expr {[dict size [dict get $plan ring]] && $net eq [dict get $plan ring net] ? ([dict get $plan polarity] eq "n" ? "ground" : "power") : "signal"}]

@@ -8,7 +8,6 @@ Coordinates: fixture units are 11 tracks of 0.46 um = 5060 nm wide; the database
 """
 
 import importlib.util
-import glob
 import os
 import random
 import re
@@ -150,7 +149,20 @@ class TestInputs(Base):
 
     def test_no_boundary(self):
         rc, lines, _ = fixture("fx_err_noboundary_d1")
-        self.assertError(rc, lines, "fx_err_noboundary_d1", r"no prBoundary")
+        self.assertError(rc, lines, "fx_err_noboundary_d1", r"no prBoundary shape in the top cell$")
+
+    def test_subcell_boundary_is_ignored(self):
+        # the fixture sits in a subcell whose own prBoundary lies half a track (230 nm) inside the top cell's:
+        # measured from the top cell's boundary every pin is on a track crossing
+        self.assertPass("fx_sub_boundary_d1")
+        rc, lines, _ = fixture("fx_sub_boundary_d1")
+        self.assertRegex(line(lines, "pin_grid:"), r"^pin_grid: 4 pins, largest offset 0 nm ")
+
+    def test_only_a_subcell_boundary(self):
+        rc, lines, _ = fixture("fx_err_subboundary_d1")
+        self.assertError(rc, lines, "fx_err_subboundary_d1",
+                         r"no prBoundary shape in the top cell \(1 prBoundary shape in its subcells, which do not "
+                         r"count\)$")
 
     def test_no_devices(self):
         rc, lines, _ = fixture("fx_err_nodevices_d1")
@@ -209,6 +221,13 @@ class TestCentroid(Base):
         rc, lines, _ = fixture("fx_mirror_n_d1")
         self.assertIn("largest partner offset 0 nm", line(lines, "centroid:"))
 
+    def test_one_device_passes_with_a_note(self):
+        # row D A A D: one device of 2 units, so no two devices are partners
+        self.assertPass("fx_cen_one_d1")
+        rc, lines, _ = fixture("fx_cen_one_d1")
+        self.assertEqual(line(lines, "centroid:"), "centroid: no partner group: 1 device")
+        self.assertRegex(line(lines, "devices:"), r"2 dummies, 1 device$")
+
     def test_one_grid_step_passes_hand_calculation(self):
         # Row D A B B A D, unit pitch 5060 nm; gate area 4000 nm x 4000 nm in every unit.
         # A's unit in column 1 is moved by (+10 nm, +5 nm); A's other unit (column 4) stays.
@@ -258,10 +277,15 @@ class TestDummies(Base):
     def test_name_field(self):
         self.assertEqual(layout.cell_dummies("dm_mirror_n_2x8_cc_r2_d2"), 2)
         self.assertEqual(layout.cell_dummies("dm_mirror_n_1x4_cc_r2_d2_ss"), 2)
-        self.assertIsNone(layout.cell_dummies("dm_mirror_n_1x4_cc_r2"))
-        self.assertIsNone(layout.cell_dummies("x_d1_d2"))
-        self.assertIsNone(layout.cell_dummies("x_d0"))
-        self.assertIsNone(layout.cell_dummies("x_diffpair"))
+        self.assertEqual(layout.cell_dummies("dm_pair_top_mirror_n_1x2_id_r1_d2_mirror_p_1x2_cc_r3_d2"), 2)
+        self.assertEqual(layout.cell_dummies("dm_mirror_n_1x4_cc_r2"), 0)       # no field: asks 0
+        self.assertEqual(layout.cell_dummies("dm_ring_n_plain_nfet_netS"), 0)
+        self.assertEqual(layout.cell_dummies("x_diffpair"), 0)
+        self.assertIsNone(layout.cell_dummies("x_d1_d2"))                     # fields disagree, both orders
+        self.assertIsNone(layout.cell_dummies("x_d2_d1"))
+        self.assertIsNone(layout.cell_dummies("x_d0"))                        # N >= 1 is needed
+        self.assertIsNone(layout.cell_dummies("x_d0_d0"))
+        self.assertEqual(layout.dummy_fields("dm_pair_right_a_d1_b_d1"), [1, 1])
 
     def test_one_per_end_passes(self):
         rc, lines, _ = fixture("fx_mirror_n_d1")
@@ -282,8 +306,35 @@ class TestDummies(Base):
         self.assertRegex(line(lines, "dummies:"), r"^dummies: asked 2 per end; .*left 1, right 1$")
 
     def test_name_without_field_cannot_decide(self):
+        # no _dN field asks 0 dummies; the cell holds 2: cannot decide
         lines = self.assertFails("fx_dum_noname", "dummies")
-        self.assertIn("cannot decide", line(lines, "FAIL dummies"))
+        self.assertRegex(line(lines, "dummies:"), r"^dummies: asked 0 \(no _dN in the name\), found 2; ")
+        self.assertIn("cannot decide: cell name 'fx_dum_noname' has no _dN field but the cell holds 2 dummy units",
+                      line(lines, "FAIL dummies"))
+
+    def test_name_without_field_no_dummies_passes(self):
+        self.assertPass("fx_dum_none")
+        rc, lines, _ = fixture("fx_dum_none")
+        self.assertRegex(line(lines, "dummies:"),
+                         r"^dummies: asked 0 \(no _dN in the name\), found 0; row 0 \(.*4 units\): left 0, right 0$")
+
+    def test_fields_disagree_both_orders(self):
+        for name, fields in (("fx_dum_mixed_d1_d2", "_d1, _d2"), ("fx_dum_mixed_d2_d1", "_d2, _d1")):
+            with self.subTest(fixture=name):
+                lines = self.assertFails(name, "dummies")
+                self.assertIn(f"asked ? per end (fields {fields})", line(lines, "dummies:"))
+                self.assertIn(f"cannot decide: the _dN fields of cell name '{name}' ({fields}) disagree",
+                              line(lines, "FAIL dummies"))
+
+    def test_fields_disagree_even_when_both_counts_are_met(self):
+        # 2 dummies at each end meet both _d1 and _d2; the request is still undecided
+        lines = self.assertFails("fx_dum_mixed2_d1_d2", "dummies")
+        self.assertRegex(line(lines, "dummies:"), r"left 2, right 2$")
+
+    def test_equal_fields_pass(self):
+        self.assertPass("fx_dum_twice_d2_d2")
+        rc, lines, _ = fixture("fx_dum_twice_d2_d2")
+        self.assertRegex(line(lines, "dummies:"), r"^dummies: asked 2 per end; row 0 \(.*8 units\): left 2, right 2$")
 
 
 # ---------------------------------------------------------------- orientation
@@ -316,26 +367,119 @@ class TestRing(Base):
     def test_closed_ring_passes(self):
         rc, lines, _ = fixture("fx_mirror_n_d1")
         self.assertEqual(line(lines, "ring:"),
-                         "ring: tap 1 polygon 1 hole, hole encloses 6 of 6 units; li1 1 polygon 1 hole, hole encloses "
-                         "6 of 6 units; met1 1 polygon 1 hole, hole encloses 6 of 6 units; ring net B reaches pin B")
+                         "ring: 1 ring, 0 interior strips, 6 units; ring 0 (0.46, 0.46 to 33.58, 9.2 um): tap 1 hole, "
+                         "hole encloses 6 of 6 units, 0 interior strips, li1 1 polygon 1 hole, hole encloses 6 of 6, "
+                         "met1 1 polygon 1 hole, hole encloses 6 of 6, net B reaches pin B")
 
-    def test_gap_of_one_grid_step(self):
-        for key in ("tap", "li1", "met1"):
+    def test_tap_gap_of_one_grid_step(self):
+        # a 5 nm cut through the tap loop: the ring is a tap polygon with 0 holes, outside every ring's hole
+        lines = self.assertFails("fx_ring_gap_tap_d1", "ring")
+        self.assertIn("ring: 0 rings, 0 interior strips, 6 units; tap polygon (0.46, 0.46 to 33.58, 9.2 um) with 0 "
+                      "holes outside every ring's hole; 6 units in no ring's hole", line(lines, "ring:"))
+        self.assertIn("no ring", line(lines, "FAIL ring"))
+        self.assertIn("has no hole and lies in no ring's hole: a broken ring", line(lines, "FAIL ring"))
+
+    def test_strap_gap_of_one_grid_step(self):
+        for key in ("li1", "met1"):
             with self.subTest(layer=key):
                 lines = self.assertFails(f"fx_ring_gap_{key}_d1", "ring")
-                self.assertIn(f"{key} 1 polygon 0 holes;", line(lines, "ring:"))
-                self.assertIn(f"{key} is 1 polygon with 0 holes", line(lines, "FAIL ring"))
+                self.assertIn(f"{key} 1 polygon 0 holes,", line(lines, "ring:"))
+                self.assertEqual(line(lines, "FAIL ring"),
+                                 f"FAIL ring: ring 0 {key} is 1 polygon with 0 holes, not one loop with one hole")
+
+    def test_strap_hole_leaves_a_unit_outside(self):
+        # a li1 tongue from the ring over the first unit's gate: li1 is still one loop, its hole holds 5 of 6 units
+        lines = self.assertFails("fx_ring_li1_tongue_d1", "ring")
+        self.assertIn("li1 1 polygon 1 hole, hole encloses 5 of 6,", line(lines, "ring:"))
+        self.assertEqual(line(lines, "FAIL ring"), "FAIL ring: ring 0 li1 hole leaves 1 of its 6 units outside")
 
     def test_untied(self):
         # the ring net's buses end short of the ring: the ring is the substrate net alone, with no pin label;
         # the dummies' bodies are then apart from their other terminals, so dummies fails too
         lines = self.assertFails("fx_ring_untied_d1", "ring", alone=False)
-        self.assertIn("reaches no pin", line(lines, "ring:"))
+        self.assertIn("net $SUBSTRATE reaches no pin", line(lines, "ring:"))
+        self.assertIn("the ring net reaches no pin label", line(lines, "FAIL ring"))
 
     def test_unit_outside(self):
         lines = self.assertFails("fx_ring_outside_d1", "ring", alone=False)
         # 5 units inside the ring, one more above it
-        self.assertIn("tap 1 polygon 1 hole, hole encloses 5 of 6 units", line(lines, "ring:"))
+        text = line(lines, "ring:")
+        self.assertIn("tap 1 hole, hole encloses 5 of 6 units", text)
+        self.assertIn("; 1 unit in no ring's hole", text)
+        self.assertEqual(line(lines, "FAIL ring"), "FAIL ring: 1 unit outside every ring's hole")
+
+    def test_units_in_two_rings(self):
+        # a second tap loop (tap only) around the cell's ring: the units lie in the holes of both rings
+        lines = self.assertFails("fx_ring_nested_d1", "ring")
+        self.assertTrue(line(lines, "ring:").startswith("ring: 2 rings, 0 interior strips, 6 units; "))
+        self.assertIn("; 6 units in the holes of two or more rings", line(lines, "ring:"))
+        reasons = line(lines, "FAIL ring")
+        self.assertEqual(line(lines, "ring:").count("tap 1 hole, hole encloses 6 of 6 units"), 2)
+        for r in ("ring 0 li1 is 0 polygons with 0 holes", "6 units in the holes of two or more rings"):
+            self.assertIn(r, reasons)
+
+    def test_ring_around_no_unit(self):
+        # a closed tap, li1 and met1 loop above the cell's ring, on the ring net: a second ring that guards nothing
+        lines = self.assertFails("fx_ring_stray_d1", "ring")
+        self.assertIn("2 rings", line(lines, "ring:"))
+        self.assertEqual(line(lines, "FAIL ring"), "FAIL ring: ring 1 encloses no unit")
+
+
+class TestStrips(Base):
+    def test_interior_strip_passes(self):
+        # 2 rows; a p-tap strip under row 1, tied by met1 pads to the ring net's bus below: one strip, one ring
+        for name in ("fx_strip_n_d1", "fx_strip_p_d1"):
+            with self.subTest(fixture=name):
+                self.assertPass(name)
+                rc, lines, _ = fixture(name)
+                self.assertEqual(line(lines, "ring:"),
+                                 "ring: 1 ring, 1 interior strip, 12 units; ring 0 (0.46, 0.46 to 35.42, 16.56 um): tap "
+                                 "1 hole, hole encloses 12 of 12 units, 1 interior strip, li1 1 polygon 1 hole, hole "
+                                 "encloses 12 of 12, met1 1 polygon 1 hole, hole encloses 12 of 12, net B reaches pin B")
+
+    def test_strip_touching_the_ring(self):
+        # the same strip stretched into the ring's left and right sides: the ring polygon gets a second hole
+        lines = self.assertFails("fx_strip_touch_d1", "ring")
+        self.assertIn("ring 0 (0.46, 0.46 to 35.42, 16.56 um): tap 2 holes, hole encloses 12 of 12 units, "
+                      "0 interior strips", line(lines, "ring:"))
+        self.assertRegex(line(lines, "FAIL ring"), r"^FAIL ring: ring 0 has 2 holes, not one(;|$)")
+
+
+class TestPairs(Base):
+    def test_two_rings_side_by_side(self):
+        self.assertPass("fx_pair_right_nn_d1_d1")
+        rc, lines, _ = fixture("fx_pair_right_nn_d1_d1")
+        text = line(lines, "ring:")
+        self.assertTrue(text.startswith("ring: 2 rings, 0 interior strips, 12 units; "), text)
+        self.assertIn("ring 0 (0.46, 0.46 to 33.58, 9.2 um): tap 1 hole, hole encloses 6 of 12 units", text)
+        self.assertIn("ring 1 (34.5, 0.46 to 67.62, 9.2 um): tap 1 hole, hole encloses 6 of 12 units", text)
+        # both p-tap rings are the substrate: one port AB_B
+        self.assertEqual(text.count("net AB_B,B reaches pin AB_B,B"), 2)
+        self.assertRegex(line(lines, "dummies:"), r"^dummies: asked 1 per end; ring 0 row 0 .*; ring 1 row 0 ")
+        self.assertRegex(line(lines, "pin_grid:"), r"^pin_grid: 8 pins, largest offset 0 nm .*8 of 8 inside")
+
+    def test_two_rings_stacked_n_under_p(self):
+        self.assertPass("fx_pair_top_np_d1_d1")
+        rc, lines, _ = fixture("fx_pair_top_np_d1_d1")
+        text = line(lines, "ring:")
+        self.assertIn("net A_B,B reaches pin A_B,B", text)
+        self.assertIn("net B,B_B reaches pin B,B_B", text)
+
+    def test_one_ring_with_a_gap(self):
+        lines = self.assertFails("fx_pair_right_gap_d1_d1", "ring")
+        text = line(lines, "ring:")
+        self.assertTrue(text.startswith("ring: 1 ring, 0 interior strips, 12 units; "), text)
+        self.assertIn("tap polygon (34.5, 0.46 to 67.62, 9.2 um) with 0 holes outside every ring's hole", text)
+        self.assertEqual(line(lines, "FAIL ring"),
+                         "FAIL ring: tap polygon (34.5, 0.46 to 67.62, 9.2 um) has no hole and lies in no ring's "
+                         "hole: a broken ring; 6 units outside every ring's hole")
+
+    def test_one_half_short_of_dummies_both_orders(self):
+        # rows are taken per ring: the inner end of either half counts
+        a = self.assertFails("fx_pair_right_adum_d1_d1", "dummies")
+        b = self.assertFails("fx_pair_right_bdum_d1_d1", "dummies")
+        self.assertEqual(line(a, "FAIL dummies"), "FAIL dummies: fewer than 1 dummies at ring 0 row 0 left end 0")
+        self.assertEqual(line(b, "FAIL dummies"), "FAIL dummies: fewer than 1 dummies at ring 1 row 0 left end 0")
 
 
 # ---------------------------------------------------------------- pin grid
@@ -390,14 +534,22 @@ class TestDeviceKinds(Base):
 # ---------------------------------------------------------------- the built case cells
 
 
+def case_names():
+    """The case cells of tests/cases/cases.tcl: the second word of every line whose first word is 'case' (as the
+    Makefile's CASES)."""
+    with open(os.path.join(ROOT, "tests", "cases", "cases.tcl"), encoding="utf-8") as f:
+        return [w[1] for w in (ln.split() for ln in f) if len(w) >= 2 and w[0] == "case"]
+
+
 class TestCaseCells(Base):
-    def test_every_built_cell_passes(self):
-        cells = sorted(glob.glob(os.path.join(ROOT, "build", "gds", "*.gds")))
-        if not cells:
-            self.skipTest("build/gds/ holds no GDS: run `make` first")
+    def test_every_case_cell_passes(self):
+        names = case_names()
+        self.assertTrue(names, "tests/cases/cases.tcl lists no case")
+        cells = [os.path.join(ROOT, "build", "gds", n + ".gds") for n in names]
+        if not any(os.path.isfile(c) for c in cells):
+            self.skipTest("build/gds/ holds no case cell: run `make` first")
         rc, lines, err = check(*cells)
         verdicts = [s for s in lines if s.startswith("layout: ")]
-        names = [os.path.splitext(os.path.basename(c))[0] for c in cells]
         self.assertEqual(verdicts, [f"layout: {n} PASS" for n in names], "\n".join(lines) + err)
         self.assertEqual(rc, 0)
 

@@ -1,12 +1,12 @@
-# dm_pair_top_mirror_n_1x2_id_r1_d2_mirror_p_1x2_id_r1_d1: LEF abstract, written by lib/views.tcl from the plan that lib/magic.tcl draws (make).
+# dm_pair_right_mirror_n_1x2_id_r1_d2_mirror_p_1x2_cc_r3_d2: LEF abstract, written by lib/views.tcl from the plan that lib/magic.tcl draws (make).
 VERSION 5.7 ;
 BUSBITCHARS "[]" ;
 DIVIDERCHAR "/" ;
-MACRO dm_pair_top_mirror_n_1x2_id_r1_d2_mirror_p_1x2_id_r1_d1
+MACRO dm_pair_right_mirror_n_1x2_id_r1_d2_mirror_p_1x2_cc_r3_d2
   CLASS BLOCK ;
-  FOREIGN dm_pair_top_mirror_n_1x2_id_r1_d2_mirror_p_1x2_id_r1_d1 0 0 ;
+  FOREIGN dm_pair_right_mirror_n_1x2_id_r1_d2_mirror_p_1x2_cc_r3_d2 0 0 ;
   ORIGIN 0 0 ;
-  SIZE 40.020 BY 20.240 ;
+  SIZE 70.840 BY 24.380 ;
   PIN A_D0
     DIRECTION INOUT ;
     USE SIGNAL ;
@@ -44,7 +44,7 @@ MACRO dm_pair_top_mirror_n_1x2_id_r1_d2_mirror_p_1x2_id_r1_d1
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 27.000 17.340 27.280 17.620 ;
+        RECT 68.860 21.480 69.140 21.760 ;
     END
   END B_D0
   PIN B_D1
@@ -52,7 +52,7 @@ MACRO dm_pair_top_mirror_n_1x2_id_r1_d2_mirror_p_1x2_id_r1_d1
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 27.000 17.800 27.280 18.080 ;
+        RECT 68.860 21.940 69.140 22.220 ;
     END
   END B_D1
   PIN B_S
@@ -60,7 +60,7 @@ MACRO dm_pair_top_mirror_n_1x2_id_r1_d2_mirror_p_1x2_id_r1_d1
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 27.000 18.260 27.280 18.540 ;
+        RECT 68.860 22.400 69.140 22.680 ;
     END
   END B_S
   PIN B_B
@@ -68,28 +68,36 @@ MACRO dm_pair_top_mirror_n_1x2_id_r1_d2_mirror_p_1x2_id_r1_d1
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 27.000 18.720 27.280 19.000 ;
+        RECT 68.860 22.860 69.140 23.140 ;
     END
   END B_B
   OBS
       LAYER li1 ;
-        RECT 0.000 0.000 40.020 20.240 ;
+        RECT 0.000 0.000 70.840 24.380 ;
       LAYER met1 ;
-        RECT 0.000 0.000 40.020 20.240 ;
+        RECT 0.000 0.000 70.840 24.380 ;
       LAYER via ;
-        RECT 0.000 0.000 40.020 20.240 ;
+        RECT 0.000 0.000 70.840 24.380 ;
       LAYER met2 ;
         RECT 1.840 7.220 37.580 7.500 ;
         RECT 1.840 7.680 37.580 7.960 ;
         RECT 1.840 8.140 37.580 8.420 ;
         RECT 0.960 8.600 37.580 8.880 ;
         RECT 37.860 8.600 39.060 8.880 ;
-        RECT 1.380 17.340 27.000 17.620 ;
-        RECT 1.380 17.800 27.000 18.080 ;
-        RECT 1.380 18.260 27.000 18.540 ;
-        RECT 0.500 18.720 27.000 19.000 ;
-        RECT 27.280 18.720 28.480 19.000 ;
+        RECT 41.210 6.760 69.140 7.040 ;
+        RECT 41.670 7.220 69.140 7.500 ;
+        RECT 42.130 7.680 69.140 7.960 ;
+        RECT 40.520 8.140 70.340 8.420 ;
+        RECT 41.210 14.120 69.140 14.400 ;
+        RECT 41.670 14.580 69.140 14.860 ;
+        RECT 42.130 15.040 69.140 15.320 ;
+        RECT 40.520 15.500 70.340 15.780 ;
+        RECT 41.210 21.480 68.860 21.760 ;
+        RECT 41.670 21.940 68.860 22.220 ;
+        RECT 42.130 22.400 68.860 22.680 ;
+        RECT 40.520 22.860 68.860 23.140 ;
+        RECT 69.140 22.860 70.340 23.140 ;
   END
-END dm_pair_top_mirror_n_1x2_id_r1_d2_mirror_p_1x2_id_r1_d1
+END dm_pair_right_mirror_n_1x2_id_r1_d2_mirror_p_1x2_cc_r3_d2
 
 END LIBRARY

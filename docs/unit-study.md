@@ -33,8 +33,8 @@ The decision is in section 9.
 - `benches/unit_mc.sp`: IA and IB of two nfet sinks of n units at one fixed gate voltage (unit_op's Vgs for 10 µA),
   drains at 1.5 V; per sample dii = 200 · (IA − IB) / (IA + IB) in %, and ΔVth = VthA − VthB.
 - Parameters: each deck's `.param` lines. `ngspice -b -D name=value` does not set a `.param`, so the driver writes a
-  copy of the deck into the run's folder with its `.param` lines rewritten. As committed, each deck runs by hand
-  at L = 4 µm (unit_mc.sp: n = 4, 200 samples; by hand in /tmp with the same .spiceinit it gave
+  copy of the deck into the run's folder with its `.param` lines rewritten. As committed, each deck also runs alone
+  with `ngspice -b` at L = 4 µm (unit_mc.sp: n = 4, 200 samples; run alone in /tmp with the same .spiceinit it gave
   σ = 1.191 % over seeds 1001 to 1200).
 - `sizing/unit_study.tcl` (tclsh, tcllib `csv`): runs both decks for every point, each run in its own folder under
   `build/run/unit-study/<run>/`, with a `.spiceinit` of `set ngbehavior=hsa`, `set ng_nomodcheck` and
