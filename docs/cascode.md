@@ -160,8 +160,8 @@ Read from the table:
 1. rout follows the bottom device's region: 24.96 MΩ at 122.5 mV into triode, 178.99 MΩ at 53.6 mV into saturation.
 2. vmin is lowest, 0.325 V, at IB = 1.875 µA. Above it vmin rises with vx, as Vout,min ≈ Vx + Vdsat_c.
 3. iout stays within 0.25 % of 10 µA over the whole range: the reference branch follows the output branch.
-4. The slides' "in practice 1/5 (W/L)" adds a fourth series unit under the string's top unit, which raises Vx.
-   No vb 1/5 case is built; that is not run.
+4. The slides' "in practice 1/5 (W/L)" adds a fifth series unit to the string, which raises Vx.
+   The case dm_cascode_n_2x8_vb1s5_id_r1_d1 measures it: see the next section.
 
 Limits of this table:
 - Above about 400 MΩ the rout figure depends on the solver's gmin. At IB = 5 µA, a scratch schematic run with
@@ -169,6 +169,27 @@ Limits of this table:
   At IB = 1.25 µA the same options gave 73.56 MΩ against 73.30 MΩ (+0.35 %).
 - At IB ≥ 2.5 µA Rout,full of the hand deck is 0.94 (2.5 µA) to 0.54 (5 µA) of the simulated rout.
   That gap was not examined.
+
+## The (W/L)/5 Vb diode
+
+Case: dm_cascode_n_2x8_vb1s5_id_r1_d1 (`cascode -polarity n -ratio 2:8 -vb 1/5 -order id -dummies 1`): the same
+branches, a Vb string of 5 series units, interdigitated in one row (the odd string takes the middle site).
+Bench: benches/cascode_char_vb5.sp, the same bias and measurement as benches/cascode_char.sp.
+Rows: cascode_vb5_rout, cascode_vb5_vmin (stretch rows, no limit).
+Run: `signoff sim signoff/primitives.toml cascode_char_vb5`, 2026-12-25, 8 cores, extracted netlist, commit after 39edf83.
+
+| corner | iout (µA) | rout (MΩ) | vmin (V) | vb (V) | vx (V) | vin (V) |
+|---|---|---|---|---|---|---|
+| tt | 10.006 | 129.92 | 0.330 | 1.1807 | 0.1737 | 0.9466 |
+| ss_cold | 10.005 | 113.03 | 0.285 | 1.2268 | 0.1443 | 1.0337 |
+| ff_hot | 10.008 | 146.44 | 0.390 | 1.1190 | 0.2149 | 0.8263 |
+
+Read from the table, against the (W/L)/4 case at tt:
+1. vx rises from 0.1421 V to 0.1737 V: 23.6 mV above the bottom unit's Vdsat of 0.1501 V (the schematic figure of the
+   (W/L)/4 hand deck, same device and current), where the (W/L)/4 case sits 8.0 mV below it.
+2. rout rises from 73.31 MΩ to 129.92 MΩ (1.77 times).
+3. vmin falls from 0.345 V to 0.330 V.
+4. The hand deck was not run on this case; its Vdsat at ss_cold and ff_hot is not known.
 
 ## Reference documents
 
@@ -190,12 +211,12 @@ Lecture slides "Current mirrors and reference sources", part 1, the low-voltage 
 
 1. The hand deck at ss_cold and ff_hot: not run. The bottom device's region at those corners is not determined.
    The bench cannot read device parameters on the extracted netlist (devices are renumbered).
-2. A case with a (W/L)/5 Vb diode: no such case in tests/cases/cases.tcl; not built, not run.
+2. The (W/L)/5 case: measured by its bench only (section above); the hand deck, mismatch and other biases not run.
 3. rout at other output voltages than 1.45 V to 1.55 V: not run.
 4. Mismatch (Monte Carlo) of this case: not run.
 5. AC, noise and transient benches: not run.
-6. The full sign-off (`signoff run signoff/primitives.toml`: drc, lvs, pex, lef, rebuilt, faults): not run for this page.
-   Only `--only spec` ran.
-7. `make test`: not run; no library code changed.
+6. The full sign-off ran after this page's figures: `signoff run signoff/primitives.toml` at commit 39edf83, SIGNOFF PASS
+   (35 cells, 16 faults), 2026-12-25; the (W/L)/4 figures above are unchanged in that run's spec check.
+7. `make test` ran in the same CI run (`bash .ci/run` on a clean clone): 626 passed, 0 failed.
 8. A layout fault run of this bench: not run. Under a layout fault only nets labelled in the top cell are reachable,
    so v(xdut.x1) may not be.

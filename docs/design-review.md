@@ -17,8 +17,8 @@ A row marked "open" stands in signoff/pending with its reason.
 | R7 | start-up figures passed a reference that never starts | bmref start-up bench, stage 4 | open: bmref:spec:startup_time, startup_current |
 | R8 | bmref sign-off over 35 min | docs/budget.md, timed before stage 5 | open: bmref:* |
 | R9 | series-stack start-up of 1 500 units | docs/startup-study.md, stage 4 | open: brief:study:startup |
-| R10 | six faults rebuilt and rechecked every case | signoff/primitives.toml: one [[fault]] entry per fault and primitive, each building and checking one fixed cell (dm_mirror_n_2x8_cc_r2_d2 for the ratioed mirror); `signoff run signoff/primitives.toml --only faults`: 7 of 7 caught, 2026-12-25 | met for the mirror; cascode and ring entries come with those primitives |
-| R11 | about 95 cells against a cap of 60 | tests/cases/cases.tcl: 12 mirror cases now (3 sizes × 2 orders × 2 polarities, dummies 1 and 2 alternating); the full table is at most 60 | met for the mirror; open row brief:cases |
+| R10 | six faults rebuilt and rechecked every case | signoff/primitives.toml: one [[fault]] entry per fault and primitive, each building and checking one fixed cell (dm_mirror_n_2x8_cc_r2_d2 for the ratioed mirror); `signoff run signoff/primitives.toml --only faults`: 7 of 7 caught, 2026-12-25 | met for the mirror, the cascode (dm_cascode_n_2x8_vb1s4_cc_r2_d2: 6 entries) and the guard ring (dm_ring_n_plain_nfet_netS: ring_gap, ring_untied, pin_offgrid); `signoff run signoff/primitives.toml`: faults 16 of 16 caught, 2026-12-25. Differential pair and resistor array entries come with those primitives |
+| R11 | about 95 cells against a cap of 60 | tests/cases/cases.tcl: 35 cases now: ratioed mirror 12 and wide-swing cascode 12 (3 sizes × 2 orders × 2 polarities, dummies 1 and 2 alternating), one more cascode with a (W/L)/5 Vb diode, 4 option cases, 2 rings around plain cells, 4 abutted pairs; differential pair (12) and resistor array (6) will bring it to 53 | met so far; open row brief:cases |
 | R12 | no budget for one design iteration | docs/budget.md; the block iteration is stage 5 | open: bmref:* |
 
 ## Second review (issue 6)
