@@ -176,7 +176,7 @@ Case: dm_cascode_n_2x8_vb1s5_id_r1_d1 (`cascode -polarity n -ratio 2:8 -vb 1/5 -
 branches, a Vb string of 5 series units, interdigitated in one row (the odd string takes the middle site).
 Bench: benches/cascode_char_vb5.sp, the same bias and measurement as benches/cascode_char.sp.
 Rows: cascode_vb5_rout, cascode_vb5_vmin (stretch rows, no limit).
-Run: `signoff sim signoff/primitives.toml cascode_char_vb5`, 2026-12-25, 8 cores, extracted netlist, commit after 39edf83.
+Run: `signoff sim signoff/primitives.toml cascode_char_vb5`, 2026-12-25, 8 cores, extracted netlist, deck and rows of commit fed7362.
 
 | corner | iout (µA) | rout (MΩ) | vmin (V) | vb (V) | vx (V) | vin (V) |
 |---|---|---|---|---|---|---|
