@@ -6,7 +6,8 @@
 # Layout of a plan (x and y in tracks of 0.46 um, from the prBoundary's lower-left corner):
 #   halo (2 for n, 1 for p) | ring (1) | gap (1) | spines, one per net, only with 2 rows or more | gap (1) |
 #   units, 11 tracks each | gap to the pin line (1) | pin line | gap (1) | ring (1) | halo
-#   Every row of units has a channel above it: one met2 bus per net on a track line, dummies' net lowest.
+#   Every row of units has a channel above it: one met2 bus per net on a track line, the ring net (the dummies'
+#   net) on top. Under every row but the lowest lies a tap strip of the ring's tap (latch-up distance).
 #   Each unit's source, gate and drain rise on met1 stubs to a via1 on its net's bus.
 #   Spines (met1, vertical) join one net's buses across channels. The ring net's bus ends on the ring itself.
 #   Pins are met2 squares on the top channel's buses, centred on the pin line.
@@ -100,7 +101,8 @@ proc dm::array::units {rows devices dummy_net} {
 proc dm::array::rect {layer x0 y0 x1 y1} { return [list $layer $x0 $y0 $x1 $y1] }
 
 # Compute a plan. Arguments (a dict):
-#   name polarity(n|p) rows(list of rows of tokens) devices(index -> {d g s} nets) ports(order) ring_net
+#   name polarity(n|p) rows(list of rows of tokens) devices(index -> {d g s ser}: nets, series count) ports(order)
+#   ring_net kind(words for the views)
 #   pattern(text for the symbol listing)
 proc dm::array::plan {args_dict} {
     variable term_x
