@@ -53,7 +53,7 @@ proc dm::build::main {} {
     set casefile [file join $root tests cases cases.tcl]
     if {[info exists ::env(DM_CASES)] && $::env(DM_CASES) ne ""} { set casefile [file normalize $::env(DM_CASES)] }
     if {[info exists ::env(DM_LEAF)] && $::env(DM_LEAF) ne ""} { set leafdir [file normalize $::env(DM_LEAF)] }
-    foreach leaf {nunit punit ndummy pdummy ptap_corner ptap_edge_h ptap_edge_v ntap_corner ntap_edge_h ntap_edge_v} {
+    foreach leaf {nunit punit ndummy pdummy runit ptap_corner ptap_edge_h ptap_edge_v ntap_corner ntap_edge_h ntap_edge_v} {
         if {![file readable [file join $leafdir dm_$leaf.mag]]} { error "leaf cell dm_$leaf.mag is missing from $leafdir" }
     }
     set wanted [expr {[info exists ::env(DM_CELLS)] ? $::env(DM_CELLS) : ""}]

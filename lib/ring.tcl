@@ -70,6 +70,19 @@ proc dm::ring::read_mag {path} {
     return [dict create bbox $bbox ports $ports metal2 $metal2]
 }
 
+# The nodes of the wrapped cell's instance: its subcircuit's ports are its labelled ports in order, and may end
+# with one more, the body, which the ring net takes.
+proc dm::ring::child_nodes {cell spice names net} {
+    if {![regexp -line -nocase "^\\.subckt\\s+$cell\\s+(.*)$" $spice -> ports]} {
+        error "dm::ring: leaf/$cell.spice has no .subckt $cell"
+    }
+    set ports [regexp -all -inline {\S+} $ports]
+    if {[lrange $ports 0 [expr {[llength $names] - 1}]] ne $names || [llength $ports] > [llength $names] + 1} {
+        error "dm::ring: leaf/$cell.spice: .subckt $cell ports '$ports' must be the labelled ports '$names', and at most a body after them"
+    }
+    return [expr {[llength $ports] > [llength $names] ? [concat $names [list $net]] : $names}]
+}
+
 proc dm::ring::option {arglist name} {
     set i [lsearch -exact $arglist $name]
     if {$i < 0 || $i % 2} { error "dm::ring: $name is required" }
@@ -130,7 +143,7 @@ proc dm::ring::wrap {arglist} {
     close $f
     set spice "* $name: guard ring around $cell, written by lib/views.tcl from the plan that lib/magic.tcl draws (make).\n"
     append spice "* pattern: -cell $cell -polarity $polarity -net $net\n$sub"
-    append spice ".subckt $name [join $names { }]\nX0 [join $names { }] $net $cell\n.ends $name\n"
+    append spice ".subckt $name [join $names { }]\nX0 [join [child_nodes $cell $sub $names $net] { }] $cell\n.ends $name\n"
     return [dict create name $name kind "guard ring" polarity $polarity W $W H $H \
         insts [list [list $cell $dx $dy W]] rects $rects vias $vias pins $pins taps {} obs $obs ports $names \
         ring $ring devices {} rows {} units {} pattern "-cell $cell -polarity $polarity -net $net" \

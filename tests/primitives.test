@@ -62,6 +62,24 @@ test ring-wrap-pins-on-grid {the wrapped cell's pins land on track crossings of 
     lmap pin [dict get $p pins] {expr {[lindex $pin 1] % $T == 0 && [lindex $pin 2] % $T == 0}}
 } -result {1 1 1}
 
+test ring-wrap-body-port {a wrapped cell whose subcircuit ends with a body port gets the ring net there} -body {
+    list [dm::ring::child_nodes dm_x ".subckt dm_x S G D B\n" {S G D} S] \
+        [dm::ring::child_nodes dm_y ".subckt dm_y A B SUB\n" {A B SUB} SUB]
+} -result {{S G D S} {A B SUB}}
+
+test ring-wrap-resistor {the plain resistor cell wraps with its labelled ports only} -body {
+    set p [dm::ring::wrap {-cell dm_plain_res -polarity n -net SUB}]
+    list [dict get $p name] [dict get $p ports] [lindex [split [string trim [dict get $p spice]] \n] end-1]
+} -result {dm_ring_n_plain_res_netSUB {A B SUB} {X0 A B SUB dm_plain_res}}
+
+test ring-wrap-refuses-port-mismatch {a subcircuit whose ports differ from the labels is refused} -body {
+    dm::ring::child_nodes dm_z ".subckt dm_z D G S B\n" {S G D} S
+} -returnCodes error -match glob -result {*ports 'D G S B' must be the labelled ports 'S G D'*}
+
+test ring-wrap-refuses-missing-subckt {a spice file without the cell's subcircuit is refused} -body {
+    dm::ring::child_nodes dm_z ".subckt other A\n" {A} A
+} -returnCodes error -match glob -result {*has no .subckt dm_z*}
+
 # Bad input: each refusal names the argument.
 foreach {tname script words} {
     cascode-no-vb {dm::cascode::plan {-polarity n -ratio 2:8 -order cc -dummies 1}} {*-vb is required*}

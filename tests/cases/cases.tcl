@@ -39,6 +39,8 @@ case dm_mirror_p_4x8x8x8x8_cc_r4_d1           mirror -polarity p -ratio 4:8:8:8:
 # Guard ring around a plain hand-drawn cell (leaf/dm_plain_*.mag), tied to the cell's source port.
 case dm_ring_n_plain_nfet_netS               ring -cell dm_plain_nfet -polarity n -net S
 case dm_ring_p_plain_pfet_netS               ring -cell dm_plain_pfet -polarity p -net S
+# Guard ring around the plain resistor cell (one res_xhigh_po unit, leaf/dm_runit.mag), tied to its SUB port.
+case dm_ring_n_plain_res_netSUB              ring -cell dm_plain_res -polarity n -net SUB
 # Abutted pairs at 0 tracks (architecture section 4, design review R3): n beside p, p beside p, n beside n, stacked.
 # Both halves of a pair have the same dummy count, so the pair's name asks one count.
 case dm_pair_right_mirror_n_1x2_id_r1_d2_mirror_p_1x2_cc_r3_d2   pair -a dm_mirror_n_1x2_id_r1_d2 -b dm_mirror_p_1x2_cc_r3_d2 -side right
