@@ -8,8 +8,8 @@ wide-swing cascode sink outputs.
 Built so far (signoff/pending lists everything that is not): the leaf cells, the pattern argument, the array engine,
 the ratioed mirror (n and p, common-centroid and interdigitated, split sources, series devices), the wide-swing
 cascode mirror with its Vb diode, the guard ring around an array or around any hand-drawn cell, abutted pairs,
-the views, the layout invariants (checks/layout.py), the planted faults, and 35 case cells.
-Not built yet: the differential pair, the resistor array, and the block bmref.
+the res_xhigh_po unit, the views, the layout invariants (checks/layout.py), the planted faults, and 36 case cells.
+Not built yet: the differential pair, the resistor array (its unit is drawn), and the block bmref.
 
 ## Commands
 
