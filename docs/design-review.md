@@ -27,5 +27,5 @@ Both cases hold for the plan: each is true of architecture sections 8 and 10 as 
 
 | case | subject | what the project does | state |
 |---|---|---|---|
-| 6.1 | start-up current injected into the core bypasses VSSU, so row 6b does not see it | The start-up branch is every injector, detector and bleed device. All of their static current returns through VSSU. No device of the branch sources current from VDD into a core node; an injector sinks from a core node (VBP) into VSSU. The rule stands in docs/startup-study.md; the start-up circuit is not built yet. | not built yet; open row bmref:review:startup_return |
-| 6.2 | row 5 passes with sigma 0 % when every Monte Carlo sample is dead | A Monte Carlo bench prints no figure for a sample whose I1 or I4 is under 5 µA, so the sample is an error and never adds a value to the statistic. benches/mirror_mc.sp follows the rule now; planted fault tests/faults/mc_dead_output.patch leaves D4 open in all 200 samples and signoff's faults check shows row mirror_mismatch failing (run: `signoff run signoff/primitives.toml --only faults`, 2026-12-25). The bmref mc bench is not built yet; the rule stands in benches/README.md. | fixed for the mirror bench; bmref: not built yet, open row bmref:review:mc_dead_samples |
+| 6.1 | start-up current injected into the core bypasses VSSU, so row 6b does not see it | The start-up branch is every injector, detector and bleed device. All of their static current returns through VSSU. No device of the branch sources current from VDD into a core node; an injector sinks from a core node (VBP) into VSSU. The rule stands in docs/startup-study.md; the start-up circuit is not built yet. | not built yet; open in the reason of pending row bmref:spec:startup_current |
+| 6.2 | row 5 passes with sigma 0 % when every Monte Carlo sample is dead | A Monte Carlo bench prints no figure for a sample whose I1 or I4 is under 5 µA, so the sample is an error and never adds a value to the statistic. benches/mirror_mc.sp follows the rule now; planted fault tests/faults/mc_dead_output.patch leaves D4 open in all 200 samples and signoff's faults check shows row mirror_mismatch failing (run: `signoff run signoff/primitives.toml --only faults`, 2026-12-25). The bmref mc bench is not built yet; the rule stands in benches/README.md. | fixed for the mirror bench; bmref: not built yet, open in the reason of pending row bmref:spec:mismatch |
