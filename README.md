@@ -27,7 +27,8 @@ the only step that writes committed files), `make signoff` (`signoff run signoff
 - `signoff`, the machine's sign-off command: `signoff run signoff/primitives.toml` judges every case cell (DRC,
   LVS, extraction, LEF, the specification table, the rebuilt views, the planted faults, the lock). Its last line
   is the verdict. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure stands in
-  signoff/pending; that is not a sign-off.
+  signoff/pending; that is not a sign-off. `signoff run signoff/bmref.toml` judges the block, which is not drawn
+  yet: it ends `SIGNOFF OPEN`.
 
 ## Where things are
 
