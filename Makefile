@@ -43,8 +43,9 @@ test:
 	tclsh tests/all.tcl 2>&1 | tee build/test-tcl.out; test $${PIPESTATUS[0]} -eq 0 || touch build/test-failed
 	$(PYTHON_EXE) tests/run_py.py 2>&1 | tee build/test-py.out; test $${PIPESTATUS[0]} -eq 0 || touch build/test-failed
 	$(MAKE) --no-print-directory check-layout > build/test-layout.out 2>&1 || { cat build/test-layout.out; touch build/test-failed; }
-	@awk '/^layout: .* PASS$$/ {p++} /^layout: .* FAIL/ {f++} END {print "make check-layout: " p+0 " case cells passed, " f+0 " failed"}' build/test-layout.out
-	@{ tail -n 1 build/test-tcl.out build/test-py.out; awk '/^layout: .* PASS$$/ {p++} /^layout: .* FAIL/ {f++} END {print p+0 " passed, " f+0 " failed"}' build/test-layout.out; } | awk '/passed, / {p += $$1; f += $$3} END {print p " passed, " f " failed"}'
+	@awk '/^layout: .* PASS$$/ {p++} /^layout: .* FAIL/ {f++} END {print p+0 " passed, " f+0 " failed"}' build/test-layout.out > build/test-layout-sum.out
+	@echo "make check-layout: case cells $$(cat build/test-layout-sum.out)"
+	@tail -q -n 1 build/test-tcl.out build/test-py.out build/test-layout-sum.out | awk '/passed, / {p += $$1; f += $$3} END {print p " passed, " f " failed"}'
 	@if [ -e build/test-failed ]; then rm -f build/test-failed; exit 1; fi
 
 signoff:

@@ -28,7 +28,6 @@ proc dm::magic::draw {plan} {
         foreach sub [dict get $plan subplans] {
             if {[lsearch [cellname list allcells] [dict get $sub name]] < 0} { draw $sub }
         }
-        load $name -silent
     }
     load $name -silent
     units internal
@@ -72,7 +71,7 @@ proc dm::magic::draw {plan} {
     return $name
 }
 
-# Write the drawn cell's .mag and GDS to temporary files; return the list of {temporary final} pairs.
+# Write the drawn cell's GDS to a temporary file; return the list of {temporary final} pairs.
 proc dm::magic::write {name build} {
     set pairs {}
     set gds [file join $build gds $name.gds]
