@@ -1,10 +1,3 @@
-# datum-mirror: build, views, tests and sign-off of the layout primitive library.
-# make            every case cell of tests/cases/cases.tcl: build/gds/CELL.gds and build/views/{spice,lef,sym}/
-# make case CELL=NAME   one case cell
-# make views      copies build/views/ into the committed views/ (the only step that writes committed files)
-# make check-layout [CELL=NAME]   the layout invariants (checks/layout.py) on every case cell, or on one
-# make test       the tests: tclsh tests/all.tcl, $(PYTHON_EXE) tests/run_py.py, then make check-layout on every case
-# make signoff    signoff run signoff/primitives.toml
 SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -12,8 +5,11 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 CASES := $(shell awk '$$1 == "case" {print $$2}' tests/cases/cases.tcl)
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 CELL ?=
+TEST_OUT ?= build/test
+TCL_TESTS ?= tests
+PY_TESTS ?= tests
 
-.PHONY: all cases case leaf views check-layout test signoff clean
+.PHONY: all cases case leaf views check-layout test test-tcl test-python test-layout signoff clean
 
 all: cases
 
@@ -37,16 +33,28 @@ check-layout:
 	@test -n "$(CASES)" || { echo "check-layout: tests/cases/cases.tcl lists no case" >&2; exit 2; }
 	$(PYTHON_EXE) checks/layout.py $(if $(CELL),build/gds/$(CELL).gds,$(foreach c,$(CASES),build/gds/$(c).gds))
 
-# Both runners print 'N passed, N failed', and each case cell's layout check counts as one; the last line adds them up.
+# Each runner leaves its output and exit code in TEST_OUT; tests/total.tcl adds up the counts and counts a runner
+# that did not start, crashed or ran no test as a failure. Each case cell's layout check counts as one test, and a
+# case with no verdict line counts as failed.
 test:
-	@mkdir -p build; rm -f build/test-failed
-	tclsh tests/all.tcl 2>&1 | tee build/test-tcl.out; test $${PIPESTATUS[0]} -eq 0 || touch build/test-failed
-	$(PYTHON_EXE) tests/run_py.py 2>&1 | tee build/test-py.out; test $${PIPESTATUS[0]} -eq 0 || touch build/test-failed
-	$(MAKE) --no-print-directory check-layout > build/test-layout.out 2>&1 || { cat build/test-layout.out; touch build/test-failed; }
-	@awk '/^layout: .* PASS$$/ {p++} /^layout: .* FAIL/ {f++} END {print p+0 " passed, " f+0 " failed"}' build/test-layout.out > build/test-layout-sum.out
-	@echo "make check-layout: case cells $$(cat build/test-layout-sum.out)"
-	@tail -q -n 1 build/test-tcl.out build/test-py.out build/test-layout-sum.out | awk '/passed, / {p += $$1; f += $$3} END {print p " passed, " f " failed"}'
-	@if [ -e build/test-failed ]; then rm -f build/test-failed; exit 1; fi
+	@rm -rf $(TEST_OUT)
+	@$(MAKE) --no-print-directory test-tcl test-python test-layout
+	@tclsh tests/total.tcl $(TEST_OUT) tcl python layout
+
+test-tcl:
+	@mkdir -p $(TEST_OUT)
+	@tclsh tests/all.tcl -testdir $(abspath $(TCL_TESTS)) 2>&1 | tee $(TEST_OUT)/tcl.out; echo $${PIPESTATUS[0]} > $(TEST_OUT)/tcl.rc
+
+test-python:
+	@mkdir -p $(TEST_OUT)
+	@$(PYTHON_EXE) tests/run_py.py $(PY_TESTS) 2>&1 | tee $(TEST_OUT)/python.out; echo $${PIPESTATUS[0]} > $(TEST_OUT)/python.rc
+
+test-layout:
+	@mkdir -p $(TEST_OUT)
+	@$(MAKE) --no-print-directory check-layout > $(TEST_OUT)/layout.out 2>&1; echo $$? > $(TEST_OUT)/layout.rc
+	@awk -v cases=$(words $(CASES)) '/^layout: .* PASS$$/ {p++} /^layout: .* FAIL/ {f++} \
+		END {m = cases - p - f; if (m < 0) m = 0; print p + 0 " passed, " f + m " failed"}' \
+		$(TEST_OUT)/layout.out | tee -a $(TEST_OUT)/layout.out | sed 's/^/make check-layout: case cells /'
 
 signoff:
 	signoff run signoff/primitives.toml

@@ -12,7 +12,7 @@ cascode_hand: per-unit operating point of dm_cascode_n_2x8_vb1s4_cc_r2_d2 (schem
 * for the schematic against the extracted cell: rout_sch_mohm (0.1 V over the OUT1 current change from
 * 1.45 V to 1.55 V) and iout_sch_ua at 1.5 V.
 * Run from a folder that holds a .spiceinit with set ngbehavior=hsa, set ng_nomodcheck, set num_threads=1
-* (docs/cascode.md gives the command); the .include path is relative to this deck's folder, benches/.
+* (doc/cascode.md gives the command); the .include path is relative to this deck's folder, benches/.
 * Prints `name = number` lines.
 
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt

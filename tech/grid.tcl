@@ -22,7 +22,7 @@ namespace eval dm::grid {
     variable pin 56                 ;# met2 pin square side, units (0.28 um), centred on a track crossing
     variable via 52                 ;# Magic via1 region side, units (0.26 um: one 0.15 um cut)
     variable via_end 12             ;# met1 or met2 beyond a via1 region at a wire's end, units (0.06 um)
-    variable unit_w_um 4            ;# frozen unit gate width, um (docs/unit-study.md)
+    variable unit_w_um 4            ;# frozen unit gate width, um (doc/unit-study.md)
     variable unit_l_um 4            ;# frozen unit gate length, um
 }
 

@@ -41,7 +41,7 @@ the only step that writes committed files), `make signoff` (`signoff run signoff
     views/               committed SPICE, LEF and symbol views of every case (make views)
     benches/             ngspice decks
     signoff/             the sign-off configurations, the locked limits, and pending (the open items)
-    docs/                study notes, budget, design-review table
+    doc/                study notes, budget, design-review table
 
 The specification is locked: signoff/*.limits.toml and the locked rows of signoff/pending are copies of the
 project's shared lock, compared by `signoff run` itself.

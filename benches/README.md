@@ -19,6 +19,6 @@ and how. It instantiates its cell by name; signoff supplies the models, the corn
 |---|---|---|
 | mirror_copy.sp | dm_mirror_n_2x8_cc_r2_d2 | copy_err_pct, rout_mohm, vgs_v |
 | mirror_mc.sp | dm_mirror_n_4x8x8x8x8_cc_r2_d1 | dii_pct (200 samples, sigma), i1_ua |
-| cascode_char.sp | dm_cascode_n_2x8_vb1s4_cc_r2_d2 | iout_ua, rout_mohm, vmin_v, vb_v, vx_v, vin_v (docs/cascode.md) |
-| cascode_hand.sp | the same cell, schematic level, run alone with `ngspice -b` | per-unit gm, gds, Vdsat for the hand calculation in docs/cascode.md |
-| unit_mc.sp, unit_op.sp | the unit transistor, schematic level | see docs/unit-study.md |
+| cascode_char.sp | dm_cascode_n_2x8_vb1s4_cc_r2_d2 | iout_ua, rout_mohm, vmin_v, vb_v, vx_v, vin_v (doc/cascode.md) |
+| cascode_hand.sp | the same cell, schematic level, run alone with `ngspice -b` | per-unit gm, gds, Vdsat for the hand calculation in doc/cascode.md |
+| unit_mc.sp, unit_op.sp | the unit transistor, schematic level | see doc/unit-study.md |

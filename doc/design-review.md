@@ -15,11 +15,11 @@ A row marked "open" stands in signoff/pending with its reason.
 | R5 | names could not tell cases apart | dm::pattern::cell_name encodes primitive, polarity, ratio (':' → x, '/' → s), order, rows, dummies and options (`_ss` for -split_source; the cascode adds `vb1s4`); tests/primitives.test `mirror-split-source-ports`, `mirror-series-device`; lib/cases.tcl refuses a repeated name; lib/build.tcl refuses a case whose name differs from the generator's: tests/pattern.test (name tests), tests/build.test `build-refuses-repeated-name`, `build-refuses-name-mismatch` | met |
 | R6 | a zero-current reference passed rows 2, 3, 6a | bmref benches, stage 4 | open: bmref:spec:* |
 | R7 | start-up figures passed a reference that never starts | bmref start-up bench, stage 4 | open: bmref:spec:startup_time, startup_current |
-| R8 | bmref sign-off over 35 min | docs/budget.md, timed before stage 5 | open: bmref:* |
-| R9 | series-stack start-up of 1 500 units | docs/startup-study.md, stage 4 | open: brief:study:startup |
+| R8 | bmref sign-off over 35 min | doc/budget.md, timed before stage 5 | open: bmref:* |
+| R9 | series-stack start-up of 1 500 units | doc/startup-study.md, stage 4 | open: brief:study:startup |
 | R10 | six faults rebuilt and rechecked every case | signoff/primitives.toml: one [[fault]] entry per fault and primitive, each building and checking one fixed cell (dm_mirror_n_2x8_cc_r2_d2 for the ratioed mirror); `signoff run signoff/primitives.toml --only faults`: 7 of 7 caught, 2026-12-25 | met for the mirror, the cascode (dm_cascode_n_2x8_vb1s4_cc_r2_d2: 6 entries) and the guard ring (dm_ring_n_plain_nfet_netS: ring_gap, ring_untied, pin_offgrid); `signoff run signoff/primitives.toml`: faults 16 of 16 caught, 2026-12-25. Differential pair and resistor array entries come with those primitives |
 | R11 | about 95 cells against a cap of 60 | tests/cases/cases.tcl: 35 cases now: ratioed mirror 12 and wide-swing cascode 12 (3 sizes × 2 orders × 2 polarities, dummies 1 and 2 alternating), one more cascode with a (W/L)/5 Vb diode, 4 option cases, 2 rings around plain cells, 4 abutted pairs; differential pair (12) and resistor array (6) will bring it to 53 | met so far; open row brief:cases |
-| R12 | no budget for one design iteration | docs/budget.md; the block iteration is stage 5 | open: bmref:* |
+| R12 | no budget for one design iteration | doc/budget.md; the block iteration is stage 5 | open: bmref:* |
 
 ## Second review (issue 6)
 
@@ -27,5 +27,5 @@ Both cases hold for the plan: each is true of architecture sections 8 and 10 as 
 
 | case | subject | what the project does | state |
 |---|---|---|---|
-| 6.1 | start-up current injected into the core bypasses VSSU, so row 6b does not see it | The start-up branch is every injector, detector and bleed device. All of their static current returns through VSSU. No device of the branch sources current from VDD into a core node; an injector sinks from a core node (VBP) into VSSU. The rule stands in docs/startup-study.md; the start-up circuit is not built yet. | not built yet; open in the reason of pending row bmref:spec:startup_current |
+| 6.1 | start-up current injected into the core bypasses VSSU, so row 6b does not see it | The start-up branch is every injector, detector and bleed device. All of their static current returns through VSSU. No device of the branch sources current from VDD into a core node; an injector sinks from a core node (VBP) into VSSU. The rule stands in doc/startup-study.md; the start-up circuit is not built yet. | not built yet; open in the reason of pending row bmref:spec:startup_current |
 | 6.2 | row 5 passes with sigma 0 % when every Monte Carlo sample is dead | A Monte Carlo bench prints no figure for a sample whose I1 or I4 is under 5 µA, so the sample is an error and never adds a value to the statistic. benches/mirror_mc.sp follows the rule now; planted fault tests/faults/mc_dead_output.patch leaves D4 open in all 200 samples and signoff's faults check shows row mirror_mismatch failing (run: `signoff run signoff/primitives.toml --only faults`, 2026-12-25). The bmref mc bench is not built yet; the rule stands in benches/README.md. | fixed for the mirror bench; bmref: not built yet, open in the reason of pending row bmref:spec:mismatch |

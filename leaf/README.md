@@ -6,7 +6,7 @@ or device generator. The p cells are the n drawings with p layers, inside an n-w
 
 | cell | content |
 |---|---|
-| dm_nunit, dm_punit | one MV transistor, W = 4 um, L = 4 um (docs/unit-study.md), own diffusion, source and drain contacts on both sides, gate contact above; source, gate and drain reach met1 at the cell's top edge; footprint 11 by 11 tracks (5.06 um) |
+| dm_nunit, dm_punit | one MV transistor, W = 4 um, L = 4 um (doc/unit-study.md), own diffusion, source and drain contacts on both sides, gate contact above; source, gate and drain reach met1 at the cell's top edge; footprint 11 by 11 tracks (5.06 um) |
 | dm_ndummy, dm_pdummy | the unit with source, gate and drain joined on met1 |
 | dm_runit | one res_xhigh_po unit, w = 1.41 um, drawn body 7.05 um (the kit's extraction gives l = 7.21 um), contact heads of 2.16 um at both ends, met1 pads beyond them |
 | dm_ptap_corner, dm_ptap_edge_h, dm_ptap_edge_v | p-tap guard-ring pieces, one track square: tap, li1 and met1; edges carry one licon and one mcon, corners none |
