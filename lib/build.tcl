@@ -1,10 +1,3 @@
-# lib/build.tcl: builds case cells from tests/cases/cases.tcl. Runs inside Magic (see the Makefile):
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc lib/build.tcl
-# Environment: DM_CELLS (cell names, or empty for every case), DM_BUILD (the build folder, default build),
-# DM_CASES (the cases file, default tests/cases/cases.tcl), DM_LEAF (the leaf folder, default leaf).
-# For each cell it plans, draws, and writes build/gds/CELL.gds and build/views/{spice,lef,sym}/CELL.*,
-# each under a temporary name first; the files are renamed only when every view of every asked cell is written.
-# Any error stops the run with a message naming the input, exits 1, and leaves the last good build.
 namespace eval dm::build {
     variable root [file normalize [file dirname [file dirname [info script]]]]
     variable leafdir [file join $root leaf]
@@ -26,7 +19,7 @@ proc dm::build::write_file {path text} {
     close $f
 }
 
-# Plan, draw and write one case; return its {temporary final} pairs.
+# plan, draw and write one case
 proc dm::build::one {case build} {
     lassign $case name primitive arglist
     set plan [dm::cases::plan $primitive $arglist]

@@ -1,13 +1,11 @@
-# lib/cases.tcl: reads tests/cases/cases.tcl and dispatches a case to its primitive (pure Tcl).
-# A case line is: case NAME PRIMITIVE ARG ...   One line per generated case cell.
 namespace eval dm::cases {
-    # primitive name -> the proc that plans it from an argument list
+    # primitive to planner
     variable primitives [dict create mirror dm::mirror::plan cascode dm::cascode::plan ring dm::ring::wrap pair dm::pair::plan]
-    # the cases of the current run, for a primitive that builds on other cases (dm::pair)
+    # cases of this run, for dm::pair
     variable current {}
 }
 
-# Read a cases file; refuse a repeated name, an unknown primitive or a malformed line.
+# read a cases file
 proc dm::cases::read {path} {
     if {![file readable $path]} { error "dm::cases: cannot read '$path'" }
     set f [open $path]
@@ -38,7 +36,7 @@ proc dm::cases::read {path} {
     return $cases
 }
 
-# The plan of another case of the current run, by name.
+# plan of another case
 proc dm::cases::plan_of {name} {
     variable current
     set hit [lsearch -inline -index 0 -exact $current $name]
@@ -46,7 +44,7 @@ proc dm::cases::plan_of {name} {
     return [plan [lindex $hit 1] [lindex $hit 2]]
 }
 
-# The cases named in WANTED (all when empty); refuse a name that is not a case.
+# cases asked for, all when empty
 proc dm::cases::select {cases wanted} {
     if {$wanted eq ""} { return $cases }
     set out {}

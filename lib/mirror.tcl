@@ -1,11 +1,6 @@
-# lib/mirror.tcl: the ratioed mirror, a recipe over the array engine.
-# Ports: D0 (reference, diode-connected: its gate is D0), D1..Dk, S, B (body and guard-ring net).
-# Every device's gate is D0; every source is S, or with -split_source 1 each device i has its own source Si
-# (the beta-multiplier core pair, with Rs in the K side). A device p/s is p strings of s series units.
-# n polarity sinks to S; p polarity mirrors it to VDD.
 namespace eval dm::mirror {}
 
-# Split -polarity off an argument list; the rest is the pattern argument.
+# split off -polarity
 proc dm::mirror::take_polarity {arglist} {
     set i [lsearch -exact $arglist -polarity]
     if {$i < 0 || $i % 2} { error "dm::mirror: -polarity is required (n or p)" }

@@ -1,6 +1,3 @@
-# lib/pair.tcl: two case cells abutted at 0 tracks, side by side or stacked, as one case cell, so that signoff's
-# DRC judges the outline rule of architecture section 4 (design review R3). Pure Tcl; the cells come from
-# tests/cases/cases.tcl by name. Ports: every port of cell A as A_PORT, then every port of cell B as B_PORT.
 namespace eval dm::pair {}
 
 proc dm::pair::plan {arglist} {
@@ -18,8 +15,7 @@ proc dm::pair::plan {arglist} {
     set dy [expr {$o(-side) eq "top" ? [dict get $a H] : 0}]
     set W [expr {$o(-side) eq "right" ? $dx + [dict get $b W] : max([dict get $a W], [dict get $b W])}]
     set H [expr {$o(-side) eq "top" ? $dy + [dict get $b H] : max([dict get $a H], [dict get $b H])}]
-    # Cells of one polarity share their body: two p-tap rings tie one substrate, two n-wells at 0 tracks merge.
-    # Their ring nets are then one port, AB_<A's ring net>.
+    # Two cells of one polarity share their body, so their ring nets become one port, AB_<A's ring net>.
     set joined [expr {[dict get $a polarity] eq [dict get $b polarity]}]
     set body "AB_[dict get $a ring net]"
     set pins {}

@@ -1,25 +1,15 @@
-# lib/pattern.tcl -- unit order of a matched transistor array.
-# Pure Tcl 8.6; runs in tclsh and inside Magic.
-# parse turns an option list into a pattern dict.
-# place turns a pattern dict into rows of tokens (device index or D).
-# prove checks, in exact integers, that partner devices share one centroid.
-# Every refusal is an error whose message starts "dm::pattern:".
-
 package require Tcl 8.6
 
 namespace eval dm::pattern {
-    # Options every primitive takes: name -> required (1) or optional (0).
+    # core options, 1 when required
     variable core {-ratio 1 -order 1 -dummies 1 -rows 0}
-    # Default row count per order.
+    # default rows per order
     variable default_rows {cc 2 id 1}
-    # Cell-name suffix per extra flag option; a flag takes 0 or 1.
+    # name suffix per flag option
     variable suffix {-split_source ss}
 }
 
-# ---------------------------------------------------------------- counts
-
-# Refuse VALUE unless it is a whole number >= 1; return it as an integer.
-# WHERE names the argument, NOUN the count, LABEL locates the entry.
+# whole count of 1 or more
 proc dm::pattern::whole {where noun value {label ""}} {
     set head "dm::pattern: $where: $noun must be a whole number >= 1;\
         $label'$value'"
@@ -35,9 +25,7 @@ proc dm::pattern::whole {where noun value {label ""}} {
     return [expr {[string trimleft $value 0] + 0}]
 }
 
-# ---------------------------------------------------------------- ratio
-
-# One ratio entry (N or p/s) -> dict {par ser units}.
+# one ratio entry
 proc dm::pattern::entry {text where index} {
     set label "entry $index: "
     if {$text eq ""} {
@@ -59,7 +47,7 @@ proc dm::pattern::entry {text where index} {
     return [dict create par $par ser $ser units [expr {$par * $ser}]]
 }
 
-# The -ratio value -> list of device dicts, reference first.
+# ratio to devices
 proc dm::pattern::ratio {text} {
     set where "-ratio '$text'"
     if {$text eq ""} {
@@ -78,7 +66,7 @@ proc dm::pattern::ratio {text} {
     return $devices
 }
 
-# The ratio text rebuilt from the device dicts (N or p/s per device).
+# devices to ratio text
 proc dm::pattern::ratio_text {pat} {
     set parts {}
     foreach dev [dict get $pat devices] {
@@ -91,9 +79,7 @@ proc dm::pattern::ratio_text {pat} {
     return [join $parts :]
 }
 
-# ---------------------------------------------------------------- parse
-
-# ARGLIST -> dict {option value} in given order; refuses bad structure.
+# option list to dict
 proc dm::pattern::pairs {arglist allowed} {
     variable core
     if {[catch {llength $arglist} n]} {
@@ -125,7 +111,7 @@ proc dm::pattern::pairs {arglist allowed} {
     return $given
 }
 
-# The -order value -> cc or id.
+# order value
 proc dm::pattern::order {text} {
     if {$text ni {cc id}} {
         error "dm::pattern: -order '$text': the order must be cc\
@@ -134,7 +120,7 @@ proc dm::pattern::order {text} {
     return $text
 }
 
-# Extra options -> dict; a flag from the suffix table takes 0 or 1.
+# extra flag options
 proc dm::pattern::extras {given} {
     variable core
     variable suffix
@@ -149,7 +135,7 @@ proc dm::pattern::extras {given} {
     return $options
 }
 
-# ARGLIST ?ALLOWED? -> pattern dict; refuses every bad input.
+# argument list to pattern
 proc dm::pattern::parse {arglist {allowed {}}} {
     variable default_rows
     set allowed [lmap a $allowed {
@@ -172,21 +158,19 @@ proc dm::pattern::parse {arglist {allowed {}}} {
     return $pat
 }
 
-# ---------------------------------------------------------------- check
-
-# Unit count per device.
+# units per device
 proc dm::pattern::units {pat} {
     lmap dev [dict get $pat devices] {dict get $dev units}
 }
 
-# The device indices 0 .. N-1.
+# device indices
 proc dm::pattern::indices {n} {
     set out {}
     for {set k 0} {$k < $n} {incr k} {lappend out $k}
     return $out
 }
 
-# Indices of the devices whose count in COUNTS is odd.
+# devices of odd count
 proc dm::pattern::odd {counts} {
     set out {}
     set k 0
@@ -197,7 +181,7 @@ proc dm::pattern::odd {counts} {
     return $out
 }
 
-# Refuse a pattern whose units cannot share a centroid in its rows.
+# centroid feasibility
 proc dm::pattern::check {pat} {
     set where "-ratio '[ratio_text $pat]' -order [dict get $pat order]\
         -rows [dict get $pat rows]"
@@ -205,7 +189,7 @@ proc dm::pattern::check {pat} {
     fill $pat $where
 }
 
-# Refuse a unit total that does not fill the rows exactly.
+# rows filled exactly
 proc dm::pattern::fill {pat where} {
     set n [tcl::mathop::+ {*}[units $pat]]
     set r [dict get $pat rows]
@@ -215,7 +199,7 @@ proc dm::pattern::fill {pat where} {
     }
 }
 
-# Common-centroid rules: rows >= 2; at most one odd device, on the centre.
+# common-centroid rules
 proc dm::pattern::check_cc {pat where} {
     set r [dict get $pat rows]
     if {$r < 2} {
@@ -239,8 +223,8 @@ proc dm::pattern::check_cc {pat where} {
     }
 }
 
-# Interdigitated rules: same count of each device in every row; at most
-# one device odd per row (it takes the row middle).
+# Interdigitated rows hold the same count of each device, and at most one device of odd count, which takes
+# the row's middle.
 proc dm::pattern::check_id {pat where} {
     set r [dict get $pat rows]
     set counts [units $pat]
@@ -269,8 +253,6 @@ proc dm::pattern::check_id {pat where} {
         may be odd per row"
 }
 
-# ---------------------------------------------------------------- place
-
 # Even spread of devices: COUNTS[k] picks of device k, interleaved so that
 # device k's j-th pick lands near (j + 1/2) / COUNTS[k] of the sequence.
 # Integer comparison; ties go to the lower index.
@@ -294,13 +276,13 @@ proc dm::pattern::spread {counts} {
     return $seq
 }
 
-# A mirrored row of per-device COUNTS: half, middle (odd device), half.
+# mirrored row
 proc dm::pattern::mirrored_row {counts} {
     set half [spread [lmap c $counts {expr {$c / 2}}]]
     return [concat $half [odd $counts] [lreverse $half]]
 }
 
-# Interdigitated inner rows: the same mirrored row R times.
+# interdigitated rows
 proc dm::pattern::inner_id {counts r} {
     set row [mirrored_row [lmap c $counts {expr {$c / $r}}]]
     return [lrepeat $r $row]
@@ -331,8 +313,7 @@ proc dm::pattern::inner_cc {counts r} {
     return $grid
 }
 
-# Refuse ROWS unless device k holds exactly COUNTS[k] units, all rows have
-# one length and every row starts and ends with exactly D dummies.
+# rows against counts and dummies
 proc dm::pattern::check_rows {rows counts d} {
     set len [llength [lindex $rows 0]]
     foreach row $rows {
@@ -351,7 +332,7 @@ proc dm::pattern::check_rows {rows counts d} {
     }
 }
 
-# PAT -> list of rows, bottom first; tokens are device indices or D.
+# pattern to rows, bottom first
 proc dm::pattern::place {pat} {
     check $pat
     set counts [units $pat]
@@ -366,10 +347,7 @@ proc dm::pattern::place {pat} {
     return $rows
 }
 
-# ---------------------------------------------------------------- prove
-
-# ROWS -> dict device-index -> {sumx sumy count}, exact integers,
-# keys in increasing index order.
+# exact centroid sums
 proc dm::pattern::centroids {rows} {
     set acc [dict create]
     set y 0
@@ -400,7 +378,7 @@ proc dm::pattern::centroids {rows} {
     return $out
 }
 
-# Refuse unless devices A and B of centroid dict C share one centroid.
+# one partner pair
 proc dm::pattern::same {c a b} {
     lassign [dict get $c $a] xa ya na
     lassign [dict get $c $b] xb yb nb
@@ -413,8 +391,7 @@ proc dm::pattern::same {c a b} {
     }
 }
 
-# ROWS GROUPS -> centroid dict; errors unless every pair in every group
-# has the same centroid (exact cross-multiplication, no floats).
+# Centroids are compared by exact cross-multiplication of the integer sums, never in floating point.
 proc dm::pattern::prove {rows groups} {
     if {[llength $rows] == 0} {
         error "dm::pattern: prove: no rows given; nothing can be proven"
@@ -448,14 +425,12 @@ proc dm::pattern::prove {rows groups} {
     return $c
 }
 
-# ---------------------------------------------------------------- names
-
-# The ratio part of a cell name: ':' -> x, '/' -> s (1/4:1 -> 1s4x1).
+# ratio part of a name
 proc dm::pattern::ratio_name {pat} {
     string map {: x / s} [ratio_text $pat]
 }
 
-# Suffixes of the extra options that are set, in option-name order.
+# option suffixes
 proc dm::pattern::suffixes {pat} {
     variable suffix
     set out ""
@@ -475,7 +450,7 @@ proc dm::pattern::suffixes {pat} {
     return $out
 }
 
-# PRIMITIVE POLARITY PAT -> cell name, e.g. dm_mirror_n_1x4_cc_r2_d2_ss.
+# cell name
 proc dm::pattern::cell_name {primitive polarity pat} {
     foreach {what text} [list primitive $primitive polarity $polarity] {
         if {![regexp {^[A-Za-z0-9_]+$} $text]} {

@@ -1,6 +1,3 @@
-# lib/views.tcl: the SPICE subcircuit, LEF abstract and symbol listing of a plan (pure Tcl).
-# Each view is written from the same plan that lib/magic.tcl draws, never extracted.
-# Lengths in the LEF are um; the plan is in Magic internal units (0.005 um).
 namespace eval dm::views {
     variable model [dict create n sky130_fd_pr__nfet_g5v0d10v5 p sky130_fd_pr__pfet_g5v0d10v5]
 }
@@ -9,8 +6,8 @@ proc dm::views::um {u} {
     return [format %.3f [expr {$u / double($::dm::grid::units_per_um)}]]
 }
 
-# SPICE: one line per unit, in row order. Dummies have every terminal and the body on the ring net, so they are
-# fully shorted and are not listed (architecture section 3: the netlist lists every dummy that is not).
+# Dummies are left out of the subcircuit because every terminal and the body sit on the ring net, so LVS drops
+# them as shorted devices. A dummy that is not fully shorted would have to be listed.
 proc dm::views::spice {plan} {
     variable model
     if {[dict exists $plan spice]} { return [dict get $plan spice] }
@@ -32,7 +29,7 @@ proc dm::views::spice {plan} {
     return $out
 }
 
-# The met2 bus pieces that are not pin squares: each bus rectangle with its pin square cut out.
+# met2 buses less the pin squares
 proc dm::views::obs_met2 {plan} {
     set pins [dict get $plan pins]
     set out {}
@@ -62,8 +59,7 @@ proc dm::views::lef_rect {x0 y0 x1 y1} {
     return "        RECT [um $x0] [um $y0] [um $x1] [um $y1] ;\n"
 }
 
-# LEF: CLASS BLOCK, SIZE from the prBoundary, one met2 pin square per port, li1 and met1 obstructed whole,
-# met2 obstructed where it is not a pin.
+# lef abstract
 proc dm::views::lef {plan} {
     set name [dict get $plan name]
     set W [dict get $plan W]
@@ -85,7 +81,7 @@ proc dm::views::lef {plan} {
     return $out
 }
 
-# Symbol listing: one line per pin (name, direction, side, order, track coordinate), then the pattern.
+# symbol listing
 proc dm::views::sym {plan} {
     set T $::dm::grid::track
     set name [dict get $plan name]

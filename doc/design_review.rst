@@ -1,0 +1,165 @@
+Design review
+=============
+
+The table holds every finding of the plan's design review (R1 to R21), the two cases of the second review
+(6.1, 6.2) and the four holes found in the review of the first landing (H1 to H4). Severity is high where a wrong
+cell or block could be signed off or shipped, medium where a correct design is refused or a sign-off cannot be
+judged or finished, and low where only cost is at stake. An open row stands in signoff/pending under the key named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - finding
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - R1
+     - centroid check on a series device, the Vb diode or a resistor string
+     - medium
+     - one partner rule over whole devices, in lib/pattern.tcl and checks/layout.py
+     - tests/pattern.test; tests/test_layout.py series, cascode, resistor and p-cell fixtures
+   * - R2
+     - committed views compared with themselves, and CI built nothing
+     - high
+     - generators write build/views/, only ``make views`` writes views/, .ci/run runs ``make`` first
+     - [[rebuilt]] in signoff/primitives.toml; tests/build.test
+   * - R3
+     - cells outlined at the ring's edge cannot abut
+     - high
+     - prBoundary with a halo of whole tracks, n-well to the boundary, bare substrate beside a p-tap
+     - signoff DRC of the four abutted pair cases
+   * - R4
+     - the checker had no resistor, well or implant layers
+     - high
+     - layers read by name from the kit's sky130A.lyp at run time
+     - tests/test_layout.py resistor, p-cell and missing-layer cases
+   * - R5
+     - two cases under one cell name, or a '/' in a name
+     - medium
+     - names encode every argument, a repeated name is refused
+     - tests/pattern.test; tests/build.test
+   * - R6
+     - a zero-current reference passes rows 2, 3 and 6a
+     - high
+     - nodeset on the labelled bias nets and a dead-output guard in every bench
+     - open, bmref:spec:* (no block benches yet)
+   * - R7
+     - start-up figures pass a reference that never starts or collapses
+     - high
+     - stop at tramp + 200 µs, t90 from the last sample below 90 %, isu the larger of two readings
+     - open, bmref:spec:startup_time and startup_current
+   * - R8
+     - the bmref sign-off does not fit 35 minutes
+     - medium
+     - terms timed on the extracted block before layout, the bmref line a sum of measured terms
+     - open, brief:budget:bmref
+   * - R9
+     - a series-stack start-up of 1 500 units
+     - medium
+     - the start-up is capped and its area allotted
+     - open, brief:study:startup
+   * - R10
+     - six faults rebuilt every case
+     - medium
+     - one fault entry per fault and primitive on one fixed cell
+     - signoff/primitives.toml [[fault]] entries, each caught
+   * - R11
+     - about 95 case cells against a cap of 60
+     - medium
+     - a case table with dummies 1 and 2 alternating
+     - tests/cases/cases.tcl, 36 cells; open, brief:cases
+   * - R12
+     - no budget for one design iteration
+     - low
+     - one block iteration of at most 10 minutes
+     - open, brief:budget:bmref
+   * - R13
+     - the plan's block faults were not the specification's three
+     - high
+     - rs_half_length, startup_drain_open and cascode_gate_short as layout patches
+     - open, brief:fault:rs_half_length, startup_drain_open, cascode_gate_short
+   * - R14
+     - no Verilog-A hand-over view
+     - medium
+     - models/bmref.va compiled by OpenVAF and compared with the block
+     - open, brief:view:veriloga
+   * - R15
+     - no run at the corner crossings
+     - high
+     - the shortest benches once at each crossing
+     - open, brief:study:corner_crossings
+   * - R16
+     - a static start-up bleed cannot meet row 6b within the area
+     - medium
+     - a start-up released by the reference's own current, at most 60 units
+     - open, brief:study:startup
+   * - R17
+     - the cascode gate short fails row 4 only through the guard
+     - medium
+     - row 4 entry run on the patched schematic first, a second entry on row 1
+     - open, brief:fault:cascode_gate_short
+   * - R18
+     - a 5 µA guard fails a working block at the cold corners
+     - medium
+     - the block's guard at 1 µA, in one place
+     - open, bmref:spec:* (no block benches yet)
+   * - R19
+     - the Verilog-A comparison cannot see Rout or the slopes
+     - high
+     - Rout by row 3's method and the four slopes each within 20 %
+     - open, brief:view:veriloga
+   * - R20
+     - gate_turn on a resistor array has no orientation to break
+     - medium
+     - a resistor's orientation is its body's current direction
+     - checks/layout.py orientation of resistor bodies; open, brief:fault:res_array
+   * - R21
+     - a stuck injector passes as a negative current
+     - high
+     - isu, the guard and t90 compare magnitudes, a 1 µA self-test
+     - open, bmref:spec:startup_current
+   * - 6.1
+     - start-up current bypasses VSSU
+     - high
+     - every start-up current returns through VSSU (doc/startup-study.md)
+     - open, bmref:spec:startup_current
+   * - 6.2
+     - row 5 passes when every Monte Carlo sample is dead
+     - high
+     - a dead sample prints no figure
+     - fault mc_dead_output on mirror_mismatch; open for bmref, bmref:spec:mismatch
+   * - H1
+     - a ring without contacts passes, tied through the substrate
+     - high
+     - the ring tie is traced through its own contacts and metal only
+     - faults ring_contacts_removed_mirror, _cascode, _ring; tests/test_layout.py
+   * - H2
+     - a unit moved 5 nm or 10 nm along its row passes
+     - medium
+     - a pitch check of every unit and dummy
+     - faults unit_offpitch_mirror, _cascode; tests/test_layout.py
+   * - H3
+     - the unit study's Pelgrom check passes a doubled mismatch
+     - medium
+     - simulated σ against the kit's mismatch parameters, within ±15 %
+     - tests/unit_study.test with a doubled-mismatch patch
+   * - H4
+     - ``make test`` prints 0 failed when a runner cannot start
+     - medium
+     - a runner that did not start, crashed or ran no test counts as failed
+     - tests/counting.test
+
+Notes
+-----
+
+R3 needed more than the review's arithmetic. With a halo of one track beside a p-tap the abutted pairs failed
+hvi.2a, the 0.7 µm thick-oxide spacing, because the p-tap ring's thick-oxide area ends 0.275 µm inside the boundary.
+A halo of two tracks puts it 0.735 µm inside.
+
+R10 leaves the differential pair and the resistor array without fault entries until those primitives are built
+(brief:fault:diff_pair, brief:fault:res_array).
+
+H1 to H4 were found by a random mutation draw, a draw of legal patterns and a reading of the tests on the first
+landing. Each test named fails on the code as it stood before the repair.

@@ -9,7 +9,7 @@ before it is drawn.
 2. All static current of the start-up branch returns through the port VSSU. Row 6b measures it there.
 3. No device of the start-up branch sources current from VDD into a core node (VBN, VBP or a cascode bias).
    An injector sinks current from a core node, for example VBP, into VSSU.
-4. The start-up circuit holds at most 150 units (architecture section 8).
+4. The start-up circuit holds at most 60 units, about 3 300 µm².
 5. Once the start-up turns off, no stable state other than the intended one survives, at every corner: shown by a
    transient from all nodes at 0 V and by a DC sweep of a forced injection current (the loop's return curve).
 
