@@ -6,11 +6,11 @@ namespace eval dm::counting {
     variable tmp [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] dm-counting-[pid]]
 }
 
-# Run make TARGETS with VARS from the repository root, away from the outer make's job server; return its exit
-# code. The output stays in the runner's files.
+# Run make TARGETS with VARS from the repository root; return its exit code. The outer make's flags and its
+# PYTHON_EXE stay out, so that `make test PYTHON_EXE=/nonexistent` fails only the runners it should.
 proc dm::counting::make {vars args} {
     variable root
-    set code [catch {exec env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL make -s -C $root {*}$vars {*}$args 2>@1} out opts]
+    set code [catch {exec env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL -u PYTHON_EXE make -s -C $root {*}$vars {*}$args 2>@1} out opts]
     if {!$code} { return 0 }
     set ec [dict get $opts -errorcode]
     return [expr {[lindex $ec 0] eq "CHILDSTATUS" ? [lindex $ec 2] : -1}]
