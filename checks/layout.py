@@ -1,47 +1,4 @@
 #!/usr/bin/env python3
-"""checks/layout.py: the five layout invariants of a generated cell (architecture section 7), measured with klayout.db.
-
-Usage: $PYTHON_EXE checks/layout.py CELL.gds [MORE.gds ...] [--lyp FILE] [--grid FILE]
-
-What it measures, from the layout's layers alone (never instance names, views/, .sym files or the generator's intent):
-  1. Layers: the numbers come from the kit's KLayout layer file at run time,
-     $PDK_ROOT/sky130A/libs.tech/klayout/tech/sky130A.lyp (entries "NAME - L/D"); this file names layers only.
-  2. Devices: klayout.db LayoutToNetlist extracts MOS4 units (gate = poly & diff; n-type where nsdm outside the
-     n-well, bulk the p-substrate; p-type where psdm in the n-well, bulk the n-well; thick oxide where hvi) and
-     resistor units (body = poly & poly_res, poly cut at the body). Nets run diff/tap-licon1-li1-mcon-met1-via-met2;
-     poly-licon1-li1; an n-tap in the n-well joins the well; a p-tap joins the substrate. Pin labels are met2.label
-     texts over met2.pin shapes.
-  3. Partner rule (the one of lib/pattern.tcl): parallel and series units merge into devices; dummies (every terminal
-     on one rail or ring net) are no device; partners share a gate net, or are a differential pair, or are the
-     resistors of one array.
-  4. Invariants; each prints its measured value on one line and a verdict line "PASS <invariant>" or
-     "FAIL <invariant>: <reason>". A check that cannot decide fails.
-     4.1 centroid: each device's gate-area centroid (resistor: body-area centroid); fails when two partners differ
-         by more than one grid step (tech/grid.tcl grid_um, 0.005 um) in x or in y. Prints the largest offset, nm.
-         A cell whose devices form no partner group (e.g. one device) passes and prints "no partner group: N devices".
-     4.2 dummies: the requested count N comes from the cell name's _dN fields (one per half of an abutted pair); all
-         fields must agree and N >= 1, else it cannot decide. Rows are the units (dummies included) of one ring
-         whose gate or body y-spans overlap; fails when either end of a row has fewer than N dummies. A name with
-         no _dN field asks 0 dummies: it passes only when the cell holds no dummy unit, and cannot decide otherwise.
-     4.3 orientation: the current direction across each gate's source/drain edges (resistor: across its body's
-         terminal edges), degrees, 0 = current in x; fails when MOS gates, or resistor bodies, differ.
-     4.4 ring: a ring is a merged tap polygon with at least one hole; a tap polygon with no hole is an interior
-         tap strip and must lie inside some ring's hole (else it is a broken ring). Each ring has exactly one hole
-         and encloses at least one unit; every unit (dummies included) lies in the hole of exactly one ring. Per
-         ring, its li1 strap and its met1 strap (the merged li1, met1 polygons that overlap that ring's tap) are
-         each one polygon with one hole enclosing every unit of that ring; other li1, met1 polygons in the hole do
-         not count. Each ring's net (the net of its tap) reaches a pin label.
-     4.5 pin_grid: each met2.pin shape's centre, from the prBoundary's lower-left corner, is less than one grid step
-         from a track crossing (tech/grid.tcl track / units_per_um, 0.46 um), and the shape lies inside the boundary.
-     The prBoundary is the one drawn in the top cell itself; subcells' prBoundary shapes (the halves of an abutted
-     pair, a wrapped cell's FIXED_BBOX) are ignored.
-  5. The last line per cell is "layout: CELL PASS" or "layout: CELL FAIL (<invariants>)". A run-level error
-     (missing or unreadable GDS, no or several top cells, no devices, no or several prBoundary shapes in the top
-     cell, a layer missing from the .lyp, a pin label with no pin shape) prints "ERROR <reason>" and
-     "layout: CELL FAIL (error)".
-Exit status: 0 when every cell passes every invariant; 1 otherwise.
-"""
-
 import argparse
 import math
 import os
@@ -55,9 +12,10 @@ GRID_TCL = os.path.join(ROOT, "tech", "grid.tcl")
 LYP_REL = os.path.join("sky130A", "libs.tech", "klayout", "tech", "sky130A.lyp")
 PDK_ROOT_DEFAULT = "/opt/pdk"  # the Makefile's default PDK_ROOT
 
-INVARIANTS = ("centroid", "dummies", "orientation", "ring", "pin_grid")
+INVARIANTS = ("centroid", "dummies", "orientation", "ring", "pin_grid", "pitch")
+PITCH_LIMIT_NM = 1
 
-# The layers the checker needs: its own key -> the layer's name in the kit's .lyp (names only, no numbers).
+# layer names in the kit's .lyp
 LAYER_NAMES = {
     "diff": "diff.drawing",
     "tap": "tap.drawing",
@@ -82,19 +40,14 @@ LAYER_NAMES = {
 
 
 class CheckError(Exception):
-    """A run-level error: the cell cannot be checked at all."""
-
-
-# ---------------------------------------------------------------- inputs: layer file and grid
+    pass
 
 
 def lyp_path():
-    """The kit's KLayout layer file under $PDK_ROOT (default /opt/pdk, as in the Makefile)."""
     return os.path.join(os.environ.get("PDK_ROOT") or PDK_ROOT_DEFAULT, LYP_REL)
 
 
 def read_lyp(path):
-    """Every named entry of a KLayout .lyp file: name -> set of (layer, datatype). Refuses an unreadable file."""
     try:
         tree = ET.parse(path)
     except (OSError, ET.ParseError) as e:
@@ -120,7 +73,6 @@ def read_lyp(path):
 
 
 def layer_numbers(path):
-    """The checker's layers -> (layer, datatype), looked up by name in the .lyp; a missing name is an error."""
     table = read_lyp(path)
     missing = [n for n in LAYER_NAMES.values() if n not in table]
     if missing:
@@ -132,7 +84,6 @@ def layer_numbers(path):
 
 
 def read_grid(path=GRID_TCL):
-    """The grid numbers of tech/grid.tcl ('variable NAME VALUE' lines): grid step and track pitch in um."""
     try:
         with open(path, encoding="utf-8") as f:
             text = f.read()
@@ -146,7 +97,7 @@ def read_grid(path=GRID_TCL):
                 raise CheckError(f"grid file {path}: variable {m.group(1)} is set twice")
             values[m.group(1)] = m.group(2)
     out = {}
-    for key in ("grid_um", "units_per_um", "track"):
+    for key in ("grid_um", "units_per_um", "track", "unit_tracks"):
         if key not in values:
             raise CheckError(f"grid file {path}: no 'variable {key}' line")
         try:
@@ -157,19 +108,17 @@ def read_grid(path=GRID_TCL):
             raise CheckError(f"grid file {path}: variable {key} '{values[key]}' is not positive")
     if out["grid_um"] * out["units_per_um"] != 1:
         raise CheckError(f"grid file {path}: grid_um {values['grid_um']} is not 1/units_per_um {values['units_per_um']}")
-    return {"grid_um": out["grid_um"], "track_um": out["track"] / out["units_per_um"], "track_units": out["track"]}
-
-
-# ---------------------------------------------------------------- small helpers
+    if out["unit_tracks"].denominator != 1:
+        raise CheckError(f"grid file {path}: variable unit_tracks '{values['unit_tracks']}' is not a whole number")
+    return {"grid_um": out["grid_um"], "track_um": out["track"] / out["units_per_um"], "track_units": out["track"],
+            "unit_tracks": int(out["unit_tracks"])}
 
 
 def plural(n, word, many=None):
-    """'1 unit', '2 units'."""
     return f"{n} {word if n == 1 else (many or word + 's')}"
 
 
 def fmt(value):
-    """A Fraction as a short decimal (at most 3 places)."""
     v = float(value)
     if value == int(value):
         return str(int(value))
@@ -205,7 +154,6 @@ def poly_area_centroid(poly):
 
 
 def region_centroid(polys):
-    """Area-weighted centroid (Fractions, dbu) of a list of polygons."""
     a = sx = sy = Fraction(0)
     for p in polys:
         pa, px, py = poly_area_centroid(p)
@@ -230,12 +178,7 @@ def edge_angle(e):
     return 0.0 if a == 180.0 else a
 
 
-# ---------------------------------------------------------------- units and nets
-
-
 class Unit:
-    """One extracted device unit: a MOS gate or a resistor body."""
-
     def __init__(self, kind, dtype, terms, polys):
         self.kind = kind          # "mos" or "res"
         self.dtype = dtype        # device class name, e.g. nfet_g5v0d10v5
@@ -257,8 +200,6 @@ class Unit:
 
 
 class Device:
-    """Units merged by the partner rule (parallel and series)."""
-
     def __init__(self, units, ends):
         self.units = units
         self.kind = units[0].kind
@@ -274,7 +215,6 @@ class Device:
 
 
 def read_gds(db, path):
-    """The layout of one GDS file and its single top cell (not yet flattened); refuses a missing or unreadable file."""
     if not os.path.isfile(path):
         raise CheckError(f"{path}: no such file")
     if not os.access(path, os.R_OK):
@@ -311,14 +251,12 @@ def boundary_box(ly, top, li, name):
 
 
 def refuse_leftover(name, dbu, region, what):
-    """Refuse a region that no device or tap class takes: the checker cannot decide what it is."""
     if not region.is_empty():
         c = region.bbox().center()
         raise CheckError(f"{name}: {what} near ({fmt(c.x * dbu)}, {fmt(c.y * dbu)}) um: cannot decide")
 
 
 def derive(db, top, name, dbu, R):
-    """Derived regions: gates, source/drain diffusion, taps, substrate, poly conductor and resistor bodies."""
     nwell = R["nwell"]
     gate = R["poly"] & R["diff"]
     sdiff = R["diff"] - R["poly"]
@@ -349,7 +287,6 @@ def derive(db, top, name, dbu, R):
 
 
 def extract(db, ly, top, name, dbu, idx):
-    """LayoutToNetlist of the cell: MOS4 and resistor units, nets traced from diffusion and poly to met2 pins."""
     l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(ly, top, []))
     R = {}
     for key in idx:
@@ -408,7 +345,6 @@ def pin_labels(db, top, li_pin, li_label, name, dbu, l2n, pin_layer):
 
 
 def terminal_region(db, l2n, d, dc, tname):
-    """The geometry of one device terminal as a flat region."""
     reg = db.Region()
     for r in l2n.shapes_of_terminal(d.terminal_ref(dc.terminal_id(tname))).values():
         reg += db.Region(list(r.each()))
@@ -491,8 +427,79 @@ def find_rings(db, l2n, L, net_id, units):
     return rings, broken, nets
 
 
+def strap_trace(db, ly, top, idx, labels, name):
+    """Nets through contacts and metal alone (licon to li1, li1, mcon, met1, via, met2, pins). Tap, well and
+    substrate join nothing here: a ring whose own contacts are missing must not borrow a tie through the
+    substrate or the n-well from an interior tap strip. Returns (l2n, layers, {net id: pin labels})."""
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(ly, top, []))
+    keys = ("licon", "li1", "mcon", "met1", "via", "met2", "met2_pin")
+    M = {k: l2n.make_layer(idx[k], "strap_" + k) for k in keys}
+    for a, b in zip(keys, keys[1:]):
+        l2n.connect(M[a], M[b])
+    for k in keys:
+        l2n.connect(M[k])
+    l2n.extract_netlist()
+    errors = [e.to_s() for e in l2n.each_log_entry() if e.severity == db.LogEntryData.Error]
+    if errors:
+        raise CheckError(f"{name}: klayout.db metal trace reports {plural(len(errors), 'error')}: {errors[0]}")
+    pinned = {}
+    for text, pt in labels:
+        net = l2n.probe_net(M["met2_pin"], pt)
+        if net is None:
+            raise CheckError(f"{name}: pin label '{text}': no net found under it in the metal trace")
+        pinned.setdefault(net.cluster_id, set()).add(text)
+    return l2n, M, pinned
+
+
+def ring_edges(db, ring):
+    """The ring's hole as a box, or None when it is not one rectangle (the straight edges are then undefined)."""
+    if ring.poly.holes() != 1:
+        return None
+    hole = db.Polygon(list(ring.poly.each_point_hole(0)))
+    return hole.bbox() if hole.is_box() else None
+
+
+EDGES = ("bottom", "top", "left", "right")
+
+
+def edge_of(box, hole):
+    """The straight edge of a ring that holds a contact, by the contact's centre: below the hole is the bottom
+    edge and above it the top edge, corners included; beside the hole are the left and right edges."""
+    x2, y2 = box.left + box.right, box.bottom + box.top
+    if y2 < 2 * hole.bottom:
+        return "bottom"
+    if y2 > 2 * hole.top:
+        return "top"
+    if x2 < 2 * hole.left:
+        return "left"
+    if x2 > 2 * hole.right:
+        return "right"
+    return None
+
+
+def ring_tie(db, c, ring):
+    """Per straight edge of the ring, its tap contacts (licon on its tap) and its mcons (over its tap) whose metal
+    reaches a pin label in the metal trace. Returns ({edge: [licons, mcons]}, pin labels reached) or None when
+    the edges are undefined."""
+    hole = ring_edges(db, ring)
+    if hole is None:
+        return None
+    l2n, M, pinned = c["strap"]
+    tap = db.Region(ring.poly)
+    counts = {e: [0, 0] for e in EDGES}
+    reached = set()
+    for k, key in enumerate(("licon", "mcon")):
+        for p in c["L"][key].merged().interacting(tap).each():
+            edge = edge_of(p.bbox(), hole)
+            net = l2n.probe_net(M[key], inner_point(db, p))
+            if edge is None or net is None or net.cluster_id not in pinned:
+                continue
+            counts[edge][k] += 1
+            reached |= pinned[net.cluster_id]
+    return counts, reached
+
+
 def analyse(path, layers, grid):
-    """Read, extract and check one GDS; returns (cell name, output lines, {invariant: passed})."""
     import klayout.db as db
 
     ly, top = read_gds(db, path)
@@ -511,10 +518,11 @@ def analyse(path, layers, grid):
     l2n, L, mos, res = extract(db, ly, top, name, dbu, idx)
     pins, labels, labels_by_net = pin_labels(db, top, idx["met2_pin"], idx["met2_label"], name, dbu, l2n,
                                              L["met2_pin"])
+    strap = strap_trace(db, ly, top, idx, labels, name)
     names = {}
 
     def net_id(net):
-        """A net's cluster id; its display name is its pin labels, else klayout.db's name."""
+        # a net is named by its pin labels, else by klayout.db
         if net is None:
             return None
         cid = net.cluster_id
@@ -540,8 +548,9 @@ def analyse(path, layers, grid):
              f"{plural(len(units) - n_mos, 'resistor body', 'resistor bodies')}), "
              f"{plural(len(units) - len(active), 'dummy', 'dummies')}, {plural(len(devices), 'device')}"]
     ctx = dict(db=db, name=name, dbu=dbu, nm=Fraction(1, 1000) / dbu, step=step, track=track, bbox=bbox,
-               units=units, devices=devices, names=names, pinned=pinned, labels_by_net=labels_by_net,
-               labels=labels, pins=pins, L=L, ring_nets=ring_nets, rings=rings, broken=broken)
+               unit_tracks=grid["unit_tracks"], units=units, devices=devices, names=names, pinned=pinned,
+               labels_by_net=labels_by_net, labels=labels, pins=pins, L=L, ring_nets=ring_nets, rings=rings,
+               broken=broken, strap=strap)
     results = {}
     for inv in INVARIANTS:
         ok, measured, reason = CHECKS[inv](ctx)
@@ -637,9 +646,6 @@ def partner_groups(devices):
         if len(ds) >= 2:
             groups.append(("array", ds))
     return groups
-
-
-# ---------------------------------------------------------------- the five invariants
 
 
 def check_centroid(c):
@@ -792,7 +798,6 @@ def check_orientation(c):
 
 
 def um_box(box, dbu):
-    """A box as '(x0, y0 to x1, y1 um)'."""
     return f"({fmt(box.left * dbu)}, {fmt(box.bottom * dbu)} to {fmt(box.right * dbu)}, {fmt(box.top * dbu)} um)"
 
 
@@ -827,6 +832,20 @@ def check_ring(c):
                 bad.append(f"ring {k} {key} is {plural(len(polys), 'polygon')} with {plural(holes, 'hole')}, "
                            f"not one loop with one hole")
             ring_parts.append(f"{key} {plural(len(polys), 'polygon')} {plural(holes, 'hole')}{encl}")
+        tie = ring_tie(db, c, r)
+        if tie is None:
+            ring_parts.append("own contacts: edges undefined")
+            bad.append(f"ring {k}: cannot decide its tie: its tap has no single rectangular hole, so its edges "
+                       f"are undefined")
+        else:
+            counts, reached = tie
+            per_edge = ", ".join(f"{e} {counts[e][0]}/{counts[e][1]}" for e in EDGES)
+            ring_parts.append(f"own contacts to a pin (licon/mcon) {per_edge}, "
+                              f"pin {','.join(sorted(reached)) or 'none'}")
+            short = [f"{e} edge {plural(counts[e][0], 'tap contact')} and {plural(counts[e][1], 'mcon')}"
+                     for e in EDGES if not all(counts[e])]
+            if short:
+                bad.append(f"ring {k} tap is not tied to its pin by its own contacts: " + ", ".join(short))
         name = c["names"].get(r.net, "?") if r.net is not None else "none"
         if r.net is None:
             ring_parts.append("net none")
@@ -892,15 +911,106 @@ def check_pin_grid(c):
     return True, measured, ""
 
 
+def most_common(values):
+    """The value held by most entries; on a tie, the one that comes first."""
+    count = {}
+    for v in values:
+        count[v] = count.get(v, 0) + 1
+    best = max(count.values())
+    return next(v for v in values if count[v] == best)
+
+
+def resistor_pitch(rows, xc, track):
+    """A resistor row's pitch: the whole number of tracks nearest the median spacing of neighbouring bodies.
+    tech/grid.tcl holds the MOS unit's footprint only, and no generator arrays resistor units yet."""
+    gaps = sorted(xc[id(b)] - xc[id(a)] for row in rows for a, b in zip(row, row[1:]))
+    if not gaps:
+        return None
+    return round(gaps[(len(gaps) - 1) // 2] / track) * track
+
+
+def check_pitch(c):
+    dbu, nm, track = c["dbu"], c["nm"], c["track"]
+    limit = PITCH_LIMIT_NM * nm
+    mos_pitch = c["unit_tracks"] * track
+    groups = ring_groups(c["units"], c["rings"])
+    worst = None
+    off = []
+    gaps = []
+    undecided = []
+    n_rows = 0
+    res_pitches = set()
+    for key, members in groups:
+        if len(groups) == 1:
+            where = ""
+        else:
+            where = f"ring {key} " if key is not None else "outside the rings "
+        for kind in ("mos", "res"):
+            rows = rows_of([u for u in members if u.kind == kind])
+            if not rows:
+                continue
+            n_rows += len(rows)
+            xc = {id(u): Fraction(u.box.left + u.box.right, 2) for row in rows for u in row}
+            yc = {id(u): Fraction(u.box.bottom + u.box.top, 2) for row in rows for u in row}
+            pitch = mos_pitch if kind == "mos" else resistor_pitch(rows, xc, track)
+            if kind == "res" and pitch is not None:
+                res_pitches.add(pitch)
+            if pitch == 0:
+                undecided.append(f"{where}resistor bodies closer than half a track")
+                continue
+            # the rows of one ring share their columns: the phase held by most units is the reference
+            if pitch is None:
+                x_ref = most_common([xc[id(u)] for row in rows for u in row])
+            else:
+                x_ref = most_common([xc[id(u)] % pitch for row in rows for u in row])
+            for k, row in enumerate(rows):
+                y_ref = most_common([yc[id(u)] for u in row])
+                cols = []
+                for i, u in enumerate(row):
+                    d = xc[id(u)] - x_ref
+                    col = round(d / pitch) if pitch else 0
+                    dx, dy = abs(d - col * (pitch or 0)), abs(yc[id(u)] - y_ref)
+                    cols.append(col)
+                    what = "dummy" if u.dummy else u.dtype
+                    unit = (f"{where}row {k} unit {i} ({what} at {fmt(xc[id(u)] * dbu)}, "
+                            f"{fmt(yc[id(u)] * dbu)} um)")
+                    if worst is None or max(dx, dy) > worst[0]:
+                        worst = (max(dx, dy), dx, dy, unit)
+                    if max(dx, dy) > limit:
+                        off.append(unit)
+                for i in range(1, len(cols)):
+                    step = cols[i] - cols[i - 1]
+                    if step < 1:
+                        undecided.append(f"{where}row {k} units {i - 1} and {i} share a column")
+                    elif step > 1:
+                        gaps.append(f"{where}row {k} between units {i - 1} and {i} "
+                                    f"({plural(step - 1, 'empty column')})")
+    if worst is None:
+        return False, "no row measured", "cannot decide the pitch: " + ", ".join(undecided)
+    size, dx, dy, unit = worst
+    pitches = [f"MOS unit pitch {fmt(mos_pitch * dbu)} um ({c['unit_tracks']} tracks, tech/grid.tcl)"]
+    pitches += [f"resistor pitch {fmt(p * dbu)} um ({p // track} tracks, from the rows)" for p in sorted(res_pitches)]
+    measured = (f"{'; '.join(pitches)}; {plural(n_rows, 'row')} of {plural(len(c['units']), 'unit')}; largest "
+                f"offset {fmt(size / nm)} nm (x {fmt(dx / nm)} nm, y {fmt(dy / nm)} nm) at {unit}; "
+                f"{plural(len(gaps), 'gap')}")
+    bad = []
+    if undecided:
+        bad.append("cannot decide the pitch: " + ", ".join(undecided))
+    if off:
+        bad.append(f"{unit} is {fmt(size / nm)} nm off its row's pitch or baseline (limit {PITCH_LIMIT_NM} nm); "
+                   f"{plural(len(off), 'unit')} off")
+    if gaps:
+        bad.append("a row leaves a gap: " + ", ".join(gaps))
+    if bad:
+        return False, measured, "; ".join(bad)
+    return True, measured, ""
+
+
 CHECKS = {"centroid": check_centroid, "dummies": check_dummies, "orientation": check_orientation,
-          "ring": check_ring, "pin_grid": check_pin_grid}
-
-
-# ---------------------------------------------------------------- main
+          "ring": check_ring, "pin_grid": check_pin_grid, "pitch": check_pitch}
 
 
 def run(paths, lyp=None, grid_file=None, out=sys.stdout):
-    """Check every GDS; print the report; return the exit status (0 all pass, 1 otherwise)."""
     status = 0
     lyp = lyp or lyp_path()
     setup_error = None

@@ -1,12 +1,3 @@
-"""tests/test_layout.py: unittest cases for checks/layout.py, the five layout invariants (architecture section 7).
-
-Run from the repository root: $PYTHON_EXE tests/run_py.py (or $PYTHON_EXE -m unittest tests/test_layout.py).
-The fixtures are drawn at test time by tests/fixtures/draw.py into build/fixtures/ (no GDS is committed).
-Each checker run is a subprocess of this interpreter: $PYTHON_EXE checks/layout.py FILE.gds; its exit status and
-its printed lines are what the cases assert.
-Coordinates: fixture units are 11 tracks of 0.46 um = 5060 nm wide; the database unit is 1 nm.
-"""
-
 import importlib.util
 import os
 import random
@@ -41,7 +32,6 @@ def setUpModule():
 
 
 def check(*args):
-    """Run the checker; returns (exit status, stdout lines). Results of a single fixture are cached."""
     key = tuple(args)
     if key not in _runs:
         p = subprocess.run([sys.executable, CHECKER, *args], cwd=ROOT, capture_output=True, text=True, timeout=120)
@@ -54,7 +44,6 @@ def fixture(name):
 
 
 def line(lines, head):
-    """The one line that starts with HEAD."""
     found = [s for s in lines if s.startswith(head)]
     if len(found) != 1:
         raise AssertionError(f"expected one line starting '{head}', got {len(found)}:\n" + "\n".join(lines))
@@ -79,15 +68,21 @@ class Base(unittest.TestCase):
             self.assertRegex(lines[-1], rf"^layout: {name} FAIL \(.*\b{invariant}\b.*\)$")
         return lines
 
+    def assertFailsWith(self, name, *invariants):
+        rc, lines, err = fixture(name)
+        self.assertNotEqual(rc, 0, "\n".join(lines))
+        self.assertEqual(lines[-1], f"layout: {name} FAIL ({', '.join(invariants)})", "\n".join(lines) + err)
+        for inv in layout.INVARIANTS:
+            self.assertIn(f"FAIL {inv}" if inv in invariants else f"PASS {inv}",
+                          [s.split(":")[0] for s in lines], inv)
+        return lines
+
     def assertError(self, rc, lines, label, pattern):
         self.assertNotEqual(rc, 0, "\n".join(lines))
         self.assertRegex(line(lines, "ERROR"), pattern)
         self.assertEqual(lines[-1], f"layout: {label} FAIL (error)")
         for inv in layout.INVARIANTS:
             self.assertNotIn(f"PASS {inv}", lines)
-
-
-# ---------------------------------------------------------------- inputs
 
 
 class TestInputs(Base):
@@ -102,6 +97,7 @@ class TestInputs(Base):
         g = layout.read_grid()
         self.assertEqual(g["track_um"], layout.Fraction(46, 100))
         self.assertEqual(g["grid_um"], layout.Fraction(5, 1000))
+        self.assertEqual(g["unit_tracks"], 11)
 
     def test_area_centroid_hand_calculation(self):
         import klayout.db as db
@@ -201,6 +197,24 @@ class TestInputs(Base):
             rc, lines, _ = check(_paths["fx_mirror_n_d1"], "--grid", path)
         self.assertError(rc, lines, "fx_mirror_n_d1", r"no 'variable track' line")
 
+    def grid_run(self, pattern, repl):
+        with open(layout.GRID_TCL, encoding="utf-8") as f:
+            text = f.read()
+        self.assertRegex(text, pattern)
+        with tempfile.TemporaryDirectory() as d:
+            path = os.path.join(d, "grid.tcl")
+            with open(path, "w", encoding="utf-8") as f:
+                f.write(re.sub(pattern, repl, text))
+            return check(_paths["fx_mirror_n_d1"], "--grid", path)
+
+    def test_grid_without_unit_tracks(self):
+        rc, lines, _ = self.grid_run(r"(?m)^\s*variable unit_tracks .*$", "")
+        self.assertError(rc, lines, "fx_mirror_n_d1", r"no 'variable unit_tracks' line")
+
+    def test_grid_unit_tracks_not_whole(self):
+        rc, lines, _ = self.grid_run(r"(?m)^(\s*variable unit_tracks) 11 ", r"\1 11.5 ")
+        self.assertError(rc, lines, "fx_mirror_n_d1", r"variable unit_tracks '11.5' is not a whole number")
+
     def test_unknown_gds_layer_is_ignored(self):
         rc, lines, _ = fixture("fx_extra_layer_d1")
         self.assertEqual((rc, lines[-1]), (0, "layout: fx_extra_layer_d1 PASS"), "\n".join(lines))
@@ -210,9 +224,6 @@ class TestInputs(Base):
         self.assertNotEqual(rc, 0)
         verdicts = [s for s in lines if s.startswith("layout: ")]
         self.assertEqual(verdicts, ["layout: fx_mirror_n_d1 PASS", "layout: fx_dum_left_d1 FAIL (dummies)"])
-
-
-# ---------------------------------------------------------------- centroid
 
 
 class TestCentroid(Base):
@@ -233,27 +244,27 @@ class TestCentroid(Base):
         # A's unit in column 1 is moved by (+10 nm, +5 nm); A's other unit (column 4) stays.
         # A's centroid: x = (x1 + 10 + x4) / 2 = (x1 + x4) / 2 + 5 nm; y = (y + 5 + y) / 2 = y + 2.5 nm.
         # B (columns 2 and 3): x = (x2 + x3) / 2 = (x1 + x4) / 2, since x2 + x3 = x1 + x4; y unchanged.
-        # Offset A - B: x 5 nm, y 2.5 nm; largest 5 nm = one grid step (0.005 um): not more, so it passes.
-        self.assertPass("fx_cen_step1_d1")
-        rc, lines, _ = fixture("fx_cen_step1_d1")
+        # Offset A - B: x 5 nm, y 2.5 nm; largest 5 nm = one grid step (0.005 um): not more, so centroid passes.
+        # The moved unit is off its pitch: pitch fails.
+        lines = self.assertFailsWith("fx_cen_step1_d1", "pitch")
         self.assertIn("largest partner offset 5 nm (x 5 nm, y 2.5 nm)", line(lines, "centroid:"))
 
     def test_two_grid_steps_fail(self):
         # A's unit moved by +20 nm: A's centroid moves by 10 nm = two grid steps.
-        lines = self.assertFails("fx_cen_step2_d1", "centroid")
+        lines = self.assertFailsWith("fx_cen_step2_d1", "centroid", "pitch")
         self.assertIn("largest partner offset 10 nm (x 10 nm, y 0 nm)", line(lines, "centroid:"))
 
     def test_worst_axis_x_then_y(self):
         # moved by (40, 20) nm: offset (20, 10) nm; moved by (20, 40) nm: offset (10, 20) nm; both report 20 nm
-        lx = self.assertFails("fx_cen_xlarge_d1", "centroid")
-        ly = self.assertFails("fx_cen_ylarge_d1", "centroid")
+        lx = self.assertFailsWith("fx_cen_xlarge_d1", "centroid", "pitch")
+        ly = self.assertFailsWith("fx_cen_ylarge_d1", "centroid", "pitch")
         self.assertIn("largest partner offset 20 nm (x 20 nm, y 10 nm)", line(lx, "centroid:"))
         self.assertIn("largest partner offset 20 nm (x 10 nm, y 20 nm)", line(ly, "centroid:"))
 
     def test_worst_pair_in_both_orders(self):
         # Rows A B C / C B A share the centroid; A moved by +10 nm, C by +40 nm: pairs A-B 10, A-C 30, B-C 40 nm.
         # Reversed (A +40, C +10): A-B 40, A-C 30, B-C 10 nm. The worst pair is reported in both orders.
-        # These two fixtures have no dummies (6 units in 2 rows), so dummies fails there too.
+        # These two fixtures have no dummies (6 units in 2 rows), so dummies fails there too; pitch fails too.
         c = self.assertFails("fx_cen_three_cfar_d1", "centroid", alone=False)
         a = self.assertFails("fx_cen_three_afar_d1", "centroid", alone=False)
         lc, la = line(c, "centroid:"), line(a, "centroid:")
@@ -268,9 +279,6 @@ class TestCentroid(Base):
         # Offset 15180 nm - 10120 nm = 5060 nm in x, 0 nm in y.
         lines = self.assertFails("fx_series_n_swap_d1", "centroid")
         self.assertIn("largest partner offset 5060 nm (x 5060 nm, y 0 nm)", line(lines, "centroid:"))
-
-
-# ---------------------------------------------------------------- dummies
 
 
 class TestDummies(Base):
@@ -337,9 +345,6 @@ class TestDummies(Base):
         self.assertRegex(line(lines, "dummies:"), r"^dummies: asked 2 per end; row 0 \(.*8 units\): left 2, right 2$")
 
 
-# ---------------------------------------------------------------- orientation
-
-
 class TestOrientation(Base):
     def test_one_direction_passes(self):
         rc, lines, _ = fixture("fx_mirror_n_d1")
@@ -360,16 +365,14 @@ class TestOrientation(Base):
         self.assertEqual(line(lines, "orientation:"), "orientation: resistor body 90 deg (6 bodies)")
 
 
-# ---------------------------------------------------------------- ring
-
-
 class TestRing(Base):
     def test_closed_ring_passes(self):
         rc, lines, _ = fixture("fx_mirror_n_d1")
         self.assertEqual(line(lines, "ring:"),
                          "ring: 1 ring, 0 interior strips, 6 units; ring 0 (0.46, 0.46 to 33.58, 9.2 um): tap 1 hole, "
                          "hole encloses 6 of 6 units, 0 interior strips, li1 1 polygon 1 hole, hole encloses 6 of 6, "
-                         "met1 1 polygon 1 hole, hole encloses 6 of 6, net B reaches pin B")
+                         "met1 1 polygon 1 hole, hole encloses 6 of 6, own contacts to a pin (licon/mcon) bottom 1/1, "
+                         "top 1/1, left 1/1, right 1/1, pin B, net B reaches pin B")
 
     def test_tap_gap_of_one_grid_step(self):
         # a 5 nm cut through the tap loop: the ring is a tap polygon with 0 holes, outside every ring's hole
@@ -399,6 +402,7 @@ class TestRing(Base):
         lines = self.assertFails("fx_ring_untied_d1", "ring", alone=False)
         self.assertIn("net $SUBSTRATE reaches no pin", line(lines, "ring:"))
         self.assertIn("the ring net reaches no pin label", line(lines, "FAIL ring"))
+        self.assertIn("bottom 0/0, top 0/0, left 0/0, right 0/0, pin none", line(lines, "ring:"))
 
     def test_unit_outside(self):
         lines = self.assertFails("fx_ring_outside_d1", "ring", alone=False)
@@ -419,7 +423,8 @@ class TestRing(Base):
             self.assertIn(r, reasons)
 
     def test_ring_around_no_unit(self):
-        # a closed tap, li1 and met1 loop above the cell's ring, on the ring net: a second ring that guards nothing
+        # a closed tap, li1 and met1 loop above the cell's ring, tied by its own contacts and met2 to the ring
+        # net: a second ring that guards nothing
         lines = self.assertFails("fx_ring_stray_d1", "ring")
         self.assertIn("2 rings", line(lines, "ring:"))
         self.assertEqual(line(lines, "FAIL ring"), "FAIL ring: ring 1 encloses no unit")
@@ -435,7 +440,8 @@ class TestStrips(Base):
                 self.assertEqual(line(lines, "ring:"),
                                  "ring: 1 ring, 1 interior strip, 12 units; ring 0 (0.46, 0.46 to 35.42, 16.56 um): tap "
                                  "1 hole, hole encloses 12 of 12 units, 1 interior strip, li1 1 polygon 1 hole, hole "
-                                 "encloses 12 of 12, met1 1 polygon 1 hole, hole encloses 12 of 12, net B reaches pin B")
+                                 "encloses 12 of 12, met1 1 polygon 1 hole, hole encloses 12 of 12, own contacts to a "
+                                 "pin (licon/mcon) bottom 1/1, top 1/1, left 1/1, right 1/1, pin B, net B reaches pin B")
 
     def test_strip_touching_the_ring(self):
         # the same strip stretched into the ring's left and right sides: the ring polygon gets a second hole
@@ -443,6 +449,58 @@ class TestStrips(Base):
         self.assertIn("ring 0 (0.46, 0.46 to 35.42, 16.56 um): tap 2 holes, hole encloses 12 of 12 units, "
                       "0 interior strips", line(lines, "ring:"))
         self.assertRegex(line(lines, "FAIL ring"), r"^FAIL ring: ring 0 has 2 holes, not one(;|$)")
+
+
+class TestRingTie(Base):
+    def test_each_edge_tied(self):
+        rc, lines, _ = fixture("fx_mirror_n_d1")
+        self.assertIn("own contacts to a pin (licon/mcon) bottom 1/1, top 1/1, left 1/1, right 1/1, pin B",
+                      line(lines, "ring:"))
+
+    def test_no_ring_contacts_beside_tap_strips(self):
+        # the ring's tap meets net B through the substrate (n) or the n-well (p) and the interior strip's
+        # contacts; the ring itself carries no tap contact
+        for name in ("fx_tie_strip_n_d1", "fx_tie_strip_p_d1"):
+            with self.subTest(fixture=name):
+                lines = self.assertFails(name, "ring")
+                text = line(lines, "ring:")
+                self.assertIn("own contacts to a pin (licon/mcon) bottom 0/1, top 0/1, left 0/1, right 0/1, pin B, "
+                              "net B reaches pin B", text)
+                self.assertEqual(line(lines, "FAIL ring"),
+                                 "FAIL ring: ring 0 tap is not tied to its pin by its own contacts: bottom edge 0 tap "
+                                 "contacts and 1 mcon, top edge 0 tap contacts and 1 mcon, left edge 0 tap contacts "
+                                 "and 1 mcon, right edge 0 tap contacts and 1 mcon")
+
+    def test_one_edge_without_tap_contact(self):
+        for name, edge, counts in (("fx_tie_left_d1", "left", "bottom 1/1, top 1/1, left 0/1, right 1/1"),
+                                   ("fx_tie_top_d1", "top", "bottom 1/1, top 0/1, left 1/1, right 1/1")):
+            with self.subTest(fixture=name):
+                lines = self.assertFails(name, "ring")
+                self.assertIn(f"(licon/mcon) {counts}, pin B", line(lines, "ring:"))
+                self.assertEqual(line(lines, "FAIL ring"), "FAIL ring: ring 0 tap is not tied to its pin by its own "
+                                 f"contacts: {edge} edge 0 tap contacts and 1 mcon")
+
+    def test_one_edge_without_mcon(self):
+        lines = self.assertFails("fx_tie_mcon_right_d1", "ring")
+        self.assertIn("(licon/mcon) bottom 1/1, top 1/1, left 1/1, right 1/0, pin B", line(lines, "ring:"))
+        self.assertEqual(line(lines, "FAIL ring"), "FAIL ring: ring 0 tap is not tied to its pin by its own contacts: "
+                         "right edge 1 tap contact and 0 mcons")
+
+    def test_hole_not_a_rectangle_cannot_decide(self):
+        # a tap tongue into the hole from the ring's left side
+        lines = self.assertFails("fx_tie_notch_d1", "ring")
+        self.assertIn("own contacts: edges undefined", line(lines, "ring:"))
+        self.assertEqual(line(lines, "FAIL ring"), "FAIL ring: ring 0: cannot decide its tie: its tap has no single "
+                         "rectangular hole, so its edges are undefined")
+
+    def test_edge_of_contact(self):
+        import klayout.db as db
+        hole = db.Box(100, 100, 900, 500)
+        for box, edge in ((db.Box(0, 0, 20, 20), "bottom"), (db.Box(880, 520, 900, 540), "top"),
+                          (db.Box(40, 100, 60, 120), "left"), (db.Box(940, 480, 960, 500), "right"),
+                          (db.Box(400, 200, 420, 220), None)):
+            with self.subTest(box=str(box)):
+                self.assertEqual(layout.edge_of(box, hole), edge)
 
 
 class TestPairs(Base):
@@ -482,9 +540,6 @@ class TestPairs(Base):
         self.assertEqual(line(b, "FAIL dummies"), "FAIL dummies: fewer than 1 dummies at ring 1 row 0 left end 0")
 
 
-# ---------------------------------------------------------------- pin grid
-
-
 class TestPinGrid(Base):
     def test_on_grid_passes(self):
         rc, lines, _ = fixture("fx_mirror_n_d1")
@@ -506,7 +561,106 @@ class TestPinGrid(Base):
         self.assertIn("D1 outside the boundary", line(lines, "FAIL pin_grid"))
 
 
-# ---------------------------------------------------------------- device kinds and the partner rule
+class TestPitch(Base):
+    def test_on_pitch(self):
+        rc, lines, _ = fixture("fx_mirror_n_d1")
+        self.assertEqual(line(lines, "pitch:"),
+                         "pitch: MOS unit pitch 5.06 um (11 tracks, tech/grid.tcl); 1 row of 6 units; largest offset "
+                         "0 nm (x 0 nm, y 0 nm) at row 0 unit 0 (dummy at 3.91, 3.61 um); 0 gaps")
+
+    def test_one_nm_passes(self):
+        self.assertPass("fx_pitch_at_limit_d1")
+        rc, lines, _ = fixture("fx_pitch_at_limit_d1")
+        self.assertIn("largest offset 1 nm (x 1 nm, y 1 nm) at row 0 unit 2 (nfet_g5v0d10v5 at 14.031, 3.611 um)",
+                      line(lines, "pitch:"))
+
+    def test_two_nm_fails(self):
+        lines = self.assertFails("fx_pitch_x2_d1", "pitch")
+        self.assertIn("largest offset 2 nm (x 2 nm, y 0 nm) at row 0 unit 2", line(lines, "pitch:"))
+        self.assertEqual(line(lines, "FAIL pitch"), "FAIL pitch: row 0 unit 2 (nfet_g5v0d10v5 at 14.032, 3.61 um) is "
+                         "2 nm off its row's pitch or baseline (limit 1 nm); 1 unit off")
+
+    def test_five_nm_left_and_right(self):
+        # the unit's gate centre sits at 14.03 um on pitch
+        for name, x in (("fx_pitch_left5_d1", "14.025"), ("fx_pitch_right5_d1", "14.035")):
+            with self.subTest(fixture=name):
+                lines = self.assertFails(name, "pitch")
+                self.assertIn(f"largest offset 5 nm (x 5 nm, y 0 nm) at row 0 unit 2 (nfet_g5v0d10v5 at {x}, 3.61 um)",
+                              line(lines, "pitch:"))
+
+    def test_off_baseline(self):
+        for name, off, y in (("fx_pitch_up5_d1", 5, "3.615"), ("fx_pitch_down2_d1", 2, "3.608")):
+            with self.subTest(fixture=name):
+                lines = self.assertFails(name, "pitch")
+                self.assertIn(f"largest offset {off} nm (x 0 nm, y {off} nm) at row 0 unit 2 (nfet_g5v0d10v5 at "
+                              f"14.03, {y} um)", line(lines, "pitch:"))
+
+    def test_worst_axis_both_orders(self):
+        lx = self.assertFails("fx_pitch_xlarge_d1", "pitch")
+        ly = self.assertFails("fx_pitch_ylarge_d1", "pitch")
+        self.assertIn("largest offset 10 nm (x 10 nm, y 5 nm) at row 0 unit 2", line(lx, "pitch:"))
+        self.assertIn("largest offset 10 nm (x 5 nm, y 10 nm) at row 0 unit 2", line(ly, "pitch:"))
+
+    def test_worst_unit_both_orders(self):
+        # both dummies moved right, 10 nm and 5 nm, in either order
+        a = self.assertFails("fx_pitch_leftfar_d1", "pitch")
+        b = self.assertFails("fx_pitch_rightfar_d1", "pitch")
+        self.assertIn("largest offset 10 nm (x 10 nm, y 0 nm) at row 0 unit 0 (dummy at 3.92, 3.61 um)",
+                      line(a, "pitch:"))
+        self.assertIn("largest offset 10 nm (x 10 nm, y 0 nm) at row 0 unit 5 (dummy at 29.22, 3.61 um)",
+                      line(b, "pitch:"))
+        for lines in (a, b):
+            self.assertTrue(line(lines, "FAIL pitch").endswith("; 2 units off"))
+
+    def test_interior_gap(self):
+        lines = self.assertFails("fx_pitch_gap_d1", "pitch")
+        self.assertRegex(line(lines, "pitch:"), r"largest offset 0 nm .*; 1 gap$")
+        self.assertEqual(line(lines, "FAIL pitch"),
+                         "FAIL pitch: a row leaves a gap: row 0 between units 2 and 3 (1 empty column)")
+
+    def test_upper_row(self):
+        lines = self.assertFails("fx_pitch_row1_d1", "pitch")
+        self.assertIn("2 rows of 12 units; largest offset 5 nm (x 5 nm, y 0 nm) at row 1 unit 3",
+                      line(lines, "pitch:"))
+
+    def test_rows_share_their_columns(self):
+        # every unit of row 1 moved 5 nm: each row is regular, the columns are not
+        lines = self.assertFails("fx_pitch_rowshift_d1", "pitch")
+        self.assertIn("largest offset 5 nm (x 5 nm, y 0 nm) at row 1 unit 0", line(lines, "pitch:"))
+        self.assertTrue(line(lines, "FAIL pitch").endswith("; 6 units off"))
+
+    def test_abutted_half(self):
+        lines = self.assertFails("fx_pair_right_pitch_d1_d1", "pitch")
+        self.assertIn("largest offset 5 nm (x 5 nm, y 0 nm) at ring 1 row 0 unit 2", line(lines, "pitch:"))
+
+    def test_resistor_row(self):
+        rc, lines, _ = fixture("fx_res_d1")
+        self.assertIn("resistor pitch 5.06 um (11 tracks, from the rows); 1 row of 6 units; largest offset 0 nm",
+                      line(lines, "pitch:"))
+        lines = self.assertFails("fx_res_pitch_d1", "pitch")
+        self.assertIn("largest offset 5 nm (x 5 nm, y 0 nm) at row 0 unit 2 (res_xhigh_po", line(lines, "pitch:"))
+
+    def test_resistor_bodies_too_close_cannot_decide(self):
+        import klayout.db as db
+        from types import SimpleNamespace as Fake
+
+        def body(x):
+            return Fake(kind="res", dtype="res_xhigh_po", dummy=False, rings=[0], box=db.Box(x, 0, x + 1410, 2600))
+
+        track = layout.Fraction(460)
+        near = [body(0), body(100), body(200)]
+        self.assertEqual(layout.resistor_pitch([near], {id(u): u.box.center().x for u in near}, track), 0)
+        c = dict(dbu=layout.Fraction(1, 1000), nm=layout.Fraction(1), track=track, unit_tracks=11, units=near,
+                 rings=[None])
+        ok, measured, reason = layout.check_pitch(c)
+        self.assertFalse(ok)
+        self.assertEqual((measured, reason),
+                         ("no row measured", "cannot decide the pitch: resistor bodies closer than half a track"))
+
+    def test_most_common_takes_the_first_on_a_tie(self):
+        self.assertEqual(layout.most_common([3, 5, 5, 3]), 3)
+        self.assertEqual(layout.most_common([5, 3, 3, 5]), 5)
+        self.assertEqual(layout.most_common([5, 3, 3]), 3)
 
 
 class TestDeviceKinds(Base):
@@ -531,12 +685,8 @@ class TestDeviceKinds(Base):
                 self.assertFails(base + "_swap_d1", "centroid")
 
 
-# ---------------------------------------------------------------- the built case cells
-
-
 def case_names():
-    """The case cells of tests/cases/cases.tcl: the second word of every line whose first word is 'case' (as the
-    Makefile's CASES)."""
+    # as the Makefile's CASES
     with open(os.path.join(ROOT, "tests", "cases", "cases.tcl"), encoding="utf-8") as f:
         return [w[1] for w in (ln.split() for ln in f) if len(w) >= 2 and w[0] == "case"]
 
