@@ -1,45 +1,28 @@
-# lib/array.tcl: the array engine. Pure Tcl: it turns a unit order per row (from lib/pattern.tcl) and a net map
-# into a plan (leaf instances, wires, vias, pins, ring, boundary), in Magic internal units (0.005 um).
-# lib/magic.tcl draws a plan; lib/views.tcl writes the SPICE, LEF and symbol views from the same plan.
-# It is the one place that decides geometry: a fix here fixes every primitive.
-#
-# Layout of a plan (x and y in tracks of 0.46 um, from the prBoundary's lower-left corner):
-#   halo (2 for n, 1 for p) | ring (1) | gap (1) | spines, one per net, only with 2 rows or more | gap (1) |
-#   units, 11 tracks each | gap to the pin line (1) | pin line | gap (1) | ring (1) | halo
-#   Every row of units has a channel above it: one met2 bus per net on a track line, the ring net (the dummies'
-#   net) on top. Under every row but the lowest lies a tap strip of the ring's tap (latch-up distance).
-#   Each unit's source, gate and drain rise on met1 stubs to a via1 on its net's bus.
-#   Spines (met1, vertical) join one net's buses across channels. The ring net's bus ends on the ring itself.
-#   Pins are met2 squares on the top channel's buses, centred on the pin line.
-
 namespace eval dm::array {
-    # Terminal stub centres of a leaf unit, units from its left edge; stubs start at stub_y0 in the leaf.
+    # stub centres of a leaf unit
     variable term_x [dict create s 78 g 506 d 934]
     variable stub_y0 948
     variable leaf_size 1012
-    # Tap strip under a row, per polarity: {bottom top} below the row's leaf origin, units. The leaf's
-    # diffusion starts 46 units above its origin: MV p-tap to MV n-diffusion >= 0.37 um (Magic: diff/tap.15b),
-    # MV n-tap to MV p-diffusion >= 0.37 um (diff/tap.15b).
+    # The tap strip's {bottom top} lies below the row's leaf origin. The leaf's diffusion starts 46 units above
+    # its origin, so an MV tap stays 0.37 um from MV diffusion of the other type (diff/tap.15b).
     variable strip [dict create n {78 28} p {78 28}]
 }
 
-# Track pitch and the other grid numbers come from tech/grid.tcl alone.
+# track pitch
 proc dm::array::T {} { return $::dm::grid::track }
 
-# The halo of a cell by its polarity: n (nfet devices, p-tap ring) or p (pfet devices, n-tap ring).
+# halo by polarity
 proc dm::array::halo {polarity} {
     return [expr {$polarity eq "n" ? $::dm::grid::halo_tracks_n : $::dm::grid::halo_tracks_p}]
 }
 
-# The leaf cell of one token: a unit of the polarity, or its dummy.
+# leaf cell of a token
 proc dm::array::leaf_of {polarity token} {
     if {$token eq "D"} { return dm_${polarity}dummy }
     return dm_${polarity}unit
 }
 
-# The channel's net order, lowest track first: the ports in order, then the inner nets (series-string joints
-# and the like) in order of first use, then the ring net (the dummies' net) on top, next to the tap strip
-# under the row above.
+# channel nets, lowest track first
 proc dm::array::bus_nets {ports ring_net units} {
     set nets {}
     foreach p $ports { if {$p ne $ring_net} { lappend nets $p } }
@@ -53,13 +36,10 @@ proc dm::array::bus_nets {ports ring_net units} {
     return $nets
 }
 
-# The inner net between units m and m+1 of string j of a series device whose drain net is D.
+# joint net in a series string
 proc dm::array::joint {device j m} { return N${device}_${j}_$m }
 
-# Terminal nets of every placed unit, row by row from the bottom, left to right. A device of ser > 1 is par
-# strings of ser units: the device's k-th placed unit is unit k % ser of string k / ser; unit 0 takes the drain
-# net, the last unit takes the source net, and neighbours meet on a joint net. Returns a list of dicts
-# {row col token d g s}; a dummy has d, g and s on the dummy net.
+# terminal nets of every placed unit
 proc dm::array::units {rows devices dummy_net} {
     set seen [dict create]
     set out {}
@@ -100,10 +80,7 @@ proc dm::array::units {rows devices dummy_net} {
 
 proc dm::array::rect {layer x0 y0 x1 y1} { return [list $layer $x0 $y0 $x1 $y1] }
 
-# Compute a plan. Arguments (a dict):
-#   name polarity(n|p) rows(list of rows of tokens) devices(index -> {d g s ser}: nets, series count) ports(order)
-#   ring_net kind(words for the views)
-#   pattern(text for the symbol listing)
+# plan of an array
 proc dm::array::plan {args_dict} {
     variable term_x
     variable stub_y0
@@ -143,7 +120,7 @@ proc dm::array::plan {args_dict} {
     set x_inner1 [expr {$x_pin + 2 * $T}]
     set x_ring1 [expr {$x_inner1 + $::dm::grid::ring_tracks * $T}]
     set W [expr {$x_ring1 + $halo * $T}]
-    # y positions: row r starts at y_row(r); its channel's bus t lies on y_row(r) + unit + (t+1)*T
+    # y positions
     set y_inner0 [expr {($halo + $::dm::grid::ring_tracks) * $T}]
     set y_first [expr {$y_inner0 + $::dm::grid::ring_gap_tracks * $T}]
     set pitch_y [expr {$unit + ($nb + 1) * $T}]
@@ -197,9 +174,7 @@ proc dm::array::plan {args_dict} {
             lappend rects [rect metal2 $xl [expr {$yb - $hb}] $xr [expr {$yb + $hb}]]
         }
     }
-    # tap strips: under every row but the lowest, a strip of the ring's tap (li1 strapped, one licon a track),
-    # tied at both ends by met1 to the ring net's bus just below, so that no diffusion lies more than the
-    # latch-up distance (LU.2, LU.3: 15 um) from a tap. The strips do not touch the ring.
+    # tap strips under every row but the lowest, for the latch-up distance
     set taps {}
     for {set r 1} {$r < $R} {incr r} {
         set y_row [expr {$y_first + $r * $pitch_y}]
@@ -221,7 +196,7 @@ proc dm::array::plan {args_dict} {
             lappend vias [list $xm $yb]
         }
     }
-    # spines: one per net, from its bus in the lowest channel to its bus in the highest
+    # spines
     foreach net $spine_nets {
         set k [lsearch $spine_nets $net]
         set xs [expr {$x_inner0 + ($k + 1) * $T}]
@@ -229,7 +204,7 @@ proc dm::array::plan {args_dict} {
         set y1 [expr {$bus_y([expr {$R - 1}],$net) + $hv + $ve}]
         lappend rects [rect metal1 [expr {$xs - $hw}] $y0 [expr {$xs + $hw}] $y1]
     }
-    # pins: met2 squares on the top channel's buses, centred on the pin line
+    # pins
     set pins {}
     foreach net $ports {
         set yb $bus_y([expr {$R - 1}],$net)

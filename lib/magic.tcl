@@ -1,5 +1,3 @@
-# lib/magic.tcl: draws a plan (lib/array.tcl) in Magic and writes its GDS. Runs inside Magic only.
-# Everything is written under a temporary name and renamed by dm::build once every view of the cell is written.
 namespace eval dm::magic {}
 
 proc dm::magic::setbox {x0 y0 x1 y1} {
@@ -19,11 +17,11 @@ proc dm::magic::paint_rect {layer x0 y0 x1 y1} {
     paint $layer
 }
 
-# Draw the plan into a new cell of the plan's name (the cell must not exist yet in this Magic session).
+# draw a plan as a new cell
 proc dm::magic::draw {plan} {
     set name [dict get $plan name]
     if {[lsearch [cellname list allcells] $name] >= 0} { error "dm::magic: cell '$name' is drawn twice" }
-    # cells that this one places and that are drawn from their own plans (an abutted pair's two cells)
+    # an abutted pair's two cells first
     if {[dict exists $plan subplans]} {
         foreach sub [dict get $plan subplans] {
             if {[lsearch [cellname list allcells] [dict get $sub name]] < 0} { draw $sub }
@@ -71,7 +69,7 @@ proc dm::magic::draw {plan} {
     return $name
 }
 
-# Write the drawn cell's GDS to a temporary file; return the list of {temporary final} pairs.
+# gds under a temporary name
 proc dm::magic::write {name build} {
     set pairs {}
     set gds [file join $build gds $name.gds]

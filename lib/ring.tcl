@@ -1,17 +1,13 @@
-# lib/ring.tcl: the closed guard ring, as leaf pieces on the track grid (pure Tcl; lib/magic.tcl draws it).
-# A ring is nx by ny pieces of one track each, lower-left corner at (x0, y0) in Magic internal units.
-# Corners are plain pieces (tap, li1 and met1, no cut); edges carry one licon and one mcon each.
-# Where a via1 lands on the ring (a bus of the ring net), the two vertical edge pieces under it are plain,
-# so that no mcon lies under the via1.
 namespace eval dm::ring {}
 
-# Piece cells of a ring polarity: p-tap (nfet arrays, resistors) or n-tap (pfet arrays).
+# piece cell by polarity
 proc dm::ring::piece {polarity kind} {
     set tap [expr {$polarity eq "n" ? "ptap" : "ntap"}]
     return dm_${tap}_$kind
 }
 
-# Instances of one ring: list of {cell x y}. plain_rows: absolute track lines where a via1 lands on a side.
+# Where a via1 of the ring net lands on a side, the two side pieces under it are drawn without cuts, so that no
+# mcon lies under the via1. plain_rows holds those track lines.
 proc dm::ring::pieces {ring} {
     set T $::dm::grid::track
     foreach k {polarity x0 y0 nx ny plain_rows} { set $k [dict get $ring $k] }
@@ -37,13 +33,8 @@ proc dm::ring::pieces {ring} {
     return $out
 }
 
-# --- dm::ring around any cell -------------------------------------------------------------------------------
-# A wrapped cell is a Magic cell in leaf/ with a FIXED_BBOX whose sides are whole tracks, port labels on met2
-# squares centred on track crossings, and a SPICE subcircuit beside it (leaf/CELL.spice) whose last port is
-# the body. dm::ring::wrap places it inside a closed ring tied to one of its ports (-net), on the grid, with
-# the outline rules of architecture section 4: halo, ring, one track of gap, the cell, one track, ring, halo.
 
-# Read what the ring needs from a .mag file: FIXED_BBOX, port labels on metal2, metal2 and via1 rectangles.
+# outline, ports and met2 of a leaf cell
 proc dm::ring::read_mag {path} {
     if {![file readable $path]} { error "dm::ring: -cell: no leaf cell '[file tail $path]' in leaf/" }
     set f [open $path]
@@ -70,8 +61,7 @@ proc dm::ring::read_mag {path} {
     return [dict create bbox $bbox ports $ports metal2 $metal2]
 }
 
-# The nodes of the wrapped cell's instance: its subcircuit's ports are its labelled ports in order, and may end
-# with one more, the body, which the ring net takes.
+# The wrapped cell's subcircuit may end with one port more than its labels, the body, which the ring net takes.
 proc dm::ring::child_nodes {cell spice names net} {
     if {![regexp -line -nocase "^\\.subckt\\s+$cell\\s+(.*)$" $spice -> ports]} {
         error "dm::ring: leaf/$cell.spice has no .subckt $cell"
