@@ -8,16 +8,21 @@ wide-swing cascode sink outputs.
 Built so far (signoff/pending lists everything that is not): the leaf cells, the pattern argument, the array engine,
 the ratioed mirror (n and p, common-centroid and interdigitated, split sources, series devices), the wide-swing
 cascode mirror with its Vb diode, the guard ring around an array or around any hand-drawn cell, abutted pairs,
-the res_xhigh_po unit, the views, the layout invariants (checks/layout.py), the planted faults, and 36 case cells.
+the res_xhigh_po unit, the views, the six layout invariants (checks/layout.py), the planted faults, and 36 case cells.
 Not built yet: the differential pair, the resistor array (its unit is drawn), and the block bmref.
 
 ## Commands
 
     make          builds every case cell of tests/cases/cases.tcl: build/gds/CELL.gds and build/views/{spice,lef,sym}/
-    make test     runs the tests (tclsh tests/all.tcl, then $PYTHON_EXE tests/run_py.py); the last line is "N passed, N failed"
+    make test     runs the tests: tclsh tests/all.tcl, $PYTHON_EXE tests/run_py.py, and the layout invariants on every
+                  case cell; the last line is "N passed, N failed"
 
-More targets: `make case CELL=NAME` (one case cell), `make check-layout [CELL=NAME]` (the five layout invariants of
-architecture section 7 on every case, or on one), `make views` (copies build/views/ into the committed views/,
+`make test` counts a runner that cannot start, crashes or runs no test as one failed test, and a case cell without
+a layout verdict as failed, so a broken run never ends with "0 failed". Each runner also runs alone as
+`make test-tcl`, `make test-python` or `make test-layout`, writing to TEST_OUT (default build/test).
+
+More targets: `make case CELL=NAME` (one case cell), `make check-layout [CELL=NAME]` (the layout invariants on every
+case, or on one), `make views` (copies build/views/ into the committed views/,
 the only step that writes committed files), `make signoff` (`signoff run signoff/primitives.toml`), `make clean`.
 
 ## Tools the project needs
@@ -36,12 +41,12 @@ the only step that writes committed files), `make signoff` (`signoff run signoff
     leaf/                hand-drawn Magic leaf cells: units, dummies, guard-ring pieces
     lib/                 Magic Tcl generator library, namespace dm:: (pattern, array engine, ring, mirror, cascode,
                          pair, views, build)
-    checks/layout.py     the layout invariants, measured with klayout.db from the layers alone
+    checks/layout.py     the six layout invariants, measured with klayout.db from the layers alone (doc/layout-checks.md)
     tests/cases/cases.tcl  one line per case cell
     views/               committed SPICE, LEF and symbol views of every case (make views)
     benches/             ngspice decks
     signoff/             the sign-off configurations, the locked limits, and pending (the open items)
-    doc/                study notes, budget, design-review table
+    doc/                 primitive pages, study notes, budget, the design review table (design_review.rst)
 
 The specification is locked: signoff/*.limits.toml and the locked rows of signoff/pending are copies of the
 project's shared lock, compared by `signoff run` itself.

@@ -1,0 +1,35 @@
+# Layout checks
+
+`$PYTHON_EXE checks/layout.py CELL.gds ...` measures six invariants of a generated cell from its layers alone, with
+klayout.db. The layer numbers are read by name from the kit's sky130A.lyp at run time and the grid numbers from
+tech/grid.tcl. Devices are extracted from diffusion, tap, n-well, implants, thick oxide, poly and the resistor
+layers, and nets are traced through contacts and metal to the met2 pin labels. Units merge into devices, and
+devices into partner groups, by the partner rule of lib/pattern.tcl.
+
+Each invariant prints its measured value on one line, then `PASS name` or `FAIL name: reason`. The last line of a
+cell is `layout: CELL PASS` or `layout: CELL FAIL (names)`. The run exits non-zero on any failure.
+
+## Invariants
+
+| invariant | measured | fails when |
+|---|---|---|
+| centroid | each device's gate-area centroid, or body-area centroid of a resistor, against its partners' | two partners differ by more than one grid step (5 nm) in x or y |
+| dummies | dummy units at each end of every row | an end holds fewer than the cell name's _dN |
+| orientation | each gate's channel direction, and each resistor body's current direction | a gate or body differs from the others of its kind |
+| ring | the tap loop, its li1 and met1 straps, and its tie to the pin | a loop is open or has more than one hole, a unit lies outside it, or an edge of the ring lacks its own tap contact or mcon on the way to the pin |
+| pin_grid | each pin's centre from the boundary's lower-left corner | it is one grid step or more off a track crossing, or outside the boundary |
+| pitch | each unit's and dummy's gate-box centre against its row's pitch and baseline | it is more than 1 nm off |
+
+The ring tie is traced a second time through contacts and metal only. Tap, substrate and n-well join nothing
+in that trace, so a ring without contacts of its own fails even where the substrate reaches a tap strip that
+has them. Each of the four straight edges of the ring needs at least one tap contact and one mcon.
+
+The pitch of MOS units is the unit footprint of tech/grid.tcl, 11 tracks, and the columns are shared by every row
+of one ring. A resistor unit has no footprint in tech/grid.tcl yet, so its pitch is the row's median spacing in
+whole tracks. A gap inside a row fails, because no generator draws one.
+
+## Errors
+
+A missing or unreadable GDS, a cell with no devices, no prBoundary in the top cell, a layer missing from the
+.lyp, a pin label with no pin shape, or a crash prints `ERROR reason` and fails the cell. A check that cannot
+decide fails.
