@@ -1,14 +1,4 @@
-* unit_op: operating point of a 10 uA nfet sink and a 10 uA pfet source of n parallel W x L units, against n
-* Measures, for n = n_first .. n_last units of sky130_fd_pr__nfet_g5v0d10v5 and sky130_fd_pr__pfet_g5v0d10v5 at
-* W = w_unit, L = l_unit (um), tt, 27 C, no mismatch (.lib section tt): Vgs, Vth, Vov = |Vgs| - |Vth|, Vdsat, gm, gm/Id
-* and Id of the kit subcircuit's inner device (@m.xn.msky130_fd_pr__nfet_g5v0d10v5[...], same for xp).
-* How: drain and source are fixed sources (|Vds| = 1.5 V, body tied to source); the gate voltage is found by Newton
-* steps Vg += (10 uA - Id) / gm, each step clamped to 0.2 V, a fixed count of it_count op runs per n.
-* n units in parallel are one instance with m = n (n times the current) and mult = n (the kit's mismatch term
-* divides by sqrt(l * w * mult)). n is stepped by alterparam + reset.
-* Parameters: the .param lines below; sizing/unit_study.tcl rewrites them per run.
-* Output: per n one record of `name = number` lines that starts with `n_units = n`; id_err_ppm is the last
-* Newton step's distance from 10 uA in ppm (the driver fails a record above 10 ppm).
+unit_op: operating point of a 10 uA nfet sink and a 10 uA pfet source of n parallel W x L units, against n
 
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .temp 27
@@ -20,12 +10,12 @@
 .csparam n_last={n_last}
 .csparam it_count={it_count}
 
-* nfet sink: source and body at 0 V, drain at 1.5 V
+* nfet sink
 Vnd nd 0 1.5
 Vng ng 0 1.0
 XN nd ng 0 0 sky130_fd_pr__nfet_g5v0d10v5 l={l_unit} w={w_unit} m={n_units} mult={n_units}
 
-* pfet source: source and body at 3.3 V, drain at 1.8 V (|Vds| = 1.5 V)
+* pfet source, |Vds| = 1.5 V
 Vdd vdd 0 3.3
 Vpd pd 0 1.8
 Vpg pg 0 2.3
@@ -51,6 +41,7 @@ while k <= n_last
     let gmn = @m.xn.msky130_fd_pr__nfet_g5v0d10v5[gm]
     let idp = abs(@m.xp.msky130_fd_pr__pfet_g5v0d10v5[id])
     let gmp = @m.xp.msky130_fd_pr__pfet_g5v0d10v5[gm]
+    * newton step on each gate, clamped to 0.2 V
     let stepn = (id_target - idn) / gmn
     let stepp = (id_target - idp) / gmp
     if stepn > 0.2

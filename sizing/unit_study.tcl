@@ -1,23 +1,12 @@
-# sizing/unit_study.tcl -- the unit study: n, Vov, gm/Id, mismatch sigma and gate area against unit L.
-# Measures, for each study point (unit W x L), with benches/unit_op.sp the nfet and pfet operating point of a
-# 10 uA device of n = 1..n_last parallel units (tt, 27 C), picks the n whose nfet Vov is nearest 0.2 V, then with
-# benches/unit_mc.sp the sigma of (IA - IB) / mean of two such nfet sinks over Monte Carlo samples (tt_mm, 27 C),
-# and the Pelgrom hand figure (gm/Id) * sigma(dVth). Checks that mismatch is on (sigma > 0; the same seeds give the
-# same figures; other seeds give other figures; sample k alone is reproduced by its seed; section tt gives
-# sigma = 0) and that n separate units give the sigma of one m = n instance.
-# Run from anywhere: tclsh sizing/unit_study.tcl ?-samples N? ?-jobs J? ?-points {name ...}?
-# Writes build/run/unit-study/: one folder per ngspice run (deck, .spiceinit, stdout.log, stderr.log),
-# results.csv (one row per point), op-sweep.csv (every n), checks.csv, runs.csv (command, times, exit code).
-# Exits 1 on a missing figure, an ngspice error or exit code, a line of ngspice output it cannot parse, or a
-# failed check. Loops are limited by count; nothing is timed out.
-
 package require Tcl 8.6
 package require csv
+
+source [file join [file dirname [file normalize [info script]]] figures.tcl]
 
 namespace eval dm::unit_study {
     variable root [file normalize [file join [file dirname [info script]] ..]]
     variable out [file join $root build run unit-study]
-    # Study points: name -> {W L} in um. w2_l2 is the plan's earlier probe point.
+    # name -> {W L} in um
     variable points {w2_l2 {2 2} w4_l2 {4 2} w4_l4 {4 4} w4_l6 {4 6}}
     variable order {w4_l2 w4_l4 w4_l6 w2_l2}
     variable check_point w4_l4
@@ -29,7 +18,9 @@ namespace eval dm::unit_study {
     variable n_last 24
     variable vov_target 0.2
     variable id_ua 10.0
-    # Every record key each deck prints, in order.
+    variable mc_section tt_mm
+    variable pelgrom_tol 0.15
+    variable kit_files {}
     variable op_keys {n_units nfet_id_ua nfet_id_err_ppm nfet_vgs_v nfet_vds_v nfet_vth_v nfet_vov_v
         nfet_vdsat_v nfet_gm_us nfet_gmid_per_v nfet_gds_ns pfet_id_ua pfet_id_err_ppm pfet_vgs_v pfet_vds_v
         pfet_vth_v pfet_vov_v pfet_vdsat_v pfet_gm_us pfet_gmid_per_v pfet_gds_ns}
@@ -37,13 +28,13 @@ namespace eval dm::unit_study {
     variable mc_keys_novth {sample seed ia_ua ib_ua dii_pct}
     variable mc_sum_keys {samples ia_mean_ua dii_mean_pct dii_sigma_pct dvth_mean_mv dvth_sigma_mv}
     variable mc_sum_keys_novth {samples ia_mean_ua dii_mean_pct dii_sigma_pct}
-    # ngspice lines that carry no figure and are expected; anything else fails the run.
+    # ngspice lines that carry no figure; any other line fails the run
     variable quiet {
         {^$}
         {^option SCALE: Scale is set to 1e-06 for instance and model parameters$}
         {^ ?Reference value : +[-+0-9.e]+$}
-        {^Circuit: \* unit_(op|mc): }
-        {^Reset re-loads circuit \* unit_op: }
+        {^Circuit: unit_(op|mc): }
+        {^Reset re-loads circuit unit_op: }
         {^No\. of Data Rows : 1$}
         {^Note: Compatibility modes selected: hs a$}
         {^Note: Simulation executed from \.control section *$}
@@ -55,15 +46,11 @@ namespace eval dm::unit_study {
     variable failures 0
 }
 
-# ---------------------------------------------------------------- failing
-
-# Print MSG and exit 1.
 proc dm::unit_study::die {msg} {
-    puts stderr "unit_study: FAIL: $msg"
-    exit 1
+    return -code error -level 2 -errorcode {DM FAIL} $msg
 }
 
-# Record one check; a failed one is counted and the driver exits 1 at the end.
+# record one check
 proc dm::unit_study::check {name ok figure {run ""}} {
     variable checks
     variable failures
@@ -73,10 +60,7 @@ proc dm::unit_study::check {name ok figure {run ""}} {
     if {!$ok} {incr failures}
 }
 
-# ---------------------------------------------------------------- decks
-
-# Read the deck SRC, rewrite each NAME=VALUE of PARAMS on its .param line, optionally set the .lib section
-# (LIB) and expand the `unit-array` lines into N separate units (UNITS > 0); return the text.
+# deck copy with its parameters set
 proc dm::unit_study::deck_text {src params {lib ""} {units 0}} {
     set f [open $src r]
     set lines [split [read $f] \n]
@@ -118,7 +102,7 @@ proc dm::unit_study::deck_text {src params {lib ""} {units 0}} {
     return [join $out \n]
 }
 
-# Make the folder of run NAME afresh with its deck and a .spiceinit; return the folder.
+# run folder with deck and .spiceinit
 proc dm::unit_study::prepare {name deck text} {
     variable out
     set dir [file join $out $name]
@@ -127,9 +111,7 @@ proc dm::unit_study::prepare {name deck text} {
     set f [open [file join $dir [file tail $deck]] w]
     puts $f $text
     close $f
-    # The kit's ngspice settings (hsa compatibility, no model check) and one thread per run.
     set f [open [file join $dir .spiceinit] w]
-    puts $f "* written by sizing/unit_study.tcl"
     puts $f "set ngbehavior=hsa"
     puts $f "set ng_nomodcheck"
     puts $f "set num_threads=1"
@@ -137,9 +119,7 @@ proc dm::unit_study::prepare {name deck text} {
     return $dir
 }
 
-# ---------------------------------------------------------------- running
-
-# Run every job {name dir deck} with at most JOBS ngspice processes at once; wait for all.
+# run jobs, at most JOBS at once
 proc dm::unit_study::run_all {joblist} {
     variable jobs
     variable pending $joblist
@@ -150,7 +130,6 @@ proc dm::unit_study::run_all {joblist} {
     vwait [namespace current]::done_all
 }
 
-# Start the next pending job.
 proc dm::unit_study::start_next {} {
     variable pending
     variable active
@@ -172,7 +151,7 @@ proc dm::unit_study::start_next {} {
     fileevent $chan readable [list [namespace current]::on_read $name $chan $log]
 }
 
-# Copy ngspice's stdout to the run's log; at its end record the exit code and start the next job.
+# copy stdout to the log; at its end take the exit code
 proc dm::unit_study::on_read {name chan log} {
     variable active
     variable pending
@@ -199,75 +178,19 @@ proc dm::unit_study::on_read {name chan log} {
     }
 }
 
-# ---------------------------------------------------------------- parsing
-
-# Parse run NAME's logs into a list of {key value} pairs; fail on a non-zero exit, any stderr line, or any
-# stdout line that is neither `name = number` nor an expected ngspice line.
-proc dm::unit_study::parse {name} {
+# figures and notes of run NAME
+proc dm::unit_study::parse {name {notes {}}} {
     variable runs
     variable quiet
     set dir [dict get $runs $name dir]
-    set rc [dict get $runs $name rc]
-    if {$rc != 0} {die "$name: ngspice exit code $rc (see $dir/stdout.log, stderr.log)"}
-    set f [open [file join $dir stderr.log] r]
-    set err [string trim [read $f]]
-    close $f
-    if {$err ne ""} {die "$name: ngspice wrote to stderr: [lindex [split $err \n] 0]"}
-    set f [open [file join $dir stdout.log] r]
-    set text [read $f]
-    close $f
-    set pairs {}
-    set lineno 0
-    set num {[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?}
-    foreach line [split $text \n] {
-        incr lineno
-        if {[regexp "^(\[a-z\]\[a-z0-9_\]*) = ($num)\$" $line -> key value]} {
-            lappend pairs [list $key $value]
-            continue
-        }
-        set known 0
-        foreach re $quiet {
-            if {[regexp $re $line]} {set known 1; break}
-        }
-        if {!$known} {die "$name: stdout.log line $lineno not parsed: $line"}
-    }
-    return $pairs
+    if {[catch {dm::figures::run_output $dir [dict get $runs $name rc] $quiet $notes} res]} {die "$name: $res"}
+    return [list [dict get $res figures] [dict get $res notes]]
 }
 
-# Group PAIRS into records: a record starts at key FIRST and must hold exactly KEYS in order.
-# Pairs whose first key is SUMFIRST form one closing record with SUMKEYS. Return {records summary}.
 proc dm::unit_study::records {name pairs first keys {sumfirst ""} {sumkeys {}}} {
-    set recs {}
-    set sum {}
-    set cur {}
-    set curkeys {}
-    set insum 0
-    foreach p $pairs {
-        lassign $p key value
-        if {$key eq $first || ($sumfirst ne "" && $key eq $sumfirst)} {
-            if {[llength $cur]} {
-                if {$insum} {die "$name: a record follows the summary"}
-                lappend recs $cur
-            }
-            set cur [dict create]
-            set insum [expr {$key eq $sumfirst}]
-            set curkeys [expr {$insum ? $sumkeys : $keys}]
-        }
-        if {![llength $curkeys]} {die "$name: figure $key before any record"}
-        set want [lindex $curkeys [dict size $cur]]
-        if {$key ne $want} {die "$name: figure $key where $want was due"}
-        dict set cur $key $value
-    }
-    if {![llength $cur]} {die "$name: no figures"}
-    if {[dict size $cur] != [llength $curkeys]} {
-        die "$name: last record ends after [dict size $cur] of [llength $curkeys] figures"
-    }
-    if {$insum} {set sum $cur} else {lappend recs $cur}
-    if {$sumfirst ne "" && ![llength $sum]} {die "$name: no summary record ($sumfirst)"}
-    return [list $recs $sum]
+    if {[catch {dm::figures::records $pairs $first $keys $sumfirst $sumkeys} res]} {die "$name: $res"}
+    return $res
 }
-
-# ---------------------------------------------------------------- statistics
 
 proc dm::unit_study::mean {xs} {
     set s 0.0
@@ -275,7 +198,7 @@ proc dm::unit_study::mean {xs} {
     return [expr {$s / [llength $xs]}]
 }
 
-# Sample standard deviation (N - 1).
+# sample standard deviation, N - 1
 proc dm::unit_study::sigma {xs} {
     set m [mean $xs]
     set s 0.0
@@ -283,17 +206,18 @@ proc dm::unit_study::sigma {xs} {
     return [expr {sqrt($s / ([llength $xs] - 1))}]
 }
 
-# Pearson correlation of two equal-length lists.
 proc dm::unit_study::correl {xs ys} {
     set mx [mean $xs]
     set my [mean $ys]
-    set sxy 0.0; set sxx 0.0; set syy 0.0
+    set sxy 0.0
+    set sxx 0.0
+    set syy 0.0
     foreach x $xs y $ys {
         set sxy [expr {$sxy + ($x - $mx) * ($y - $my)}]
         set sxx [expr {$sxx + ($x - $mx) ** 2}]
         set syy [expr {$syy + ($y - $my) ** 2}]
     }
-    # No spread in either list: no correlation to measure; report 0.
+    # A list without spread has no correlation to measure, so 0 is reported.
     if {$sxx * $syy == 0.0} {return 0.0}
     return [expr {$sxy / sqrt($sxx * $syy)}]
 }
@@ -304,28 +228,96 @@ proc dm::unit_study::column {recs key} {
     return $out
 }
 
-# ---------------------------------------------------------------- the kit's coefficient
-
-# sw_mm_vth0 of the nfet_g5v0d10v5 (V um per device) from the kit's model file, read at run time.
-proc dm::unit_study::kit_mm_vth0 {} {
-    set path [file join $::env(PDK_ROOT) sky130A libs.tech combined continuous models_global.spice]
+proc dm::unit_study::read_kit_file {path param} {
+    if {![file isfile $path] || ![file readable $path]} {die "$path: not readable (holds $param)"}
     set f [open $path r]
     set text [read $f]
     close $f
-    if {![regexp {sw_mm_vth0_sky130_fd_pr__nfet_g5v0d10v5\s*=\s*([0-9.eE+-]+)} $text -> v]} {
-        die "$path: no sw_mm_vth0_sky130_fd_pr__nfet_g5v0d10v5"
+    return $text
+}
+
+# the value of PARAM, set once in LINES
+proc dm::unit_study::kit_value {path lines param} {
+    set values {}
+    foreach line $lines {
+        if {[string match {\**} [string trimleft $line]]} continue
+        set re "(^|\[\\s.+\])[string tolower $param]\\s*=\\s*(\[^\\s;\]*)"
+        foreach {all lead value} [regexp -all -inline -nocase -- $re $line] {lappend values $value}
     }
+    if {[llength $values] == 0} {die "$path: no value of $param"}
+    if {[llength $values] > 1} {die "$path: $param is set [llength $values] times"}
+    set v [lindex $values 0]
+    if {![regexp "^$dm::figures::number\$" $v]} {die "$path: $param = '$v' is not a number"}
     return $v
 }
 
-# ---------------------------------------------------------------- phases
+# lines from the one matching FIRST up to the next matching LAST
+proc dm::unit_study::block {lines first last} {
+    set i [lsearch -regexp $lines $first]
+    if {$i < 0} {return {}}
+    set body [lrange $lines [expr {$i + 1}] end]
+    set j [lsearch -regexp $body $last]
+    if {$j < 0} {return {}}
+    return [lrange $body 0 [expr {$j - 1}]]
+}
 
-# Phase 1: the operating-point sweep of every point; return dict point -> list of op records.
+# the kit's mismatch parameters of the nfet_g5v0d10v5
+proc dm::unit_study::kit_mismatch {lib global fet} {
+    variable mc_section
+    set dev sky130_fd_pr__nfet_g5v0d10v5
+    set mm sw_mm_vth0_$dev
+
+    set lines [split [read_kit_file $global $mm] \n]
+    set kit [dict create sw_mm_vth0 [kit_value $global $lines $mm]]
+
+    set lines [split [read_kit_file $lib mismatch_factor] \n]
+    set body [block $lines "^\\.lib $mc_section\\s*\$" "^\\.endl $mc_section\\s*\$"]
+    if {![llength $body]} {die "$lib: no section $mc_section (holds mismatch_factor)"}
+    foreach param {mismatch_factor MC_MM_SWITCH} {
+        dict set kit $param [kit_value "$lib, section $mc_section" $body $param]
+    }
+
+    # The hand figure holds only if delvto carries the term once, added, in this form.
+    set lines [split [read_kit_file $fet "delvto of $dev"] \n]
+    set body [block $lines "^\\.subckt +$dev +" {^\.ends}]
+    if {![llength $body]} {die "$fet: no subcircuit $dev (holds delvto)"}
+    set uses {}
+    foreach line $body {
+        if {![string match {\**} [string trimleft $line]] && [string first $mm $line] >= 0} {
+            lappend uses [string map {" " ""} $line]
+        }
+    }
+    set num $dm::figures::number
+    set term "\[\{+\]$mm\\*mismatch_factor\\*MC_MM_SWITCH\\*AGAUSS\\(0,($num),($num)\\)/sqrt\\(l\\*w\\*mult\\)\[\}+-\]"
+    set line [lindex $uses 0]
+    if {[llength $uses] != 1 || ![string match {+delvto=*} $line] || ![regexp -- $term $line -> abs - - n]
+            || $n == 0} {
+        die "$fet: delvto of $dev does not hold the term\
+            $mm*mismatch_factor*MC_MM_SWITCH*AGAUSS(0,a,n)/sqrt(l*w*mult) once"
+    }
+    dict set kit agauss_sigma [expr {$abs / $n}]
+    return $kit
+}
+
+# sigma of Vth between two devices, mV um
+proc dm::unit_study::kit_avt {kit} {
+    return [expr {sqrt(2.0) * [dict get $kit sw_mm_vth0] * [dict get $kit mismatch_factor] \
+        * [dict get $kit MC_MM_SWITCH] * [dict get $kit agauss_sigma] * 1e3}]
+}
+
+# simulated sigma against the kit's Pelgrom figure
+proc dm::unit_study::pelgrom {sim gmid area avt} {
+    variable pelgrom_tol
+    set hand [expr {$gmid * $avt / sqrt($area) * 1e-3 * 100}]
+    set ratio [expr {$sim / $hand}]
+    return [list $hand $ratio [expr {abs($ratio - 1.0) <= $pelgrom_tol}]]
+}
+
+# op sweep of every point
 proc dm::unit_study::op_phase {plist} {
     variable points
     variable root
     variable n_last
-    variable op_keys
     set deck [file join $root benches unit_op.sp]
     set joblist {}
     foreach p $plist {
@@ -335,29 +327,35 @@ proc dm::unit_study::op_phase {plist} {
     }
     run_all $joblist
     set result [dict create]
-    foreach p $plist {
-        lassign [records op_$p [parse op_$p] n_units $op_keys] recs
-        if {[llength $recs] != $n_last} {die "op_$p: [llength $recs] records, $n_last due"}
-        set k 0
-        set clean {}
-        foreach r $recs {
-            incr k
-            if {[dict get $r n_units] != $k} {die "op_$p: record $k has n_units [dict get $r n_units]"}
-            dict set r n_units $k
-            foreach pol {nfet pfet} {
-                if {[dict get $r ${pol}_id_err_ppm] > 10} {
-                    die "op_$p: n = $k: $pol Id [dict get $r ${pol}_id_ua] uA is more than 10 ppm off 10 uA"
-                }
-                if {abs([dict get $r ${pol}_vds_v] - 1.5) > 1e-6} {die "op_$p: n = $k: $pol |Vds| is not 1.5 V"}
-            }
-            lappend clean $r
-        }
-        dict set result $p $clean
-    }
+    foreach p $plist {dict set result $p [op_result op_$p]}
     return $result
 }
 
-# The record whose KEY is nearest TARGET.
+# op records of run NAME, checked
+proc dm::unit_study::op_result {name} {
+    variable n_last
+    variable op_keys
+    lassign [parse $name] pairs
+    lassign [records $name $pairs n_units $op_keys] recs
+    if {[llength $recs] != $n_last} {die "$name: [llength $recs] records, $n_last due"}
+    set k 0
+    set clean {}
+    foreach r $recs {
+        incr k
+        if {[dict get $r n_units] != $k} {die "$name: record $k has n_units [dict get $r n_units]"}
+        dict set r n_units $k
+        foreach pol {nfet pfet} {
+            if {[dict get $r ${pol}_id_err_ppm] > 10} {
+                die "$name: n = $k: $pol Id [dict get $r ${pol}_id_ua] uA is more than 10 ppm off 10 uA"
+            }
+            if {abs([dict get $r ${pol}_vds_v] - 1.5) > 1e-6} {die "$name: n = $k: $pol |Vds| is not 1.5 V"}
+        }
+        lappend clean $r
+    }
+    return $clean
+}
+
+# the record whose KEY is nearest TARGET
 proc dm::unit_study::nearest {recs key target} {
     set best {}
     foreach r $recs {
@@ -367,11 +365,12 @@ proc dm::unit_study::nearest {recs key target} {
     return [lindex $best 1]
 }
 
-# One Monte Carlo job: NAME, point P's W and L, N units, gate voltage VG, SEED, COUNT samples, .lib section LIB,
-# EXPAND > 0 for separate units.
+# one Monte Carlo job; EXPAND > 0 for separate units
 proc dm::unit_study::mc_job {name p n vg seed count {lib ""} {expand 0}} {
     variable points
     variable root
+    variable mc_section
+    if {$lib eq ""} {set lib $mc_section}
     lassign [dict get $points $p] w l
     set deck [file join $root benches unit_mc.sp]
     set params [dict create w_unit $w l_unit $l n_units $n vg_bias $vg seed_first $seed n_samples $count \
@@ -380,16 +379,21 @@ proc dm::unit_study::mc_job {name p n vg seed count {lib ""} {expand 0}} {
     return [list $name [prepare $name $deck $text] unit_mc.sp]
 }
 
-# Parse Monte Carlo run NAME with COUNT samples from SEED; check the deck's summary against the samples.
+# Monte Carlo samples of run NAME, checked against the deck's summary
 proc dm::unit_study::mc_result {name count seed {vth 1}} {
     variable mc_keys
     variable mc_keys_novth
     variable mc_sum_keys
     variable mc_sum_keys_novth
     variable id_ua
+    lassign [parse $name dii_dead] pairs notes
+    if {[llength $notes]} {
+        lassign [lindex $notes 0] key words
+        die "$name: [llength $notes] dead line(s), the first: $key: $words"
+    }
     set keys [expr {$vth ? $mc_keys : $mc_keys_novth}]
     set sumkeys [expr {$vth ? $mc_sum_keys : $mc_sum_keys_novth}]
-    lassign [records $name [parse $name] sample $keys samples $sumkeys] recs sum
+    lassign [records $name $pairs sample $keys samples $sumkeys] recs sum
     if {[llength $recs] != $count} {die "$name: [llength $recs] samples, $count due"}
     set k 0
     foreach r $recs {
@@ -414,8 +418,6 @@ proc dm::unit_study::mc_result {name count seed {vth 1}} {
     return $res
 }
 
-# ---------------------------------------------------------------- output
-
 proc dm::unit_study::write_csv {file header rows} {
     variable out
     set f [open [file join $out $file] w]
@@ -426,23 +428,29 @@ proc dm::unit_study::write_csv {file header rows} {
 
 proc dm::unit_study::g {x} {return [format %.6g $x]}
 
-# ---------------------------------------------------------------- main
-
-# Read the options into the namespace variables; return the list of points.
 proc dm::unit_study::options {argv} {
     variable points
     variable order
     variable samples
     variable check_samples
     variable jobs
+    variable kit_files
     set plist $order
+    set kit [file join $::env(PDK_ROOT) sky130A libs.tech combined]
+    set kit_files [dict create -kit_lib [file join $kit sky130.lib.spice] \
+        -kit_global [file join $kit continuous models_global.spice] \
+        -kit_fet [file join $kit continuous models_fet.spice]]
     if {[llength $argv] % 2} {die "option [lindex $argv end] has no value"}
     foreach {opt val} $argv {
         switch -- $opt {
             -samples {set samples $val}
             -jobs {set jobs $val}
             -points {set plist $val}
-            default {die "unknown option $opt (options: -samples N, -jobs J, -points {name ...})"}
+            -kit_lib - -kit_global - -kit_fet {dict set kit_files $opt $val}
+            default {
+                die "unknown option $opt (options: -samples N, -jobs J, -points {name ...}, -kit_lib FILE,\
+                    -kit_global FILE, -kit_fet FILE)"
+            }
         }
     }
     if {![string is integer -strict $samples] || $samples < 100} {die "-samples $samples: at least 100"}
@@ -454,9 +462,8 @@ proc dm::unit_study::options {argv} {
     return $plist
 }
 
-# Check the tools and the kit; return {library-path ngspice-version}.
+# library path and ngspice version
 proc dm::unit_study::tools {} {
-    if {![info exists ::env(PDK_ROOT)]} {die "PDK_ROOT is not set"}
     set lib [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
     if {![file readable $lib]} {die "$lib is not readable"}
     if {[catch {exec ngspice --version} ver]} {die "ngspice --version failed: $ver"}
@@ -464,8 +471,7 @@ proc dm::unit_study::tools {} {
     return [list $lib $ngver]
 }
 
-# From the op sweeps OPS pick, per point, the record whose nfet Vov is nearest the target; check that the
-# sweep brackets the target for both polarities. Return dict point -> record.
+# n nearest the Vov target, per point
 proc dm::unit_study::choose {plist ops} {
     variable vov_target
     set chosen [dict create]
@@ -486,7 +492,7 @@ proc dm::unit_study::choose {plist ops} {
     return $chosen
 }
 
-# The Monte Carlo jobs: one per point at its chosen n; the seed and mismatch checks at the check point.
+# Monte Carlo jobs, with the proof runs at the check point
 proc dm::unit_study::mc_jobs {plist chosen} {
     variable samples
     variable check_samples
@@ -511,7 +517,7 @@ proc dm::unit_study::mc_jobs {plist chosen} {
     return $joblist
 }
 
-# Parse each point's Monte Carlo run; return dict point -> result.
+# Monte Carlo result per point
 proc dm::unit_study::mc_points {plist} {
     variable samples
     variable seed_first
@@ -527,7 +533,7 @@ proc dm::unit_study::mc_points {plist} {
     return $mcs
 }
 
-# The proof that mismatch is on and seeded, at the check point; MAIN is its Monte Carlo result.
+# mismatch on and seeded, at the check point
 proc dm::unit_study::proof {main} {
     variable samples
     variable check_samples
@@ -576,37 +582,37 @@ proc dm::unit_study::proof {main} {
             [dict get $uni sigma_dii_pct] [dict get $main sigma_dii_pct] $ratio $tol] mc_${cp}_units
 }
 
-# One results.csv row for point P, with the Pelgrom hand check.
-proc dm::unit_study::point_row {p op mc pop avt_kit_mvum} {
+# results.csv row of point P, with the Pelgrom check
+proc dm::unit_study::point_row {p op mc pop avt} {
     variable points
     variable samples
     variable seed_first
+    variable pelgrom_tol
     lassign [dict get $points $p] w l
     set n [dict get $op n_units]
     set area [expr {$n * $w * $l}]
     set gmid [dict get $op nfet_gmid_per_v]
     set vov [dict get $op nfet_vov_v]
     set sdv [dict get $mc sigma_dvth_mv]
-    set avt_eff [expr {$sdv * sqrt($area)}]
-    set hand_eff [expr {$gmid * $sdv * 1e-3 * 100}]
-    set hand_kit [expr {$gmid * $avt_kit_mvum / sqrt($area) * 1e-3 * 100}]
-    set hand_sq [expr {2.0 / $vov * $sdv * 1e-3 * 100}]
     set sim [dict get $mc sigma_dii_pct]
-    set ratio [expr {$sim / $hand_eff}]
-    check pelgrom_$p [expr {$ratio > 0.5 && $ratio < 2.0}] \
-        [format "simulated %.4f %% against (gm/Id) sigma(dVth) = %.4f %%: ratio %.3f (limit 0.5 to 2)" \
-            $sim $hand_eff $ratio] mc_$p
+    set avt_run [expr {$sdv * sqrt($area)}]
+    set hand_run [expr {$gmid * $sdv * 1e-3 * 100}]
+    set hand_sq [expr {2.0 / $vov * $sdv * 1e-3 * 100}]
+    lassign [pelgrom $sim $gmid $area $avt] hand ratio ok
+    check pelgrom_$p $ok \
+        [format "simulated %.4f %% against the kit's (gm/Id) AVT / sqrt(nWL) = %.4f %%: ratio %.3f\
+            (limit %.2f to %.2f)" $sim $hand $ratio [expr {1 - $pelgrom_tol}] [expr {1 + $pelgrom_tol}]] mc_$p
     set pn [dict get $pop n_units]
     return [list $p $w $l $n [g $area] [g [dict get $op nfet_vgs_v]] [g [dict get $op nfet_vth_v]] [g $vov] \
         [g [dict get $op nfet_vdsat_v]] [g $gmid] [g [dict get $op nfet_gm_us]] [g [dict get $op nfet_gds_ns]] \
         [g [expr {2 * $vov}]] $samples $seed_first [expr {$seed_first + $samples - 1}] \
-        [g $sim] [g [dict get $mc mean_dii_pct]] [g [dict get $mc ia_mean_ua]] [g $sdv] [g $avt_eff] \
-        [g $avt_kit_mvum] [g $hand_eff] [g $hand_kit] [g $hand_sq] [g $ratio] [g [dict get $mc correl_dii_dvth]] \
+        [g $sim] [g [dict get $mc mean_dii_pct]] [g [dict get $mc ia_mean_ua]] [g $sdv] [g $avt_run] \
+        [g $avt] [g $hand] [g $ratio] [g $hand_run] [g [expr {$sim / $hand_run}]] [g $hand_sq] \
+        [g [dict get $mc correl_dii_dvth]] \
         $pn [g [expr {$pn * $w * $l}]] [g [dict get $pop pfet_vov_v]] [g [dict get $pop pfet_vth_v]] \
         [g [dict get $pop pfet_gmid_per_v]] op_$p mc_$p]
 }
 
-# Write op-sweep.csv, checks.csv and runs.csv.
 proc dm::unit_study::write_tables {plist ops} {
     variable points
     variable op_keys
@@ -640,19 +646,27 @@ proc dm::unit_study::main {argv} {
     variable vov_target
     variable check_point
     variable failures
+    variable kit_files
+    variable mc_section
+    if {![info exists ::env(PDK_ROOT)]} {die "PDK_ROOT is not set"}
     set plist [options $argv]
     lassign [tools] lib ngver
+    set kit [kit_mismatch [dict get $kit_files -kit_lib] [dict get $kit_files -kit_global] \
+        [dict get $kit_files -kit_fet]]
+    set avt [kit_avt $kit]
     file mkdir $out
     set t0 [clock milliseconds]
     set started [clock format [clock seconds] -format "%Y-%m-%d %H:%M:%S %Z"]
     set cores [exec nproc]
     puts "unit_study: points $plist; $samples samples from seed $seed_first; at most $jobs ngspice runs at once;\
         $cores cores; $ngver"
+    puts [format "kit   sw_mm_vth0 %g V um, mismatch_factor %g, MC_MM_SWITCH %g (%s), AGAUSS sigma %g:\
+        AVT %.4f mV um" [dict get $kit sw_mm_vth0] [dict get $kit mismatch_factor] [dict get $kit MC_MM_SWITCH] \
+        $mc_section [dict get $kit agauss_sigma] $avt]
 
-    # Phase 1: operating points; n for the nfet Vov nearest 0.2 V.
     set ops [op_phase $plist]
     set chosen [choose $plist $ops]
-    # Phase 2: Monte Carlo at the chosen n, and the seed and mismatch checks.
+
     run_all [mc_jobs $plist $chosen]
     set mcs [mc_points $plist]
     if {$check_point in $plist} {
@@ -660,16 +674,15 @@ proc dm::unit_study::main {argv} {
     } else {
         check mismatch_proof 0 "not run: -points leaves out $check_point, where the seed and mismatch checks run"
     }
-    # Figures per point.
-    set avt_kit_mvum [expr {sqrt(2.0) * [kit_mm_vth0] * 1e3}]
+
     set rows {}
     foreach p $plist {
         set pop [nearest [dict get $ops $p] pfet_vov_v $vov_target]
-        lappend rows [point_row $p [dict get $chosen $p] [dict get $mcs $p] $pop $avt_kit_mvum]
+        lappend rows [point_row $p [dict get $chosen $p] [dict get $mcs $p] $pop $avt]
     }
     write_csv results.csv {point w_um l_um n_units area_um2 vgs_v vth_v vov_v vdsat_v gmid_per_v gm_us gds_ns
-        two_vov_v samples seed_first seed_last sigma_dii_pct mean_dii_pct ia_mean_ua sigma_dvth_mv avt_eff_mvum
-        avt_kit_mvum hand_gmid_sdvth_pct hand_gmid_avtkit_pct hand_sqlaw_pct sim_over_hand correl_dii_dvth
+        two_vov_v samples seed_first seed_last sigma_dii_pct mean_dii_pct ia_mean_ua sigma_dvth_mv avt_run_mvum
+        avt_kit_mvum hand_kit_pct sim_over_hand_kit hand_run_pct sim_over_hand_run hand_sqlaw_pct correl_dii_dvth
         pfet_n_units pfet_area_um2 pfet_vov_v pfet_vth_v pfet_gmid_per_v op_run mc_run} $rows
     write_tables $plist $ops
     set secs [expr {([clock milliseconds] - $t0) / 1000.0}]
@@ -679,13 +692,23 @@ proc dm::unit_study::main {argv} {
     puts $f "machine: $cores cores, [exec uname -n]"
     puts $f "ngspice: $ngver"
     puts $f "kit: $lib"
+    dict for {opt path} $kit_files {puts $f "kit parameters ($opt): $path"}
+    puts $f [format "kit: sw_mm_vth0 %g, mismatch_factor %g, MC_MM_SWITCH %g, AGAUSS sigma %g, AVT %.4f mV um" \
+        [dict get $kit sw_mm_vth0] [dict get $kit mismatch_factor] [dict get $kit MC_MM_SWITCH] \
+        [dict get $kit agauss_sigma] $avt]
     puts $f "samples: $samples per point from seed $seed_first, one seed per sample"
     puts $f "jobs: at most $jobs ngspice runs at once, one thread each"
     puts $f [format "wall time: %.1f s" $secs]
     puts $f "checks failed: $failures"
     close $f
     puts [format "unit_study: wrote %s/results.csv; %.1f s; %d check(s) failed" $out $secs $failures]
-    if {$failures} {exit 1}
+    if {$failures} {die "$failures check(s) failed"}
 }
 
-dm::unit_study::main $argv
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    if {[catch {dm::unit_study::main $::argv} msg opts]} {
+        if {[dict get $opts -errorcode] ne {DM FAIL}} {return -options $opts $msg}
+        puts stderr "unit_study: FAIL: $msg"
+        exit 1
+    }
+}

@@ -1,0 +1,108 @@
+package require Tcl 8.6
+
+namespace eval dm::figures {
+    variable number {[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?}
+}
+
+proc dm::figures::fail {msg} {
+    return -code error -level 2 -errorcode {DM FAIL} $msg
+}
+
+# Read the logs of one ngspice run in DIR that exited with RC, and parse its stdout.
+# A non-zero exit or any stderr line fails the run before its figures are read.
+proc dm::figures::run_output {dir rc quiet {notes {}}} {
+    if {$rc != 0} {fail "ngspice exit code $rc (see $dir/stdout.log, stderr.log)"}
+    foreach log {stderr.log stdout.log} {
+        if {![file readable [file join $dir $log]]} {fail "$dir/$log is missing"}
+    }
+    set f [open [file join $dir stderr.log] r]
+    set err [string trim [read $f]]
+    close $f
+    if {$err ne ""} {fail "ngspice wrote to stderr: [lindex [split $err \n] 0]"}
+    set f [open [file join $dir stdout.log] r]
+    set text [read $f]
+    close $f
+    if {[catch {parse $text $quiet $notes} msg]} {fail "stdout.log $msg"}
+    return $msg
+}
+
+# Each line of TEXT is a figure `name = number`, a note `name: words` whose name is in NOTES, or a line that
+# matches a pattern of QUIET; any other line fails. Returns a dict of figures {{name value} ...} and notes
+# {{name words line} ...}, both in the order printed.
+proc dm::figures::parse {text quiet {notes {}}} {
+    variable number
+    set figures {}
+    set found {}
+    set lineno 0
+    foreach line [split $text \n] {
+        incr lineno
+        if {[regexp "^(\[a-z\]\[a-z0-9_\]*) = ($number)\$" $line -> key value]} {
+            lappend figures [list $key $value]
+            continue
+        }
+        if {[regexp {^([a-z][a-z0-9_]*): (.+)$} $line -> key words] && $key in $notes} {
+            lappend found [list $key $words $lineno]
+            continue
+        }
+        set known 0
+        foreach re $quiet {
+            if {[regexp -- $re $line]} {
+                set known 1
+                break
+            }
+        }
+        if {!$known} {fail "line $lineno not parsed: $line"}
+    }
+    return [dict create figures $figures notes $found]
+}
+
+# Group the figures PAIRS into records: a record starts at key FIRST and holds exactly KEYS in that order.
+# Pairs from key SUMFIRST on form one closing record of SUMKEYS. Returns {records summary}.
+proc dm::figures::records {pairs first keys {sumfirst ""} {sumkeys {}}} {
+    set recs {}
+    set sum {}
+    set cur {}
+    set curkeys {}
+    set insum 0
+    foreach p $pairs {
+        lassign $p key value
+        if {$key eq $first || ($sumfirst ne "" && $key eq $sumfirst)} {
+            if {[llength $cur]} {
+                if {$insum} {fail "a record follows the summary"}
+                if {[dict size $cur] != [llength $curkeys]} {
+                    fail "record [llength $recs] ends after [dict size $cur] of [llength $curkeys] figures"
+                }
+                lappend recs $cur
+            }
+            set cur [dict create]
+            set insum [expr {$key eq $sumfirst}]
+            set curkeys [expr {$insum ? $sumkeys : $keys}]
+        }
+        if {![llength $curkeys]} {fail "figure $key before any record"}
+        set want [lindex $curkeys [dict size $cur]]
+        if {$key ne $want} {fail "figure $key where $want was due"}
+        dict set cur $key $value
+    }
+    if {![llength $cur]} {fail "no figures"}
+    if {[dict size $cur] != [llength $curkeys]} {
+        fail "last record ends after [dict size $cur] of [llength $curkeys] figures"
+    }
+    if {$insum} {set sum $cur} else {lappend recs $cur}
+    if {$sumfirst ne "" && ![llength $sum]} {fail "no summary record ($sumfirst)"}
+    return [list $recs $sum]
+}
+
+# The figures PAIRS as a dict, each of KEYS exactly once and no other.
+proc dm::figures::single {pairs keys} {
+    set out [dict create]
+    foreach p $pairs {
+        lassign $p key value
+        if {$key ni $keys} {fail "unexpected figure $key"}
+        if {[dict exists $out $key]} {fail "figure $key printed twice"}
+        dict set out $key $value
+    }
+    foreach key $keys {
+        if {![dict exists $out $key]} {fail "no figure $key"}
+    }
+    return $out
+}
