@@ -1,8 +1,8 @@
 # Benches
 
-Each bench is a plain ngspice deck with a .control script. Its title line and first comment say what it measures
-and how. It instantiates its cell by name; signoff supplies the models, the corner, the seed and the cell
-(extracted). It prints figures as `name = number` lines.
+Each bench is a plain ngspice deck with a .control script. Its title line says what it measures; doc/unit-study.md
+and doc/cascode.md say how. A signoff bench instantiates its cell by name, and signoff supplies the models, the
+corner, the seed and the cell (extracted). Every bench prints its figures as `name = number` lines.
 
 ## Rules every bench keeps
 
@@ -12,6 +12,9 @@ and how. It instantiates its cell by name; signoff supplies the models, the corn
    samples cannot give sigma 0 % (design review, issue 6 case 2). The bmref mc bench keeps this rule when it is
    written; its figure must never be a failure value such as 100 %.
 3. A bench whose cell has no supply pin states so in its rows' reason.
+4. A figure that a bench cannot measure is left out in the same way, with a line that names it: cascode_char.sp
+   prints `cascode_dead: ...` where OUT1 carries under 5 µA, and `vmin_unresolved: ...` where the output holds
+   1 % down to the end of its sweep.
 
 ## Decks
 
@@ -19,6 +22,18 @@ and how. It instantiates its cell by name; signoff supplies the models, the corn
 |---|---|---|
 | mirror_copy.sp | dm_mirror_n_2x8_cc_r2_d2 | copy_err_pct, rout_mohm, vgs_v |
 | mirror_mc.sp | dm_mirror_n_4x8x8x8x8_cc_r2_d1 | dii_pct (200 samples, sigma), i1_ua |
-| cascode_char.sp | dm_cascode_n_2x8_vb1s4_cc_r2_d2 | iout_ua, rout_mohm, vmin_v, vb_v, vx_v, vin_v (docs/cascode.md) |
-| cascode_hand.sp | the same cell, schematic level, run alone with `ngspice -b` | per-unit gm, gds, Vdsat for the hand calculation in docs/cascode.md |
-| unit_mc.sp, unit_op.sp | the unit transistor, schematic level | see docs/unit-study.md |
+| cascode_char.sp | dm_cascode_n_2x8_vb1s4_cc_r2_d2 | iout_ua, rout_mohm, vmin_v, vb_v, vx_v, vin_v (doc/cascode.md) |
+| cascode_char_vb5.sp | dm_cascode_n_2x8_vb1s5_id_r1_d1 | the same figures, the same control script |
+| cascode_hand.sp | dm_cascode_n_2x8_vb1s4_cc_r2_d2, schematic level, run alone with `ngspice -b` | per-unit gm, gds, Vdsat for the hand calculation in doc/cascode.md |
+| unit_mc.sp, unit_op.sp | the unit transistor, schematic level, run by sizing/unit_study.tcl | see doc/unit-study.md |
+
+The two cascode_char decks keep one control script, word for word. They do not include it from a shared file,
+because signoff runs each deck in its own folder and drops the deck's own model and cell includes.
+tests/cascode_bench.test checks that the two copies agree.
+
+## Tests
+
+tests/cascode_bench.test runs cascode_char.sp and cascode_char_vb5.sp on a behavioural stub of the cell, with a known
+OUT1 current, and cascode_hand.sp on the committed schematic view. tests/unit_study.test runs unit_mc.sp and
+unit_op.sp through sizing/unit_study.tcl. The figures are read by sizing/figures.tcl, which fails on any line it
+cannot account for.

@@ -30,10 +30,19 @@ Bench: benches/cascode_char.sp. Rows: cascode_iout, cascode_rout, cascode_vmin i
 Definitions:
 - iout: the OUT1 current at Vout = 1.5 V.
 - rout: 0.1 V over the OUT1 current change from Vout = 1.45 V to 1.55 V.
-- vmin: the lowest Vout of a dc sweep from 1.5 V down in 5 mV steps at which every point from 1.5 V down to it is within 1 % of the current at 1.5 V. Resolution 5 mV.
+- vmin: the lowest Vout of a dc sweep from 1.5 V down in 5 mV steps at which every point from 1.5 V down to it is within 1 % of the current at 1.5 V, the sweep's first point. Resolution 5 mV.
 - vb: the IB port voltage. vin: the IIN port voltage.
 - vx: the inner net X1 (output bottom drain = output cascode source), probed as v(xdut.x1).
   The extracted netlist keeps the schematic's net name x1, so the probe reaches it.
+
+Two cases print no figure, so that their rows fail as unmeasured:
+- OUT1 carries under 5 µA at 1.5 V: the bench prints `cascode_dead: ...` and no rout_mohm or vmin_v.
+- OUT1 holds 1 % down to 0 V, the end of the sweep: the bench prints `vmin_unresolved: ...` and no vmin_v,
+  since the output's limit lies below the sweep.
+
+tests/cascode_bench.test runs benches/cascode_char.sp and benches/cascode_char_vb5.sp on a behavioural stub of the
+cell with a known OUT1 current: 0.99 % down at 0 V (unresolved), 0.99 % at 5 mV and 1.01 % at 0 V (vmin 5 mV),
+1.01 % at 1.495 V (vmin 1.5 V), 0.99 % at 1.495 V and 1.98 % at 1.49 V (vmin 1.495 V), 4.99 µA (dead) and 5.01 µA.
 
 | corner | process, temperature | iout (µA) | rout (MΩ) | vmin (V) | vb (V) | vx (V) | vin (V) |
 |---|---|---|---|---|---|---|---|
@@ -46,6 +55,8 @@ signoff 1.6c, ngspice-45, one ngspice thread per run, extracted netlist (Magic, 
 Decks and logs: build/signoff/primitives.sim.cascode_char/spec/cascode_char/CORNER/.
 The same nine row values came from `signoff run signoff/primitives.toml --only spec`, 2026-12-25, 8 cores, 11 s wall
 (verdict PARTIAL: only the spec group ran; spec 2 of 2 items passed).
+The bench of commit 27b2ec1, with the reference current taken from the sweep's first point and the two unmeasured
+cases above, gave the same nine values: `signoff sim signoff/primitives.toml cascode_char`, 2026-12-25, 8 cores, 2.9 s wall.
 
 ## Hand figures at tt
 
@@ -54,8 +65,29 @@ It reads one operating point of the schematic subcircuit (build/views/spice/dm_c
 at tt, 27 °C, with the bias above and Vout = 1.5 V.
 It reads each figure from the kit subcircuit's inner BSIM4 device, unit by unit.
 
+The deck names one unit per role, once, with the role's nets:
+
+| role | unit | drain, gate, source |
+|---|---|---|
+| bot, output bottom device | XU0 | X1, IIN, S |
+| casc, output cascode | XU1 | OUT1, IB, X1 |
+| refbot, reference bottom device | XU5 | X0, IIN, S |
+| refcasc, reference cascode | XU6 | IIN, IB, X0 |
+| vbs, Vb string unit at S | XU21 | N4_0_2, IB, S |
+| vbd, Vb string unit at IB | XU2 | IB, IB, N4_0_0 |
+
+The unit numbers follow the placement order of lib/views.tcl, so a new pattern renumbers them.
+Before it reads a unit, the deck checks that the unit's own Vds and Vgs equal the voltages of its role's nets within
+0.1 mV. A unit that is missing, or that sits on other nets, stops the run with `role_error: ...` and exit code 1.
+The unit's own Vds falls short of its nets' by the drop on its series resistance, 41 µV for the output cascode,
+while X0 and X1, the closest nets two roles could confuse, lie 0.40 mV apart.
+tests/cascode_bench.test runs the deck on the committed view, on a view without XU0 and on a view where XU0 and XU5
+swap numbers.
+
 Run: `mkdir -p build/run/cascode-hand && cd build/run/cascode-hand && printf 'set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n' > .spiceinit && ngspice -b ../../../benches/cascode_hand.sp > stdout.log 2> stderr.log`,
 2026-12-25 10:15 UTC, 8 cores, 5.2 s wall, one thread, exit code 0, stderr empty.
+The deck of commit 27b2ec1 (role check, S and B on a 0 V source) prints the same 76 figures; the largest relative
+difference is 4e-6, from the number of digits printed.
 
 The schematic against the extracted cell at tt (same run):
 - iout: 10.0097 µA schematic, 10.0097 µA extracted.
@@ -177,6 +209,8 @@ branches, a Vb string of 5 series units, interdigitated in one row (the odd stri
 Bench: benches/cascode_char_vb5.sp, the same bias and measurement as benches/cascode_char.sp.
 Rows: cascode_vb5_rout, cascode_vb5_vmin (stretch rows, no limit).
 Run: `signoff sim signoff/primitives.toml cascode_char_vb5`, 2026-12-25, 8 cores, extracted netlist, deck and rows of commit fed7362.
+The deck of commit 27b2ec1 gave the same values: `signoff sim signoff/primitives.toml cascode_char_vb5`,
+2026-12-25, 8 cores, 4.5 s wall.
 
 | corner | iout (µA) | rout (MΩ) | vmin (V) | vb (V) | vx (V) | vin (V) |
 |---|---|---|---|---|---|---|

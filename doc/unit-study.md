@@ -39,29 +39,47 @@ The decision is in section 9.
 - `sizing/unit_study.tcl` (tclsh, tcllib `csv`): runs both decks for every point, each run in its own folder under
   `build/run/unit-study/<run>/`, with a `.spiceinit` of `set ngbehavior=hsa`, `set ng_nomodcheck` and
   `set num_threads=1`. At most 3 ngspice runs at once; loops are limited by count, nothing by seconds.
-- The driver fails (exit 1) on an ngspice exit code other than 0, on any line in stderr, on any stdout line that is
-  neither `name = number` nor one of 10 fixed ngspice status lines, on a missing or out-of-order figure, and on any
-  failed check. Each was provoked once on a copy of the driver and decks in /tmp, with `-points w4_l2 -samples 100`:
-  an extra `echo` line (exit 1, "line 28 not parsed"), a missing `print` ("figure dii_pct where ib_ua was due"),
-  an unknown subcircuit name ("ngspice exit code 1"), an unknown vector ("ngspice wrote to stderr"), a missing
-  `.param` name ("no .param line sets vg_bias"), and a point list without w4_l4 ("mismatch_proof FAIL not run").
-  PDK_ROOT unset, `-jobs 4` and `-samples 50` each exit 1 before any run.
-- Outputs: `results.csv` (one row per point), `op-sweep.csv` (every n), `checks.csv`, `runs.csv`, `summary.txt`.
+  It reads ngspice's output with `sizing/figures.tcl`, the parser that tests/cascode_bench.test also uses.
+- A sample in which IA or IB is under 5 µA prints `dii_dead: ...` in place of dii_pct and ΔVth, and the run then
+  prints no σ (benches/README.md, rule 2). The driver fails such a run.
 
-Every figure below comes from one driver run:
+Options of `tclsh sizing/unit_study.tcl`:
 
-    cd /work/main && tclsh sizing/unit_study.tcl        (PDK_ROOT=/opt/pdk in the environment)
-
-- Started 2026-12-25 09:50:27 UTC (machine clock).
-- Machine: 8 cores (`nproc`), host `vm`; ngspice-45.
-- Wall time: 78.0 s. 0 of 25 checks failed.
-- Defaults: 1000 Monte Carlo samples per point, seeds 1001 to 2000; check runs as listed in section 5.
-
-| run | command (from /work/main) | s |
+| option | default | meaning |
 |---|---|---|
-| op_w4_l2, op_w4_l4, op_w4_l6, op_w2_l2 | `cd build/run/unit-study/<run> && ngspice -b unit_op.sp` | 4.3, 4.8, 4.3, 4.6 |
-| mc_w4_l2, mc_w4_l4, mc_w4_l6, mc_w2_l2 | `cd build/run/unit-study/<run> && ngspice -b unit_mc.sp` | 17.6, 17.7, 18.9, 17.1 |
-| mc_w4_l4_repeat, _otherseed, _reseed, _mmoff, _units | same | 17.4, 6.1, 4.3, 6.5, 33.8 |
+| `-samples N` | 1000 | Monte Carlo samples per point, at least 100 |
+| `-jobs J` | 3 | ngspice runs at once, 1 to 3 |
+| `-points {name ...}` | w4_l2 w4_l4 w4_l6 w2_l2 | study points; without w4_l4 the checks of section 5 fail as not run |
+| `-kit_lib FILE` | `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice` | where mismatch_factor and MC_MM_SWITCH are read (section tt_mm) |
+| `-kit_global FILE` | `.../combined/continuous/models_global.spice` | where sw_mm_vth0_sky130_fd_pr__nfet_g5v0d10v5 is read |
+| `-kit_fet FILE` | `.../combined/continuous/models_fet.spice` | where the delvto term of the nfet_g5v0d10v5 is checked |
+
+The kit files set only the Pelgrom estimate of section 6; the simulations always load the library named in the decks.
+
+The driver exits 1 on an ngspice exit code other than 0, on any line in stderr, on any stdout line that is neither
+`name = number` nor one of 10 fixed ngspice status lines, on a missing or out-of-order figure, on a dead sample, on
+an unreadable or garbled kit parameter (the message names the file and the parameter, and no simulation starts), and
+on any failed check. PDK_ROOT unset, `-jobs 4` and `-samples 50` each exit 1 before any run. tests/unit_study.test
+and tests/figures.test hold a case for each of these limits.
+
+Outputs: `results.csv` (one row per point), `op-sweep.csv` (every n), `checks.csv`, `runs.csv`, `summary.txt`.
+
+Every figure below comes from one driver run, at commit 27b2ec1:
+
+    tclsh sizing/unit_study.tcl        (from the repository root, PDK_ROOT=/opt/pdk in the environment)
+
+- Started 2026-12-25 12:53:51 UTC (machine clock).
+- Machine: 8 cores (`nproc`), host `vm`; ngspice-45.
+- Wall time: 89.3 s. 0 of 25 checks failed.
+- Defaults: 1000 Monte Carlo samples per point, seeds 1001 to 2000; check runs as listed in section 5.
+- Every figure on this page equals, in every printed digit, the figure of the run this page quoted before the
+  Pelgrom check of section 6 changed (2026-12-25 09:50:27 UTC, 78.0 s wall).
+
+| run | command (from the repository root) | s |
+|---|---|---|
+| op_w4_l2, op_w4_l4, op_w4_l6, op_w2_l2 | `cd build/run/unit-study/<run> && ngspice -b unit_op.sp` | 7.6, 7.0, 7.3, 7.4 |
+| mc_w4_l2, mc_w4_l4, mc_w4_l6, mc_w2_l2 | `cd build/run/unit-study/<run> && ngspice -b unit_mc.sp` | 20.5, 20.9, 21.1, 17.7 |
+| mc_w4_l4_repeat, _otherseed, _reseed, _mmoff, _units | same | 17.8, 8.9, 4.5, 6.5, 35.8 |
 
 ## 3. Figures
 
@@ -77,12 +95,12 @@ Operating point of one 10 µA nfet sink of n units, section tt, 27 °C, Vds = 1.
 Mismatch of two such sinks, section tt_mm, 27 °C, drains at 1.5 V, 1000 samples, seeds 1001 to 2000, one seed per
 sample (runs mc_<point>):
 
-| point | n·W·L (µm²) | σ(ΔI/I) (%) | 95 % interval of σ (%) | mean ΔI/I (%) | mean IA (µA) | σ(ΔVth) (mV) | AVT from run (mV·µm) | hand (gm/Id)·σ(ΔVth) (%) | hand (gm/Id)·AVT_kit/√(nWL) (%) | hand 2·σ(ΔVth)/Vov (%) | simulated / hand |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| w4_l2 | 16 | 2.502 | 2.393 to 2.612 | 0.011 | 10.001 | 2.964 | 11.86 | 2.482 | 2.427 | 2.909 | 1.008 |
-| w4_l4 | 64 | 1.244 | 1.189 to 1.298 | 0.005 | 10.000 | 1.482 | 11.86 | 1.232 | 1.205 | 1.433 | 1.009 |
-| w4_l6 | 168 | 0.812 | 0.777 to 0.848 | 0.003 | 10.000 | 0.915 | 11.86 | 0.805 | 0.787 | 0.953 | 1.009 |
-| w2_l2 | 16 | 2.486 | 2.377 to 2.595 | 0.011 | 10.001 | 2.964 | 11.86 | 2.468 | 2.414 | 2.898 | 1.007 |
+| point | n·W·L (µm²) | σ(ΔI/I) (%) | 95 % interval of σ (%) | mean ΔI/I (%) | mean IA (µA) | σ(ΔVth) (mV) | AVT from run (mV·µm) | hand (gm/Id)·σ(ΔVth) (%) | hand (gm/Id)·AVT_kit/√(nWL) (%) | hand 2·σ(ΔVth)/Vov (%) | simulated / hand from run | simulated / kit hand |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| w4_l2 | 16 | 2.502 | 2.393 to 2.612 | 0.011 | 10.001 | 2.964 | 11.86 | 2.482 | 2.427 | 2.909 | 1.008 | 1.031 |
+| w4_l4 | 64 | 1.244 | 1.189 to 1.298 | 0.005 | 10.000 | 1.482 | 11.86 | 1.232 | 1.205 | 1.433 | 1.009 | 1.032 |
+| w4_l6 | 168 | 0.812 | 0.777 to 0.848 | 0.003 | 10.000 | 0.915 | 11.86 | 0.805 | 0.787 | 0.953 | 1.009 | 1.032 |
+| w2_l2 | 16 | 2.486 | 2.377 to 2.595 | 0.011 | 10.001 | 2.964 | 11.86 | 2.468 | 2.414 | 2.898 | 1.007 | 1.030 |
 
 - The 95 % interval is σ ± 1.96 · σ / sqrt(2 · (1000 − 1)).
 - Every point uses the same seeds, so the same N(0, 1) draws: the ratios of σ between points carry no sampling
@@ -124,7 +142,7 @@ Mismatch switch:
 2. In the kit's nfet_g5v0d10v5 subcircuit, delvto holds the term
    `sw_mm_vth0_sky130_fd_pr__nfet_g5v0d10v5 * mismatch_factor * MC_MM_SWITCH * AGAUSS(0,1.0,1) / sqrt(l*w*mult)`.
 3. sw_mm_vth0 of this device is 8.2 mV·µm per device (the kit's comment: "data 11.6/sqrt(2)"); between two devices
-   that is AVT = √2 · 8.2 = 11.60 mV·µm. The driver reads the number from the kit file at run time.
+   that is AVT = √2 · 8.2 = 11.60 mV·µm.
 4. This delvto term is the only mismatch term of the device: the deltox (oxide, β) line beside it is commented out.
    The kit's model has no β mismatch.
 
@@ -147,23 +165,62 @@ Checks, all from the driver run of section 2 (checks.csv):
 | units_equal_m_form | mc_w4_l4_units | 4 separate m = 1 units per sink, seeds 50001 to 51000: σ 1.242 %; one m = 4 instance: 1.244 %; ratio 0.999 (limit 1 ± 4/√999 = 1 ± 0.127) | pass |
 | lag1_<point> | mc_<point> | correlation of sample k with sample k + 1: 0.040 (limit 0.2; one standard error 0.032) | pass |
 
-## 6. Pelgrom hand check
+## 6. Pelgrom check
+
+The check pelgrom_<point> compares the simulated σ(ΔI/I) of each point with the Pelgrom estimate from the kit's own
+mismatch parameters, and fails outside 1 ± 0.15. The driver reads these parameters before any simulation starts:
+
+| parameter | file (under `$PDK_ROOT/sky130A/libs.tech/combined/`) | value |
+|---|---|---|
+| sw_mm_vth0_sky130_fd_pr__nfet_g5v0d10v5 | continuous/models_global.spice | 8.200e-03 (V·µm per device) |
+| mismatch_factor | sky130.lib.spice, section tt_mm | 1 |
+| MC_MM_SWITCH | sky130.lib.spice, section tt_mm | 1 |
+| delvto term of subcircuit sky130_fd_pr__nfet_g5v0d10v5 | continuous/models_fet.spice | sw_mm_vth0 · mismatch_factor · MC_MM_SWITCH · AGAUSS(0,1.0,1) / sqrt(l·w·mult), once |
+
+AGAUSS(0,1.0,1) has σ = 1.0/1 = 1, so the kit's AVT between two devices is
+√2 · sw_mm_vth0 · mismatch_factor · MC_MM_SWITCH · 1 = 11.5966 mV·µm, and the estimate of a point is
+(gm/Id) · AVT_kit / sqrt(n·W·L), with gm/Id from op_<point>. A missing file, a value that is no number, a parameter
+set twice, a missing section and a delvto without the term each stop the driver with a message that names the file
+and the parameter.
+
+Results of the run of section 2 (commit 27b2ec1, 1000 samples, seeds 1001 to 2000):
+
+| point | simulated σ (%) | kit estimate (%) | simulated / estimate | result |
+|---|---|---|---|---|
+| w4_l2 | 2.502 | 2.427 | 1.031 | pass |
+| w4_l4 | 1.244 | 1.205 | 1.032 | pass |
+| w4_l6 | 0.812 | 0.787 | 1.032 | pass |
+| w2_l2 | 2.486 | 2.414 | 1.030 | pass |
 
 Worked at W = 4 µm, L = 4 µm, n = 4 (runs op_w4_l4 and mc_w4_l4):
 1. gm/Id = 8.313 1/V (op_w4_l4).
-2. σ(ΔVth) = 1.482 mV over 1000 samples (mc_w4_l4).
-3. Effective AVT = σ(ΔVth) · sqrt(n·W·L) = 1.482 mV · 8 µm = 11.86 mV·µm.
-   The kit's coefficient is 11.60 mV·µm; the run's is 2.2 % higher, one standard error of a 1000-sample σ.
-4. Hand figure from the run: (gm/Id) · σ(ΔVth) = 8.313 1/V · 1.482 mV = 1.232 %.
-5. Hand figure from the kit's coefficient: 8.313 1/V · 11.60 mV·µm / 8 µm = 1.205 %.
-6. Simulated: 1.244 %. Simulated over hand: 1.009 (item 4) and 1.032 (item 5).
-7. The check pelgrom_<point> holds simulated / hand within 0.5 to 2 at every point; it gives 1.007 to 1.009.
-8. The square-law form of "Current mirrors and bias circuits: current replication, cascode and start-up circuits",
+2. Kit estimate: 8.313 1/V · 11.60 mV·µm / 8 µm = 1.205 %. Simulated: 1.244 %, ratio 1.032.
+3. σ(ΔVth) = 1.482 mV over 1000 samples (mc_w4_l4), so the run's effective AVT = 1.482 mV · 8 µm = 11.86 mV·µm.
+   It is 2.2 % above the kit's, one standard error of a 1000-sample σ, and it accounts for most of the ratio.
+4. Against the run's own σ(ΔVth), (gm/Id) · σ(ΔVth) = 1.232 % and the ratio is 1.009: the linear gm/Id model of
+   the current misses the simulation by under 1 %.
+5. The square-law form of "Current mirrors and bias circuits: current replication, cascode and start-up circuits",
    section 3, σ(ΔI/I) ≈ 2·σ(ΔVth)/Vov, gives 2 · 1.482 mV / 0.2069 V = 1.433 %: 15 % above the simulation.
    The reason: at Vov = 0.207 V the device is in moderate inversion, gm/Id = 8.31 1/V against 2/Vov = 9.67 1/V.
-9. β term: the kit's model has none (section 5, item 4). With the same article's section 3 typical A_β of 1 to 2 %·µm
+6. β term: the kit's model has none (section 5, item 4). With the same article's section 3 typical A_β of 1 to 2 %·µm
    (a figure for another process, not measured here), the term at 64 µm² is 0.125 to 0.25 % and the sum in
    quadrature is 1.250 to 1.268 %.
+
+Why the estimate comes from the kit's files: the check used to hold simulated / ((gm/Id) · σ(ΔVth)) within 0.5 to 2,
+with σ(ΔVth) from the same simulation, so a deck that doubled the mismatch moved both sides alike. The planted fault
+tests/faults/unit_mc_mismatch_double.patch sets mismatch_factor = 2 in benches/unit_mc.sp. At w4_l4 with 200
+samples (`tclsh sizing/unit_study.tcl -points w4_l4 -samples 200 -jobs 2`, seeds 1001 to 1200):
+
+| decks and driver | simulated σ (%) | check figure | pelgrom_w4_l4 |
+|---|---|---|---|
+| commit 27b2ec1 | 1.191 | 0.989 of the kit estimate 1.205 % | pass |
+| commit e896fa8 with the fault | 2.381 | 1.008 of (gm/Id) · σ(ΔVth) = 2.361 % | pass |
+| commit 27b2ec1 with the fault | 2.381 | 1.976 of the kit estimate 1.205 % | FAIL |
+
+tests/unit_study.test runs the first and third rows. At 200 samples a σ carries a relative standard error of
+1/sqrt(2 · 199) = 5.0 %. The clean deck's expected ratio, about 1.01 (item 4), lies 2.8 standard errors inside 1.15
+and 3.2 inside 0.85, and the fixed seeds give 0.989 on every run. At 100 samples these margins would be 2.0 and 2.2
+standard errors, too few to decide.
 
 ## 7. Gate area against L
 
@@ -176,7 +233,7 @@ Worked at W = 4 µm, L = 4 µm, n = 4 (runs op_w4_l4 and mc_w4_l4):
 
 - At Vov ≈ 0.2 V a 10 µA sink needs total W/L ≈ 4 to 4.7; its gate area grows as L².
 - Row 5 on the sink pair alone needs (gm/Id · AVT / 1.5 %)² = (8.313 1/V · 11.60 mV·µm / 1.5 %)² = 41 µm² with the
-  kit's coefficient, 44 µm² with the run's AVT and the simulated / hand ratio of 1.009.
+  kit's coefficient, 44 µm² with the run's AVT and the simulated / hand ratio of 1.009 (section 6, item 4).
 - W = 2 µm and W = 4 µm at L = 2 µm give the same σ at the same area (2.486 % and 2.502 %, same draws).
 
 ## 8. Not run
