@@ -27,7 +27,7 @@ proc dm::figures::run_output {dir rc quiet {notes {}}} {
 }
 
 # Each line of TEXT is a figure `name = number`, a note `name: words` whose name is in NOTES, or a line that
-# matches a pattern of QUIET; any other line fails. Returns a dict of figures {{name value} ...} and notes
+# matches a pattern of QUIET, and any other line fails. Returns a dict of figures {{name value} ...} and notes
 # {{name words line} ...}, both in the order printed.
 proc dm::figures::parse {text quiet {notes {}}} {
     variable number
@@ -56,8 +56,8 @@ proc dm::figures::parse {text quiet {notes {}}} {
     return [dict create figures $figures notes $found]
 }
 
-# Group the figures PAIRS into records: a record starts at key FIRST and holds exactly KEYS in that order.
-# Pairs from key SUMFIRST on form one closing record of SUMKEYS. Returns {records summary}.
+# Group the figures PAIRS into records. A record starts at key FIRST and holds exactly KEYS in that order, and
+# the pairs from key SUMFIRST on form one closing record of SUMKEYS. Returns {records summary}.
 proc dm::figures::records {pairs first keys {sumfirst ""} {sumkeys {}}} {
     set recs {}
     set sum {}

@@ -86,7 +86,7 @@ proc cascode_test::char_run {deck name args} {
     dm::figures::run_output $dir [ngspice $dir deck.sp] $quiet $notes
 }
 
-# 1 when every figure of WANT is within 1e-4 of GOT, relative
+# 1, or the first figure of WANT that GOT misses by more than 1e-4 relative
 proc cascode_test::near {got want} {
     dict for {key value} $want {
         if {![dict exists $got $key]} {return "no $key"}

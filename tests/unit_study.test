@@ -37,7 +37,7 @@ proc unit_test::figure {key value} {
     return [format "%s = %.9e" $key $value]
 }
 
-# op sweep output; EDITS is {n key value ...}
+# op sweep output with EDITS {n key value ...}
 proc unit_test::op_text {{edits {}} {count 24}} {
     set lines {"Circuit: unit_op: operating point" ""}
     for {set n 1} {$n <= $count} {incr n} {
@@ -64,8 +64,8 @@ proc unit_test::op_text {{edits {}} {count 24}} {
     return "[join $lines \n]\n"
 }
 
-# Monte Carlo output of COUNT samples from SEED; EDITS is {k key value ...}, k = all for every sample;
-# the deck's sigma is printed times SIGMA_FACTOR
+# Monte Carlo output of COUNT samples from SEED with EDITS {k key value ...}, where k may be all.
+# The deck's sigma is printed times SIGMA_FACTOR.
 proc unit_test::mc_text {count seed {edits {}} {sigma_factor 1.0}} {
     set lines {}
     set dii {}
@@ -240,7 +240,7 @@ test unit-mc-exit-code {a run with a non-zero exit fails} -body {
     unit_test::failure {dm::unit_study::mc_result mc_rc 50 1001}
 } -match glob -result {mc_rc: ngspice exit code 1 *}
 
-# Pelgrom check: gm/Id 10 1/V, AVT 10 mV um and 100 um2 give 1 %
+# Pelgrom check, where gm/Id 10 1/V, AVT 10 mV um and 100 um2 give an estimate of 1 %
 
 test unit-pelgrom-low-outside {simulated 0.8499 % against 1 % fails} -body {
     lindex [dm::unit_study::pelgrom 0.8499 10.0 100.0 10.0] 2
@@ -383,7 +383,7 @@ proc unit_test::mc_tt {name vg} {
 }
 
 # At 0.93698 V and 0.93734 V each sink of the tt section carries 4.99 uA and 5.01 uA, either side of the
-# deck's 5 uA dead limit; the test reads the currents back.
+# deck's 5 uA dead limit. The test reads the currents back.
 test unit-mc-deck-dead {4.99 uA sinks: dead lines, no dii_pct and no summary, and the driver fails} -body {
     dm::unit_study::run_all [list [unit_test::mc_tt mc_dead 0.93698] [unit_test::mc_tt mc_alive 0.93734]]
     lassign [dm::unit_study::parse mc_dead dii_dead] pairs notes
@@ -414,11 +414,11 @@ test unit-op-deck-dead {an nfet whose drain is open stops the op sweep} -setup {
     lassign $saved dm::unit_study::root dm::unit_study::n_last
 } -result {op_w4_l4: ngspice wrote to stderr: Error: argument out of range for divide}
 
-# The Pelgrom check at 200 samples: sigma's relative standard error is 1 / sqrt(2 (N - 1)) = 5.0 %. The clean
-# deck's ratio to the kit's figure is about 1.01 (1.009 against the run's own sigma(dVth) in the 1000-sample
-# study), 2.8 standard errors inside 1.15 and 3.2 inside 0.85; the doubled mismatch gives about 2, far outside.
-# At 100 samples the margins would be 2.0 and 2.2 standard errors, too thin to decide. Fixed seeds make
-# each run repeat exactly.
+# The Pelgrom check runs at 200 samples, where sigma's relative standard error is 1 / sqrt(2 (N - 1)) = 5.0 %.
+# The clean deck's ratio to the kit's figure is about 1.01 (1.009 against the run's own sigma(dVth) in the
+# 1000-sample study), 2.8 standard errors inside 1.15 and 3.2 inside 0.85, and the doubled mismatch gives about 2.
+# At 100 samples the margins would be 2.0 and 2.2 standard errors, too thin to decide. Fixed seeds make each
+# run repeat exactly.
 test unit-study-pelgrom-clean {the study at w4_l4, 200 samples, passes every check} -body {
     set dir [unit_test::tree pelgrom_clean]
     lassign [unit_test::study $dir -points w4_l4 -samples 200 -jobs 2] rc out err
