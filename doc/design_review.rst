@@ -144,7 +144,7 @@ judged or finished, and low where only cost is at stake. An open row stands in s
      - the unit study's Pelgrom check passes a doubled mismatch
      - medium
      - simulated σ against the kit's mismatch parameters, within ±15 %
-     - tests/unit_study.test with a doubled-mismatch patch
+     - tests/unit_study.test with tests/faults/unit_mc_mismatch_double.patch
    * - H4
      - ``make test`` prints 0 failed when a runner cannot start
      - medium
@@ -162,4 +162,9 @@ R10 leaves the differential pair and the resistor array without fault entries un
 (brief:fault:diff_pair, brief:fault:res_array).
 
 H1 to H4 were found by a random mutation draw, a draw of legal patterns and a reading of the tests on the first
-landing. Each test named fails on the code as it stood before the repair.
+landing. Each test named fails on the code as it stood before the repair, and each fault named passed the old
+checker. The same review found measurement code without tests: the cascode characterisation's Vout,min search
+and dead-output guard, the unit study's parsing and decks, and cascode_hand.sp's choice of devices by number.
+tests/cascode_bench.test, tests/unit_study.test and tests/figures.test cover them now. cascode_hand.sp still reaches
+its units by the numbers that lib/views.tcl gives them, but it checks each unit's nets against its role and stops
+on a mismatch.

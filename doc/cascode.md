@@ -4,6 +4,35 @@ The first datasheet lines of the library.
 One case, one bias, three corners, on the extracted netlist.
 Hand figures at tt from a schematic-level operating point, with their ratio to the simulated figures.
 
+## The primitive
+
+`dm::cascode` in lib/cascode.tcl draws the wide-swing cascode mirror of the reference documents ("Current mirrors
+and bias circuits: current replication, cascode and start-up circuits", section 4, and the lecture slides "Current
+mirrors and reference sources", part 1, the low-voltage cascode mirror). Every device is built from the same unit
+in one matched array with its gates one way. The gate of every bottom device is IIN, the drain of the reference
+cascode, which holds the bottom devices at Vds = Vb − Vgs of the cascode.
+
+| port | role |
+|---|---|
+| IIN | reference input, the drain of the reference cascode and the gate of every bottom device |
+| IB | bias current input, the drain and gate of the Vb diode and the gate of every cascode |
+| OUT1 to OUTk | output drains |
+| S | sources of the bottom devices and of the Vb diode |
+| B | body and guard-ring net |
+
+| device | drain | gate | source |
+|---|---|---|---|
+| bottom device of branch i | Xi | IIN | S |
+| cascode of branch i | IIN for the reference, OUTi for an output | IB | Xi |
+| Vb diode | IB | IB | S |
+
+| argument | meaning |
+|---|---|
+| -polarity n or p | nfet_g5v0d10v5 in a p-tap ring, or pfet_g5v0d10v5 in an n-tap ring |
+| -ratio | units of each branch, bottom and cascode alike, reference first |
+| -vb p/s | the Vb diode as p parallel strings of s series units, s of 2 or more, so 1/4 is the unit's W/L over 4 |
+| -order, -dummies, -rows | as for the ratioed mirror (doc/mirror.md) |
+
 ## The case
 
 - Cell: dm_cascode_n_2x8_vb1s4_cc_r2_d2 (tests/cases/cases.tcl: `cascode -polarity n -ratio 2:8 -vb 1/4 -order cc -dummies 2`).
