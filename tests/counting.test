@@ -44,7 +44,7 @@ proc dm::counting::folder {name files} {
     return $dir
 }
 
-# runner outputs written by hand, for the rules of total.tcl
+# made-up runner outputs for total.tcl
 proc dm::counting::fake {name runs} {
     set files {}
     foreach {run text rc} $runs {
