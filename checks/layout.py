@@ -97,7 +97,7 @@ def read_grid(path=GRID_TCL):
                 raise CheckError(f"grid file {path}: variable {m.group(1)} is set twice")
             values[m.group(1)] = m.group(2)
     out = {}
-    for key in ("grid_um", "units_per_um", "track", "unit_tracks"):
+    for key in ("grid_um", "units_per_um", "track", "unit_tracks", "res_tracks_x"):
         if key not in values:
             raise CheckError(f"grid file {path}: no 'variable {key}' line")
         try:
@@ -108,10 +108,11 @@ def read_grid(path=GRID_TCL):
             raise CheckError(f"grid file {path}: variable {key} '{values[key]}' is not positive")
     if out["grid_um"] * out["units_per_um"] != 1:
         raise CheckError(f"grid file {path}: grid_um {values['grid_um']} is not 1/units_per_um {values['units_per_um']}")
-    if out["unit_tracks"].denominator != 1:
-        raise CheckError(f"grid file {path}: variable unit_tracks '{values['unit_tracks']}' is not a whole number")
+    for key in ("unit_tracks", "res_tracks_x"):
+        if out[key].denominator != 1:
+            raise CheckError(f"grid file {path}: variable {key} '{values[key]}' is not a whole number")
     return {"grid_um": out["grid_um"], "track_um": out["track"] / out["units_per_um"], "track_units": out["track"],
-            "unit_tracks": int(out["unit_tracks"])}
+            "unit_tracks": int(out["unit_tracks"]), "res_tracks": int(out["res_tracks_x"])}
 
 
 def plural(n, word, many=None):
@@ -548,7 +549,7 @@ def analyse(path, layers, grid):
              f"{plural(len(units) - n_mos, 'resistor body', 'resistor bodies')}), "
              f"{plural(len(units) - len(active), 'dummy', 'dummies')}, {plural(len(devices), 'device')}"]
     ctx = dict(db=db, name=name, dbu=dbu, nm=Fraction(1, 1000) / dbu, step=step, track=track, bbox=bbox,
-               unit_tracks=grid["unit_tracks"], units=units, devices=devices, names=names, pinned=pinned,
+               unit_tracks=grid["unit_tracks"], res_tracks=grid["res_tracks"], units=units, devices=devices, names=names, pinned=pinned,
                labels_by_net=labels_by_net, labels=labels, pins=pins, L=L, ring_nets=ring_nets, rings=rings,
                broken=broken, strap=strap)
     results = {}
@@ -602,7 +603,9 @@ def merge_units(active, pinned):
     groups = {}
     for members, ends in strings:
         u = members[0]
-        key = (u.kind, u.dtype, u.gate(), u.terms.get("B"), tuple(sorted(ends, key=str)))
+        # a resistor's terminal B is one of its ends, not a bulk
+        bulk = u.terms["B"] if u.kind == "mos" else None
+        key = (u.kind, u.dtype, u.gate(), bulk, tuple(sorted(ends, key=str)))
         groups.setdefault(key, []).append((members, ends))
     devices = []
     for key, items in groups.items():
@@ -920,26 +923,17 @@ def most_common(values):
     return next(v for v in values if count[v] == best)
 
 
-def resistor_pitch(rows, xc, track):
-    """A resistor row's pitch: the whole number of tracks nearest the median spacing of neighbouring bodies.
-    tech/grid.tcl holds the MOS unit's footprint only, and no generator arrays resistor units yet."""
-    gaps = sorted(xc[id(b)] - xc[id(a)] for row in rows for a, b in zip(row, row[1:]))
-    if not gaps:
-        return None
-    return round(gaps[(len(gaps) - 1) // 2] / track) * track
-
-
 def check_pitch(c):
     dbu, nm, track = c["dbu"], c["nm"], c["track"]
     limit = PITCH_LIMIT_NM * nm
-    mos_pitch = c["unit_tracks"] * track
+    pitch_of = {"mos": c["unit_tracks"] * track, "res": c["res_tracks"] * track}
     groups = ring_groups(c["units"], c["rings"])
     worst = None
     off = []
     gaps = []
     undecided = []
     n_rows = 0
-    res_pitches = set()
+    kinds = set()
     for key, members in groups:
         if len(groups) == 1:
             where = ""
@@ -949,27 +943,20 @@ def check_pitch(c):
             rows = rows_of([u for u in members if u.kind == kind])
             if not rows:
                 continue
+            kinds.add(kind)
             n_rows += len(rows)
+            pitch = pitch_of[kind]
             xc = {id(u): Fraction(u.box.left + u.box.right, 2) for row in rows for u in row}
             yc = {id(u): Fraction(u.box.bottom + u.box.top, 2) for row in rows for u in row}
-            pitch = mos_pitch if kind == "mos" else resistor_pitch(rows, xc, track)
-            if kind == "res" and pitch is not None:
-                res_pitches.add(pitch)
-            if pitch == 0:
-                undecided.append(f"{where}resistor bodies closer than half a track")
-                continue
             # the rows of one ring share their columns: the phase held by most units is the reference
-            if pitch is None:
-                x_ref = most_common([xc[id(u)] for row in rows for u in row])
-            else:
-                x_ref = most_common([xc[id(u)] % pitch for row in rows for u in row])
+            x_ref = most_common([xc[id(u)] % pitch for row in rows for u in row])
             for k, row in enumerate(rows):
                 y_ref = most_common([yc[id(u)] for u in row])
                 cols = []
                 for i, u in enumerate(row):
                     d = xc[id(u)] - x_ref
-                    col = round(d / pitch) if pitch else 0
-                    dx, dy = abs(d - col * (pitch or 0)), abs(yc[id(u)] - y_ref)
+                    col = round(d / pitch)
+                    dx, dy = abs(d - col * pitch), abs(yc[id(u)] - y_ref)
                     cols.append(col)
                     what = "dummy" if u.dummy else u.dtype
                     unit = (f"{where}row {k} unit {i} ({what} at {fmt(xc[id(u)] * dbu)}, "
@@ -986,10 +973,11 @@ def check_pitch(c):
                         gaps.append(f"{where}row {k} between units {i - 1} and {i} "
                                     f"({plural(step - 1, 'empty column')})")
     if worst is None:
-        return False, "no row measured", "cannot decide the pitch: " + ", ".join(undecided)
+        return False, "no row measured", "cannot decide the pitch: no unit in a row"
     size, dx, dy, unit = worst
-    pitches = [f"MOS unit pitch {fmt(mos_pitch * dbu)} um ({c['unit_tracks']} tracks, tech/grid.tcl)"]
-    pitches += [f"resistor pitch {fmt(p * dbu)} um ({p // track} tracks, from the rows)" for p in sorted(res_pitches)]
+    names = {"mos": ("MOS unit pitch", c["unit_tracks"]), "res": ("resistor unit pitch", c["res_tracks"])}
+    pitches = [f"{names[k][0]} {fmt(pitch_of[k] * dbu)} um ({names[k][1]} tracks, tech/grid.tcl)"
+               for k in ("mos", "res") if k in kinds]
     measured = (f"{'; '.join(pitches)}; {plural(n_rows, 'row')} of {plural(len(c['units']), 'unit')}; largest "
                 f"offset {fmt(size / nm)} nm (x {fmt(dx / nm)} nm, y {fmt(dy / nm)} nm) at {unit}; "
                 f"{plural(len(gaps), 'gap')}")

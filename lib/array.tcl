@@ -1,8 +1,11 @@
 namespace eval dm::array {
-    # stub centres of a leaf unit
-    variable term_x [dict create s 78 g 506 d 934]
-    variable stub_y0 948
-    variable leaf_size 1012
+    # Leaf footprints. Each terminal is {pad_x pad_y stub_x side}: its met1 pad in the leaf, the x of the met1
+    # stub that runs from it to its net's bus, and the side of the unit whose channel holds that bus. A stub off
+    # its pad's x is joined to the pad by a met1 jog. The resistor's two stubs stand on different tracks, so that
+    # a top stub of one row and a bottom stub of the row above share a channel without meeting.
+    variable footprints [dict create \
+        mos [dict create terms {s {78 948 78 up} g {506 948 506 up} d {934 948 934 up}} dummy_terms {g} strips 1] \
+        res [dict create terms {d {184 40 92 down} s {184 2394 276 up}} dummy_terms {d s} strips 0]]
     # The tap strip's {bottom top} lies below the row's leaf origin. The leaf's diffusion starts 46 units above
     # its origin, so an MV tap stays 0.37 um from MV diffusion of the other type (diff/tap.15b).
     variable strip [dict create n {78 28} p {78 28}]
@@ -16,8 +19,25 @@ proc dm::array::halo {polarity} {
     return [expr {$polarity eq "n" ? $::dm::grid::halo_tracks_n : $::dm::grid::halo_tracks_p}]
 }
 
+# footprint of a unit kind, sizes in internal units
+proc dm::array::footprint {kind} {
+    variable footprints
+    if {![dict exists $footprints $kind]} { error "dm::array: unit kind '$kind': must be mos or res" }
+    set T [T]
+    set fp [dict get $footprints $kind]
+    if {$kind eq "mos"} {
+        dict set fp w [expr {$::dm::grid::unit_tracks * $T}]
+        dict set fp h [expr {$::dm::grid::unit_tracks * $T}]
+    } else {
+        dict set fp w [expr {$::dm::grid::res_tracks_x * $T}]
+        dict set fp h [expr {$::dm::grid::res_tracks_y * $T}]
+    }
+    return $fp
+}
+
 # leaf cell of a token
-proc dm::array::leaf_of {polarity token} {
+proc dm::array::leaf_of {kind polarity token} {
+    if {$kind eq "res"} { return dm_runit }
     if {$token eq "D"} { return dm_${polarity}dummy }
     return dm_${polarity}unit
 }
@@ -28,6 +48,7 @@ proc dm::array::bus_nets {ports ring_net units} {
     foreach p $ports { if {$p ne $ring_net} { lappend nets $p } }
     foreach u $units {
         foreach term {d g s} {
+            if {![dict exists $u $term]} { continue }
             set net [dict get $u $term]
             if {$net ni $nets && $net ne $ring_net} { lappend nets $net }
         }
@@ -63,7 +84,9 @@ proc dm::array::units {rows devices dummy_net} {
             set m [expr {$k % $ser}]
             set d [expr {$m == 0 ? [dict get $dev d] : [joint $token $j [expr {$m - 1}]]}]
             set s [expr {$m == $ser - 1 ? [dict get $dev s] : [joint $token $j $m]}]
-            lappend out [dict create row $r col $c token $token d $d g [dict get $dev g] s $s]
+            set unit [dict create row $r col $c token $token d $d s $s]
+            if {[dict exists $dev g]} { dict set unit g [dict get $dev g] }
+            lappend out $unit
             incr c
         }
         incr r
@@ -82,15 +105,15 @@ proc dm::array::rect {layer x0 y0 x1 y1} { return [list $layer $x0 $y0 $x1 $y1] 
 
 # plan of an array
 proc dm::array::plan {args_dict} {
-    variable term_x
-    variable stub_y0
-    variable leaf_size
     set T [T]
     foreach k {name polarity rows devices ports ring_net pattern} {
         if {![dict exists $args_dict $k]} { error "dm::array: plan needs '$k'" }
         set $k [dict get $args_dict $k]
     }
+    set unit_kind [expr {[dict exists $args_dict unit_kind] ? [dict get $args_dict unit_kind] : "mos"}]
+    set fp [footprint $unit_kind]
     if {$polarity ni {n p}} { error "dm::array: -polarity '$polarity': must be n or p" }
+    if {$unit_kind eq "res" && $polarity ne "n"} { error "dm::array: a resistor array sits in a p-tap ring (polarity n)" }
     if {$ring_net ni $ports} { error "dm::array: ring net '$ring_net' is not a port of $name" }
     set R [llength $rows]
     set C [llength [lindex $rows 0]]
@@ -100,9 +123,15 @@ proc dm::array::plan {args_dict} {
     set units [units $rows $devices $ring_net]
     set nets [bus_nets $ports $ring_net $units]
     set nb [llength $nets]
-    set spine_nets [expr {$R > 1 ? [lrange $nets 0 end-1] : {}}]
+    # channels: one above every row, and one below the lowest row when a terminal faces down
+    set terms [dict get $fp terms]
+    set below 0
+    dict for {term t} $terms { if {[lindex $t 3] eq "down"} { set below 1 } }
+    set channels [expr {$R + $below}]
+    set spine_nets [expr {$channels > 1 ? [lrange $nets 0 end-1] : {}}]
     set ns [llength $spine_nets]
-    set unit [expr {$::dm::grid::unit_tracks * $T}]
+    set unit_w [dict get $fp w]
+    set unit_h [dict get $fp h]
     set w $::dm::grid::wire
     set hw [expr {$w / 2}]
     set hb [expr {$::dm::grid::bus / 2}]
@@ -115,15 +144,15 @@ proc dm::array::plan {args_dict} {
     set x_ring0 [expr {$halo * $T}]
     set x_inner0 [expr {$x_ring0 + $::dm::grid::ring_tracks * $T}]
     set x_a [expr {$ns > 0 ? $x_inner0 + ($ns + 2) * $T : $x_inner0 + $::dm::grid::ring_gap_tracks * $T}]
-    set x_e [expr {$x_a + $C * $unit}]
+    set x_e [expr {$x_a + $C * $unit_w}]
     set x_pin [expr {$x_e + $T}]
     set x_inner1 [expr {$x_pin + 2 * $T}]
     set x_ring1 [expr {$x_inner1 + $::dm::grid::ring_tracks * $T}]
     set W [expr {$x_ring1 + $halo * $T}]
     # y positions
+    set pitch_y [expr {$unit_h + ($nb + 1) * $T}]
     set y_inner0 [expr {($halo + $::dm::grid::ring_tracks) * $T}]
-    set y_first [expr {$y_inner0 + $::dm::grid::ring_gap_tracks * $T}]
-    set pitch_y [expr {$unit + ($nb + 1) * $T}]
+    set y_first [expr {$y_inner0 + $::dm::grid::ring_gap_tracks * $T + $below * ($nb + 1) * $T}]
     set y_inner1 [expr {$y_first + $R * $pitch_y}]
     set y_ring1 [expr {$y_inner1 + $::dm::grid::ring_tracks * $T}]
     set H [expr {$y_ring1 + $halo * $T}]
@@ -131,31 +160,46 @@ proc dm::array::plan {args_dict} {
     set insts {}
     set rects {}
     set vias {}
-    # bus_y(r,net)
-    for {set r 0} {$r < $R} {incr r} {
-        set y_row [expr {$y_first + $r * $pitch_y}]
+    # bus_y(c,net): channel c lies above row c; channel -1 below row 0
+    for {set c [expr {-$below}]} {$c < $R} {incr c} {
         set t 0
         foreach net $nets {
-            set bus_y($r,$net) [expr {$y_row + $unit + ($t + 1) * $T}]
+            set bus_y($c,$net) [expr {$y_first + $c * $pitch_y + $unit_h + ($t + 1) * $T}]
             incr t
         }
+    }
+    for {set r 0} {$r < $R} {incr r} {
+        set y_row [expr {$y_first + $r * $pitch_y}]
         foreach u $units {
             if {[dict get $u row] != $r} { continue }
             set token [dict get $u token]
-            set x0 [expr {$x_a + [dict get $u col] * $unit}]
-            lappend insts [list [leaf_of $polarity $token] $x0 $y_row $token]
-            set terms [expr {$token eq "D" ? {g} : {s g d}}]
-            foreach term $terms {
+            set x0 [expr {$x_a + [dict get $u col] * $unit_w}]
+            lappend insts [list [leaf_of $unit_kind $polarity $token] $x0 $y_row $token]
+            foreach term [expr {$token eq "D" ? [dict get $fp dummy_terms] : [dict keys $terms]}] {
+                lassign [dict get $terms $term] px py sx side
                 set net [dict get $u $term]
-                set xc [expr {$x0 + [dict get $term_x $term]}]
-                set yb $bus_y($r,$net)
-                lappend rects [rect metal1 [expr {$xc - $hw}] [expr {$y_row + $stub_y0}] [expr {$xc + $hw}] [expr {$yb + $hv + $ve}]]
+                set xp [expr {$x0 + $px}]
+                set xc [expr {$x0 + $sx}]
+                set yp [expr {$y_row + $py}]
+                set jog [expr {$xc != $xp ? $hw : 0}]
+                if {$jog} {
+                    lappend rects [rect metal1 [expr {min($xc, $xp) - $hw}] [expr {$yp - $hw}] [expr {max($xc, $xp) + $hw}] [expr {$yp + $hw}]]
+                }
+                if {$side eq "up"} {
+                    set yb $bus_y($r,$net)
+                    lappend rects [rect metal1 [expr {$xc - $hw}] [expr {$yp - $jog}] [expr {$xc + $hw}] [expr {$yb + $hv + $ve}]]
+                } else {
+                    set yb $bus_y([expr {$r - 1}],$net)
+                    lappend rects [rect metal1 [expr {$xc - $hw}] [expr {$yb - $hv - $ve}] [expr {$xc + $hw}] [expr {$yp + $jog}]]
+                }
                 lappend vias [list $xc $yb]
             }
         }
-        # buses of this channel
+    }
+    # buses of every channel
+    for {set c [expr {-$below}]} {$c < $R} {incr c} {
         foreach net $nets {
-            set yb $bus_y($r,$net)
+            set yb $bus_y($c,$net)
             if {$net eq $ring_net} {
                 set xl [expr {$x_ring0 + $T / 2 - $hv - $ve}]
                 set xr [expr {$x_inner1 + $T / 2 + $hv + $ve}]
@@ -174,9 +218,9 @@ proc dm::array::plan {args_dict} {
             lappend rects [rect metal2 $xl [expr {$yb - $hb}] $xr [expr {$yb + $hb}]]
         }
     }
-    # tap strips under every row but the lowest, for the latch-up distance
+    # tap strips under every row but the lowest, for the latch-up distance of MOS diffusion
     set taps {}
-    for {set r 1} {$r < $R} {incr r} {
+    for {set r 1} {$r < $R && [dict get $fp strips]} {incr r} {
         set y_row [expr {$y_first + $r * $pitch_y}]
         lassign [dict get $::dm::array::strip $polarity] lo hi
         set yl [expr {$y_row - $lo}]
@@ -200,7 +244,7 @@ proc dm::array::plan {args_dict} {
     foreach net $spine_nets {
         set k [lsearch $spine_nets $net]
         set xs [expr {$x_inner0 + ($k + 1) * $T}]
-        set y0 [expr {$bus_y(0,$net) - $hv - $ve}]
+        set y0 [expr {$bus_y([expr {-$below}],$net) - $hv - $ve}]
         set y1 [expr {$bus_y([expr {$R - 1}],$net) + $hv + $ve}]
         lappend rects [rect metal1 [expr {$xs - $hw}] $y0 [expr {$xs + $hw}] $y1]
     }
@@ -216,5 +260,5 @@ proc dm::array::plan {args_dict} {
     set kind [expr {[dict exists $args_dict kind] ? [dict get $args_dict kind] : "matched array"}]
     return [dict create name $name kind $kind polarity $polarity W $W H $H insts $insts rects $rects vias $vias \
         pins $pins taps $taps ports $ports ring $ring devices $devices rows $rows units $units pattern $pattern \
-        nwell [expr {$polarity eq "p"}]]
+        nwell [expr {$polarity eq "p"}] unit_kind $unit_kind]
 }

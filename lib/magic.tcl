@@ -74,6 +74,11 @@ proc dm::magic::write {name build} {
     set pairs {}
     set gds [file join $build gds $name.gds]
     set tmp [file join $build gds .$name.gds.tmp]
+    # Magic leaves the resistor unit's urpm (79/20) out of every GDS write of a session after the unit's first, so
+    # each leaf cell is read afresh from leaf/ before a write.
+    foreach cell [cellname list allcells] {
+        if {[file exists [file join $::dm::build::leafdir $cell.mag]]} { flush $cell }
+    }
     load $name
     select top cell
     gds write $tmp

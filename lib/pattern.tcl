@@ -48,7 +48,7 @@ proc dm::pattern::entry {text where index} {
 }
 
 # ratio to devices
-proc dm::pattern::ratio {text} {
+proc dm::pattern::ratio {text {least 2}} {
     set where "-ratio '$text'"
     if {$text eq ""} {
         error "dm::pattern: $where: the ratio is empty; give one unit count\
@@ -59,8 +59,8 @@ proc dm::pattern::ratio {text} {
     foreach item [split $text :] {
         lappend devices [entry $item $where [incr index]]
     }
-    if {[llength $devices] < 2} {
-        error "dm::pattern: $where: a matched array needs at least 2\
+    if {[llength $devices] < $least} {
+        error "dm::pattern: $where: a matched array needs at least $least\
             devices, got [llength $devices]"
     }
     return $devices
@@ -92,7 +92,8 @@ proc dm::pattern::pairs {arglist allowed} {
     set given [dict create]
     foreach {opt value} $arglist {
         if {$opt ni $known} {
-            error "dm::pattern: unknown option '$opt'; accepted: $known"
+            error "dm::pattern: unknown option '$opt' (given '$value');\
+                accepted: $known"
         }
         if {[dict exists $given $opt]} {
             error "dm::pattern: option $opt is given twice"
@@ -135,15 +136,15 @@ proc dm::pattern::extras {given} {
     return $options
 }
 
-# argument list to pattern
-proc dm::pattern::parse {arglist {allowed {}}} {
+# argument list to pattern; LEAST is the fewest devices a primitive takes
+proc dm::pattern::parse {arglist {allowed {}} {least 2}} {
     variable default_rows
     set allowed [lmap a $allowed {
         expr {[string match -* $a] ? $a : "-$a"}
     }]
     set given [pairs $arglist $allowed]
     set pat [dict create]
-    dict set pat devices [ratio [dict get $given -ratio]]
+    dict set pat devices [ratio [dict get $given -ratio] $least]
     dict set pat order [order [dict get $given -order]]
     dict set pat dummies [whole "-dummies '[dict get $given -dummies]'" \
         "the dummy count" [dict get $given -dummies]]
@@ -343,8 +344,31 @@ proc dm::pattern::place {pat} {
         concat $pad $row $pad
     }]
     check_rows $rows $counts $d
-    prove $rows [list [indices [llength $counts]]]
+    if {[llength $counts] == 1} {
+        centred $rows
+    } else {
+        prove $rows [list [indices [llength $counts]]]
+    }
     return $rows
+}
+
+# A lone device has no partner: its centroid must be the centre of the whole grid, dummies included, so that it
+# sits in the middle of its rows and of its guard ring.
+proc dm::pattern::centred {rows} {
+    set c [centroids $rows]
+    if {[dict size $c] != 1} {
+        error "dm::pattern: centred: [dict size $c] devices in the rows, not one"
+    }
+    lassign [dict get $c [lindex [dict keys $c] 0]] sx sy n
+    set len [llength [lindex $rows 0]]
+    set r [llength $rows]
+    foreach axis {x y} s [list $sx $sy] span [list [expr {$len - 1}] [expr {$r - 1}]] {
+        if {2 * $s != $n * $span} {
+            error "dm::pattern: centred: the device's $axis centroid\
+                $s/$n is not the grid's centre $span/2"
+        }
+    }
+    return $c
 }
 
 # exact centroid sums

@@ -1,5 +1,6 @@
 namespace eval dm::views {
     variable model [dict create n sky130_fd_pr__nfet_g5v0d10v5 p sky130_fd_pr__pfet_g5v0d10v5]
+    variable resistor sky130_fd_pr__res_xhigh_po_1p41
 }
 
 proc dm::views::um {u} {
@@ -10,19 +11,25 @@ proc dm::views::um {u} {
 # them as shorted devices. A dummy that is not fully shorted would have to be listed.
 proc dm::views::spice {plan} {
     variable model
+    variable resistor
     if {[dict exists $plan spice]} { return [dict get $plan spice] }
     set name [dict get $plan name]
     set pol [dict get $plan polarity]
     set body [dict get $plan ring net]
     set w $::dm::grid::unit_w_um
     set l $::dm::grid::unit_l_um
+    set res [expr {[dict exists $plan unit_kind] && [dict get $plan unit_kind] eq "res"}]
     set out "* $name: [dict get $plan kind], written by lib/views.tcl from the plan that lib/magic.tcl draws (make).\n"
     append out "* pattern: [dict get $plan pattern]\n"
     append out ".subckt $name [join [dict get $plan ports] { }]\n"
     set n 0
     foreach u [dict get $plan units] {
         if {[dict get $u token] eq "D"} { continue }
-        append out "XU$n [dict get $u d] [dict get $u g] [dict get $u s] $body [dict get $model $pol] w=$w l=$l\n"
+        if {$res} {
+            append out "XR$n [dict get $u d] [dict get $u s] $body $resistor l=$::dm::grid::res_l_um\n"
+        } else {
+            append out "XU$n [dict get $u d] [dict get $u g] [dict get $u s] $body [dict get $model $pol] w=$w l=$l\n"
+        }
         incr n
     }
     append out ".ends $name\n"

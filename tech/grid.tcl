@@ -24,5 +24,10 @@ namespace eval dm::grid {
     variable via_end 12             ;# met1 or met2 beyond a via1 region at a wire's end, units (0.06 um)
     variable unit_w_um 4            ;# frozen unit gate width, um (doc/unit-study.md)
     variable unit_l_um 4            ;# frozen unit gate length, um
+    variable res_tracks_x 4         ;# resistor unit footprint across its body, tracks (1.84 um)
+    variable res_tracks_y 27        ;# resistor unit footprint along its body, heads included, tracks (12.42 um)
+    variable res_w_um 1.41          ;# frozen resistor unit width, um
+    variable res_l_um 7.21          ;# frozen resistor unit length as the kit extracts it: the drawn body of 7.05 um
+                                    ;# plus 0.16 um (l=l+0.16 of res_xhigh_po_1p41 in sky130A.tech)
 }
 

@@ -439,7 +439,7 @@ set pattern_test::refusals {
     option_twice {-ratio 2:2 -order cc -dummies 1 -ratio 2:2}
         {dm::pattern: option -ratio is given twice}
     option_unknown {-ratio 2:2 -order cc -dummies 1 -fingers 2}
-        {dm::pattern: unknown option '-fingers'; accepted: -ratio -order -dummies -rows}
+        {dm::pattern: unknown option '-fingers' (given '2'); accepted: -ratio -order -dummies -rows}
     option_without_value {-ratio 2:2 -order cc -dummies}
         {dm::pattern: option '-dummies' has no value}
     option_list_not_a_list {-ratio "2:2}

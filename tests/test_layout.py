@@ -98,6 +98,7 @@ class TestInputs(Base):
         self.assertEqual(g["track_um"], layout.Fraction(46, 100))
         self.assertEqual(g["grid_um"], layout.Fraction(5, 1000))
         self.assertEqual(g["unit_tracks"], 11)
+        self.assertEqual(g["res_tracks"], 4)
 
     def test_area_centroid_hand_calculation(self):
         import klayout.db as db
@@ -214,6 +215,14 @@ class TestInputs(Base):
     def test_grid_unit_tracks_not_whole(self):
         rc, lines, _ = self.grid_run(r"(?m)^(\s*variable unit_tracks) 11 ", r"\1 11.5 ")
         self.assertError(rc, lines, "fx_mirror_n_d1", r"variable unit_tracks '11.5' is not a whole number")
+
+    def test_grid_without_resistor_footprint(self):
+        rc, lines, _ = self.grid_run(r"(?m)^\s*variable res_tracks_x .*$", "")
+        self.assertError(rc, lines, "fx_mirror_n_d1", r"no 'variable res_tracks_x' line")
+
+    def test_grid_resistor_footprint_not_whole(self):
+        rc, lines, _ = self.grid_run(r"(?m)^(\s*variable res_tracks_x) 4 ", r"\1 4.5 ")
+        self.assertError(rc, lines, "fx_mirror_n_d1", r"variable res_tracks_x '4.5' is not a whole number")
 
     def test_unknown_gds_layer_is_ignored(self):
         rc, lines, _ = fixture("fx_extra_layer_d1")
@@ -360,9 +369,18 @@ class TestOrientation(Base):
         self.assertEqual(line(lines, "orientation:"),
                          "orientation: MOS channel 0 deg (5 gates); MOS channel 90 deg (1 gate)")
 
-    def test_resistor_bodies(self):
+    def test_resistor_bodies_one_way(self):
+        # the body's current runs from head to head, in y: 90 degrees, as a gate whose channel runs in y
+        self.assertPass("fx_res_d1")
         rc, lines, _ = fixture("fx_res_d1")
         self.assertEqual(line(lines, "orientation:"), "orientation: resistor body 90 deg (6 bodies)")
+
+    def test_resistor_body_turned(self):
+        # one body keeps its box and its nets, but its heads lie left and right of it: its current runs in x
+        lines = self.assertFails("fx_ori_res_d1", "orientation")
+        self.assertEqual(line(lines, "orientation:"),
+                         "orientation: resistor body 0 deg (1 body); resistor body 90 deg (5 bodies)")
+        self.assertEqual(line(lines, "FAIL orientation"), "FAIL orientation: resistor bodies differ in direction")
 
 
 class TestRing(Base):
@@ -635,27 +653,33 @@ class TestPitch(Base):
 
     def test_resistor_row(self):
         rc, lines, _ = fixture("fx_res_d1")
-        self.assertIn("resistor pitch 5.06 um (11 tracks, from the rows); 1 row of 6 units; largest offset 0 nm",
-                      line(lines, "pitch:"))
+        self.assertEqual(line(lines, "pitch:"),
+                         "pitch: resistor unit pitch 1.84 um (4 tracks, tech/grid.tcl); 1 row of 6 units; largest "
+                         "offset 0 nm (x 0 nm, y 0 nm) at row 0 unit 0 (dummy at 2.3, 3.88 um); 0 gaps")
         lines = self.assertFails("fx_res_pitch_d1", "pitch")
         self.assertIn("largest offset 5 nm (x 5 nm, y 0 nm) at row 0 unit 2 (res_xhigh_po", line(lines, "pitch:"))
 
-    def test_resistor_bodies_too_close_cannot_decide(self):
-        import klayout.db as db
-        from types import SimpleNamespace as Fake
+    def test_resistor_row_evenly_off_the_footprint(self):
+        # every body 5 tracks from the next: a regular row, but not at the footprint of tech/grid.tcl; measured
+        # from unit 0, units 1 to 5 sit 1, 2, 3, 4 and 5 tracks late, so the columns held by most units are
+        # those of units 0 and 4 (2.3 um phase) and the others fall between them
+        lines = self.assertFails("fx_res_pitch5_d1", "pitch")
+        self.assertIn("largest offset 920 nm (x 920 nm, y 0 nm) at row 0 unit 2", line(lines, "pitch:"))
 
-        def body(x):
-            return Fake(kind="res", dtype="res_xhigh_po", dummy=False, rings=[0], box=db.Box(x, 0, x + 1410, 2600))
-
-        track = layout.Fraction(460)
-        near = [body(0), body(100), body(200)]
-        self.assertEqual(layout.resistor_pitch([near], {id(u): u.box.center().x for u in near}, track), 0)
-        c = dict(dbu=layout.Fraction(1, 1000), nm=layout.Fraction(1), track=track, unit_tracks=11, units=near,
-                 rings=[None])
-        ok, measured, reason = layout.check_pitch(c)
-        self.assertFalse(ok)
-        self.assertEqual((measured, reason),
-                         ("no row measured", "cannot decide the pitch: resistor bodies closer than half a track"))
+    def test_resistor_pitch_read_from_grid(self):
+        # the same resistor row judged with a footprint of 5 tracks in the grid file
+        with open(layout.GRID_TCL, encoding="utf-8") as f:
+            text = f.read()
+        with tempfile.TemporaryDirectory() as d:
+            path = os.path.join(d, "grid.tcl")
+            with open(path, "w", encoding="utf-8") as f:
+                f.write(re.sub(r"(?m)^(\s*variable res_tracks_x) 4 ", r"\1 5 ", text))
+            rc5, lines5, _ = check(_paths["fx_res_pitch5_d1"], "--grid", path)
+            rc4, lines4, _ = check(_paths["fx_res_d1"], "--grid", path)
+        self.assertEqual((rc5, lines5[-1]), (0, "layout: fx_res_pitch5_d1 PASS"), "\n".join(lines5))
+        self.assertIn("resistor unit pitch 2.3 um (5 tracks, tech/grid.tcl)", line(lines5, "pitch:"))
+        self.assertNotEqual(rc4, 0)
+        self.assertEqual(lines4[-1], "layout: fx_res_d1 FAIL (pitch)")
 
     def test_most_common_takes_the_first_on_a_tie(self):
         self.assertEqual(layout.most_common([3, 5, 5, 3]), 3)
@@ -668,6 +692,9 @@ class TestDeviceKinds(Base):
         "fx_series_n": ("nfet_g5v0d10v5 g=D0 sd=D0/S (2 units)", "nfet_g5v0d10v5 g=D0 sd=D1/S (2 units)"),
         "fx_cascode_n": ("nfet_g5v0d10v5 g=VB sd=S/VB (2 units)", "nfet_g5v0d10v5 g=VB sd=OUT/S (1 unit)"),
         "fx_res": ("res_xhigh_po ab=A1/B1 (2 units)", "res_xhigh_po ab=A2/B2 (2 units)"),
+        # each resistor two parallel strings of 2 series units: one device of 4 units, whichever unit of a string
+        # the extraction meets first
+        "fx_res_par": ("res_xhigh_po ab=A1/B1 (4 units)", "res_xhigh_po ab=A2/B2 (4 units)"),
         "fx_mirror_p": ("pfet_g5v0d10v5 g=D0 sd=D0/S (2 units)", "pfet_g5v0d10v5 g=D0 sd=D1/S (2 units)"),
         "fx_diffpair_n": ("nfet_g5v0d10v5 g=INP sd=DP/TAIL (2 units)", "nfet_g5v0d10v5 g=INN sd=DN/TAIL (2 units)"),
     }

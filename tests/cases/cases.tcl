@@ -47,3 +47,11 @@ case dm_pair_right_mirror_n_1x2_id_r1_d2_mirror_p_1x2_cc_r3_d2   pair -a dm_mirr
 case dm_pair_right_mirror_p_1x2_cc_r3_d2_mirror_p_1x2_cc_r3_d2   pair -a dm_mirror_p_1x2_cc_r3_d2 -b dm_mirror_p_1x2_cc_r3_d2 -side right
 case dm_pair_right_mirror_n_1x2_id_r1_d2_mirror_n_1x2_id_r1_d2   pair -a dm_mirror_n_1x2_id_r1_d2 -b dm_mirror_n_1x2_id_r1_d2 -side right
 case dm_pair_top_mirror_n_1x2_id_r1_d2_mirror_p_1x2_cc_r3_d2     pair -a dm_mirror_n_1x2_id_r1_d2 -b dm_mirror_p_1x2_cc_r3_d2 -side top
+# Resistor array of res_xhigh_po units (leaf/dm_runit.mag): a 1:1 pair, a 1:2:4 ladder in both orders, one long
+# series string, and parallel strings, alone (bmref's Rs range, about 21 kOhm) and as a 1:1 pair.
+case dm_resarray_1s2x1s2_cc_r2_d1            resarray -ratio 1/2:1/2 -order cc -dummies 1
+case dm_resarray_2s2x2s2_id_r1_d2            resarray -ratio 2/2:2/2 -order id -dummies 2
+case dm_resarray_1s1x1s2x1s4_id_r1_d2        resarray -ratio 1/1:1/2:1/4 -order id -dummies 2
+case dm_resarray_1s2x1s4x1s8_cc_r2_d1        resarray -ratio 1/2:1/4:1/8 -order cc -dummies 1
+case dm_resarray_1s8_id_r1_d1                resarray -ratio 1/8 -order id -dummies 1
+case dm_resarray_4s8_cc_r2_d2                resarray -ratio 4/8 -order cc -dummies 2
