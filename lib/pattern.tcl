@@ -145,6 +145,7 @@ proc dm::pattern::parse {arglist {allowed {}} {least 2}} {
     set given [pairs $arglist $allowed]
     set pat [dict create]
     dict set pat devices [ratio [dict get $given -ratio] $least]
+    dict set pat given [dict get $given -ratio]
     dict set pat order [order [dict get $given -order]]
     dict set pat dummies [whole "-dummies '[dict get $given -dummies]'" \
         "the dummy count" [dict get $given -dummies]]
@@ -184,7 +185,8 @@ proc dm::pattern::odd {counts} {
 
 # centroid feasibility
 proc dm::pattern::check {pat} {
-    set where "-ratio '[ratio_text $pat]' -order [dict get $pat order]\
+    set text [expr {[dict exists $pat given] ? [dict get $pat given] : [ratio_text $pat]}]
+    set where "-ratio '$text' -order [dict get $pat order]\
         -rows [dict get $pat rows]"
     check_[dict get $pat order] $pat $where
     fill $pat $where

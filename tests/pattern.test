@@ -357,7 +357,7 @@ test prove.garbled_token_refused "a token other than index or D" -body {
 
 test parse.series_ratio_dict "1/4:1 gives one string of 4 and 1 unit" -body {
     dm::pattern::parse {-ratio 1/4:1 -order id -dummies 2}
-} -result {devices {{par 1 ser 4 units 4} {par 1 ser 1 units 1}} order id dummies 2 rows 1 options {}}
+} -result {devices {{par 1 ser 4 units 4} {par 1 ser 1 units 1}} given 1/4:1 order id dummies 2 rows 1 options {}}
 
 test parse.default_rows_cc_is_2 "cc without -rows has 2 rows" -body {
     dict get [dm::pattern::parse {-ratio 2:2 -order cc -dummies 1}] rows
