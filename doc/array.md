@@ -37,3 +37,11 @@ both ends by met1 to the ring net's bus below. It keeps every diffusion within t
 
 A device of p/s units is p strings of s series units. Its k-th placed unit is unit k mod s of string k / s. The
 first unit of a string takes the drain net, the last takes the source net, and neighbours meet on a joint net.
+
+## Resistor units
+
+A resistor array (unit kind res, doc/resarray.md) places dm_runit on a footprint of 4 by 27 tracks. Its two heads
+face down and up, so every row has a channel below it as well as above it, and each net gets a spine whenever there
+is more than one channel. The lower head's stub stands one track left of the head and the upper head's one track
+right, each joined to its pad by a met1 jog. Dummy resistors tie both heads to the ring net. There are no tap
+strips, since the array holds no diffusion.

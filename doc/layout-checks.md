@@ -24,9 +24,14 @@ The ring tie is traced a second time through contacts and metal only. Tap, subst
 in that trace, so a ring without contacts of its own fails even where the substrate reaches a tap strip that
 has them. Each of the four straight edges of the ring needs at least one tap contact and one mcon.
 
-The pitch of MOS units is the unit footprint of tech/grid.tcl, 11 tracks, and the columns are shared by every row
-of one ring. A resistor unit has no footprint in tech/grid.tcl yet, so its pitch is the row's median spacing in
-whole tracks. A gap inside a row fails, because no generator draws one.
+The pitch of a row is its unit's footprint across the row in tech/grid.tcl: 11 tracks for a MOS unit
+(unit_tracks) and 4 tracks for a resistor unit (res_tracks_x). The columns are shared by every row of one ring. A
+gap inside a row fails, because no generator draws one.
+
+A resistor's orientation is the direction of the current in its body, across the edges where the body meets its
+two contact heads. It is printed like a gate's: 90 degrees for a body whose heads lie above and below it.
+Resistor units in series merge by their inner nets, and parallel strings merge into one resistor by their two end
+nets.
 
 ## Errors
 
