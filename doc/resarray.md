@@ -110,7 +110,9 @@ Run: `signoff extract signoff/primitives.toml dm_resarray_1s1x1s2x1s4_id_r1_d2`,
 at commit e5733e1, 2026-12-25, signoff 1.6c, ngspice-45, one thread; exit code 1 (result FAIL).
 
 The ratios hold to 0.1 %. The values miss the 5 % limit, and this stands as an open miss. The kit's model of one
-unit reads 10 698.5 Ω without wiring (tests/resarray_value.test, test rv-main-plain), 4.6 % over rs l / w. By the
+unit reads 10 698.5 Ω without wiring, 4.6 % over rs l / w, on the hand-written netlist of tests/resarray_value.test
+(`tclsh sizing/resarray_value.tcl -cell dm_resarray_1s1x1s2_id_r1_d1 -netlist tests/fixtures/resarray_value/plain.spice`,
+same commit, exit code 0). By the
 model's own equations in combined/continuous/models_resistors.spice, its effective width w − 0.056 µm adds 4.1 %,
 its effective length l − 0.0592 µm takes 0.8 %, and its two heads of 188.2 Ω µm / (weff + 1.41 µm) add 136 Ω. The
 wiring adds the rest: 145 Ω on R1, the stubs, buses, spines and contacts between its pins and its one unit.
