@@ -61,7 +61,7 @@ written:
 |---|---|
 | `-ratio 1/2:` | resistor 2 is empty |
 | `-ratio 1/0` | a series count must be a whole number of 1 or more |
-| `-ratio 1/1:1/2 -order cc` | resistor 1 has an odd unit count and needs the centre site, which 2 rows do not have |
+| `-ratio 1/1:1/2 -order cc` | device 0 (resistor 1) has an odd unit count and needs the centre site, which 2 rows do not have |
 | `-ratio 1:2:4` | each resistor must be written p/s |
 | `-polarity n` | unknown option; the array is always in a p-tap ring |
 
