@@ -357,7 +357,7 @@ test prove.garbled_token_refused "a token other than index or D" -body {
 
 test parse.series_ratio_dict "1/4:1 gives one string of 4 and 1 unit" -body {
     dm::pattern::parse {-ratio 1/4:1 -order id -dummies 2}
-} -result {devices {{par 1 ser 4 units 4} {par 1 ser 1 units 1}} order id dummies 2 rows 1 options {}}
+} -result {devices {{par 1 ser 4 units 4} {par 1 ser 1 units 1}} given 1/4:1 order id dummies 2 rows 1 options {}}
 
 test parse.default_rows_cc_is_2 "cc without -rows has 2 rows" -body {
     dict get [dm::pattern::parse {-ratio 2:2 -order cc -dummies 1}] rows
@@ -439,7 +439,7 @@ set pattern_test::refusals {
     option_twice {-ratio 2:2 -order cc -dummies 1 -ratio 2:2}
         {dm::pattern: option -ratio is given twice}
     option_unknown {-ratio 2:2 -order cc -dummies 1 -fingers 2}
-        {dm::pattern: unknown option '-fingers'; accepted: -ratio -order -dummies -rows}
+        {dm::pattern: unknown option '-fingers' (given '2'); accepted: -ratio -order -dummies -rows}
     option_without_value {-ratio 2:2 -order cc -dummies}
         {dm::pattern: option '-dummies' has no value}
     option_list_not_a_list {-ratio "2:2}
