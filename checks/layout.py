@@ -620,6 +620,13 @@ def describe(dev, names):
     return f"{dev.dtype}{g} {term}={ends} ({plural(len(dev.units), 'unit')})"
 
 
+def source_ends(dev):
+    """The ends of a MOS device that may be its source. An end on the device's own body net is its source, so a
+    tail whose drain is the pair's source net does not share that net as a source; otherwise either end may be."""
+    body = dev.units[0].terms["B"]
+    return {body} if body in dev.ends else set(dev.ends)
+
+
 def partner_groups(devices):
     """Partner rule 3: shared gate net; differential pair; all resistors of one type (one array)."""
     groups = []
@@ -633,7 +640,7 @@ def partner_groups(devices):
     single = [d for d in devices if d.kind == "mos" and len(by_gate[(d.dtype, d.gate)]) == 1]
     by_src = {}
     for d in single:
-        for n in set(d.ends):
+        for n in source_ends(d):
             by_src.setdefault((d.dtype, n), []).append(d)
     for key, ds in by_src.items():
         if len(ds) >= 2:

@@ -7,7 +7,7 @@ namespace eval dm::build {
 
 proc dm::build::load_lib {} {
     variable root
-    foreach f {tech/grid.tcl lib/pattern.tcl lib/array.tcl lib/ring.tcl lib/mirror.tcl lib/cascode.tcl lib/pair.tcl lib/views.tcl lib/cases.tcl lib/magic.tcl} {
+    foreach f {tech/grid.tcl lib/pattern.tcl lib/array.tcl lib/ring.tcl lib/mirror.tcl lib/cascode.tcl lib/diffpair.tcl lib/pair.tcl lib/views.tcl lib/cases.tcl lib/magic.tcl} {
         uplevel #0 [list source [file join $root $f]]
     }
 }

@@ -1,6 +1,6 @@
 namespace eval dm::cases {
     # primitive to planner
-    variable primitives [dict create mirror dm::mirror::plan cascode dm::cascode::plan ring dm::ring::wrap pair dm::pair::plan]
+    variable primitives [dict create mirror dm::mirror::plan cascode dm::cascode::plan ring dm::ring::wrap pair dm::pair::plan diffpair dm::diffpair::plan]
     # cases of this run, for dm::pair
     variable current {}
 }

@@ -135,8 +135,15 @@ proc dm::pattern::extras {given} {
     return $options
 }
 
-# argument list to pattern
+# argument list to pattern, checked
 proc dm::pattern::parse {arglist {allowed {}}} {
+    set pat [values $arglist $allowed]
+    check $pat
+    return $pat
+}
+
+# argument list to pattern, values only
+proc dm::pattern::values {arglist {allowed {}}} {
     variable default_rows
     set allowed [lmap a $allowed {
         expr {[string match -* $a] ? $a : "-$a"}
@@ -154,7 +161,6 @@ proc dm::pattern::parse {arglist {allowed {}}} {
         dict set pat rows [dict get $default_rows [dict get $pat order]]
     }
     dict set pat options [extras $given]
-    check $pat
     return $pat
 }
 
@@ -332,8 +338,9 @@ proc dm::pattern::check_rows {rows counts d} {
     }
 }
 
-# pattern to rows, bottom first
-proc dm::pattern::place {pat} {
+# Pattern to rows, bottom first. GROUPS lists the partner groups that must share a centroid, by device index;
+# by default every device is a partner of every other.
+proc dm::pattern::place {pat {groups {}}} {
     check $pat
     set counts [units $pat]
     set r [dict get $pat rows]
@@ -343,7 +350,10 @@ proc dm::pattern::place {pat} {
         concat $pad $row $pad
     }]
     check_rows $rows $counts $d
-    prove $rows [list [indices [llength $counts]]]
+    if {![llength $groups]} {
+        set groups [list [indices [llength $counts]]]
+    }
+    prove $rows $groups
     return $rows
 }
 

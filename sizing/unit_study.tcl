@@ -261,10 +261,9 @@ proc dm::unit_study::block {lines first last} {
     return [lrange $body 0 [expr {$j - 1}]]
 }
 
-# the kit's mismatch parameters of the nfet_g5v0d10v5
-proc dm::unit_study::kit_mismatch {lib global fet} {
+# the kit's mismatch parameters of one device, the nfet_g5v0d10v5 unless named
+proc dm::unit_study::kit_mismatch {lib global fet {dev sky130_fd_pr__nfet_g5v0d10v5}} {
     variable mc_section
-    set dev sky130_fd_pr__nfet_g5v0d10v5
     set mm sw_mm_vth0_$dev
 
     set lines [split [read_kit_file $global $mm] \n]

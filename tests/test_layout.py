@@ -685,6 +685,27 @@ class TestDeviceKinds(Base):
                 self.assertFails(base + "_swap_d1", "centroid")
 
 
+class TestDiffPairTail(Base):
+    # The tail's drain is the pair's source net S, its source the body net B. Off the pair's centre by 1.5 units,
+    # it must not join the pair's partner group.
+    def test_tail_is_no_partner(self):
+        for pol in ("n", "p"):
+            with self.subTest(polarity=pol):
+                name = f"fx_diffpair_tail_{pol}_d1"
+                self.assertPass(name)
+                rc, lines, _ = fixture(name)
+                text = line(lines, "centroid:")
+                self.assertIn("1 partner group of 2 devices", text)
+                self.assertIn(f"{pol}fet_g5v0d10v5 g=INP sd=DP/S (2 units)", text)
+                self.assertIn(f"{pol}fet_g5v0d10v5 g=INN sd=DN/S (2 units)", text)
+                self.assertIn("3 devices", line(lines, "devices:"))
+
+    def test_pair_swap_fails_beside_the_tail(self):
+        for pol in ("n", "p"):
+            with self.subTest(polarity=pol):
+                self.assertFails(f"fx_diffpair_tail_{pol}_swap_d1", "centroid")
+
+
 def case_names():
     # as the Makefile's CASES
     with open(os.path.join(ROOT, "tests", "cases", "cases.tcl"), encoding="utf-8") as f:

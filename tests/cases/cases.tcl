@@ -31,6 +31,20 @@ case dm_cascode_p_4x4x4x4x4_vb1s4_id_r2_d1    cascode -polarity p -ratio 4:4:4:4
 # The Vb diode of (W/L)/5, "in practice 1/5" in the lecture slides' low-voltage cascode: 5 series units, odd, so
 # the interdigitated row gives it the middle site.
 case dm_cascode_n_2x8_vb1s5_id_r1_d1          cascode -polarity n -ratio 2:8 -vb 1/5 -order id -dummies 1
+# Differential pair: 2, 4 and 8 units a side x 2 orders x 2 polarities, dummies 1 and 2 alternating; the n 8:8 cc
+# case carries a tail of 4 units in the same array, the n 8:8 id case two rows.
+case dm_diffpair_n_2x2_cc_r2_d1        diffpair -polarity n -ratio 2:2 -order cc -dummies 1
+case dm_diffpair_n_2x2_id_r1_d2        diffpair -polarity n -ratio 2:2 -order id -dummies 2
+case dm_diffpair_p_2x2_cc_r2_d2        diffpair -polarity p -ratio 2:2 -order cc -dummies 2
+case dm_diffpair_p_2x2_id_r1_d1        diffpair -polarity p -ratio 2:2 -order id -dummies 1
+case dm_diffpair_n_4x4_cc_r2_d2        diffpair -polarity n -ratio 4:4 -order cc -dummies 2
+case dm_diffpair_n_4x4_id_r1_d1        diffpair -polarity n -ratio 4:4 -order id -dummies 1
+case dm_diffpair_p_4x4_cc_r2_d1        diffpair -polarity p -ratio 4:4 -order cc -dummies 1
+case dm_diffpair_p_4x4_id_r1_d2        diffpair -polarity p -ratio 4:4 -order id -dummies 2
+case dm_diffpair_n_8x8_t4_cc_r2_d1     diffpair -polarity n -ratio 8:8 -tail 4 -order cc -dummies 1
+case dm_diffpair_n_8x8_id_r2_d2        diffpair -polarity n -ratio 8:8 -order id -rows 2 -dummies 2
+case dm_diffpair_p_8x8_cc_r2_d2        diffpair -polarity p -ratio 8:8 -order cc -dummies 2
+case dm_diffpair_p_8x8_id_r1_d1        diffpair -polarity p -ratio 8:8 -order id -dummies 1
 # Ratioed mirror options: split sources (the beta-multiplier core pair), a series device (1/4), more rows.
 case dm_mirror_n_2x8_cc_r2_d1_ss              mirror -polarity n -ratio 2:8 -order cc -dummies 1 -split_source 1
 case dm_mirror_p_2x8_id_r1_d2_ss              mirror -polarity p -ratio 2:8 -order id -dummies 2 -split_source 1

@@ -1,0 +1,82 @@
+# dm_diffpair_n_8x8_id_r2_d2: LEF abstract, written by lib/views.tcl from the plan that lib/magic.tcl draws (make).
+VERSION 5.7 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+MACRO dm_diffpair_n_8x8_id_r2_d2
+  CLASS BLOCK ;
+  FOREIGN dm_diffpair_n_8x8_id_r2_d2 0 0 ;
+  ORIGIN 0 0 ;
+  SIZE 68.080 BY 19.780 ;
+  PIN INP
+    DIRECTION INOUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER met2 ;
+        RECT 65.640 15.500 65.920 15.780 ;
+    END
+  END INP
+  PIN INN
+    DIRECTION INOUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER met2 ;
+        RECT 65.640 15.960 65.920 16.240 ;
+    END
+  END INN
+  PIN DP
+    DIRECTION INOUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER met2 ;
+        RECT 65.640 16.420 65.920 16.700 ;
+    END
+  END DP
+  PIN DN
+    DIRECTION INOUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER met2 ;
+        RECT 65.640 16.880 65.920 17.160 ;
+    END
+  END DN
+  PIN S
+    DIRECTION INOUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER met2 ;
+        RECT 65.640 17.340 65.920 17.620 ;
+    END
+  END S
+  PIN B
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER met2 ;
+        RECT 65.640 17.800 65.920 18.080 ;
+    END
+  END B
+  OBS
+      LAYER li1 ;
+        RECT 0.000 0.000 68.080 19.780 ;
+      LAYER met1 ;
+        RECT 0.000 0.000 68.080 19.780 ;
+      LAYER via ;
+        RECT 0.000 0.000 68.080 19.780 ;
+      LAYER met2 ;
+        RECT 1.650 7.220 65.920 7.500 ;
+        RECT 2.110 7.680 65.920 7.960 ;
+        RECT 2.570 8.140 65.920 8.420 ;
+        RECT 3.030 8.600 65.920 8.880 ;
+        RECT 3.490 9.060 65.920 9.340 ;
+        RECT 0.960 9.520 67.120 9.800 ;
+        RECT 1.650 15.500 65.640 15.780 ;
+        RECT 2.110 15.960 65.640 16.240 ;
+        RECT 2.570 16.420 65.640 16.700 ;
+        RECT 3.030 16.880 65.640 17.160 ;
+        RECT 3.490 17.340 65.640 17.620 ;
+        RECT 0.960 17.800 65.640 18.080 ;
+        RECT 65.920 17.800 67.120 18.080 ;
+  END
+END dm_diffpair_n_8x8_id_r2_d2
+
+END LIBRARY

@@ -14,7 +14,9 @@ corner, the seed and the cell (extracted). Every bench prints its figures as `na
 3. A bench whose cell has no supply pin states so in its rows' reason.
 4. A figure that a bench cannot measure is left out in the same way, with a line that names it: cascode_char.sp
    prints `cascode_dead: ...` where OUT1 carries under 5 µA, and `vmin_unresolved: ...` where the output holds
-   1 % down to the end of its sweep.
+   1 % down to the end of its sweep. diffpair_char.sp and diffpair_mc.sp print `diffpair_dead: ...` where either
+   side carries under 1 µA, and diffpair_mc.sp prints `vos_unresolved: ...` where its search ends with more than
+   1 pA between the sides.
 
 ## Decks
 
@@ -26,6 +28,9 @@ corner, the seed and the cell (extracted). Every bench prints its figures as `na
 | cascode_char_vb5.sp | dm_cascode_n_2x8_vb1s5_id_r1_d1 | the same figures, the same control script |
 | cascode_hand.sp | dm_cascode_n_2x8_vb1s4_cc_r2_d2, schematic level, run alone with `ngspice -b` | per-unit gm, gds, Vdsat for the hand calculation in doc/cascode.md |
 | unit_mc.sp, unit_op.sp | the unit transistor, schematic level, run by sizing/unit_study.tcl | see doc/unit-study.md |
+| diffpair_char.sp | dm_diffpair_n_2x2_cc_r2_d1 | gm_us, id_ua (each side), vs_v (doc/diffpair.md) |
+| diffpair_mc.sp | dm_diffpair_n_2x2_cc_r2_d1 | vos_mv (200 samples, sigma) |
+| diffpair_hand.sp | dm_diffpair_n_2x2_cc_r2_d1, schematic level, run by sizing/diffpair_hand.tcl | per-unit Id, Vgs, Vth, Vov, gm for the hand gm |
 
 The two cascode_char decks keep one control script, word for word. They do not include it from a shared file,
 because signoff runs each deck in its own folder and drops the deck's own model and cell includes.
@@ -34,6 +39,8 @@ tests/cascode_bench.test checks that the two copies agree.
 ## Tests
 
 tests/cascode_bench.test runs cascode_char.sp and cascode_char_vb5.sp on a behavioural stub of the cell, with a known
-OUT1 current, and cascode_hand.sp on the committed schematic view. tests/unit_study.test runs unit_mc.sp and
+OUT1 current, and cascode_hand.sp on the committed schematic view. tests/diffpair_bench.test runs diffpair_char.sp and
+diffpair_mc.sp on a stub with a known gm and offset, and tests/diffpair_hand.test runs diffpair_hand.sp through
+sizing/diffpair_hand.tcl. tests/unit_study.test runs unit_mc.sp and
 unit_op.sp through sizing/unit_study.tcl. The figures are read by sizing/figures.tcl, which fails on any line it
 cannot account for.

@@ -6,6 +6,11 @@ tech/grid.tcl. Devices are extracted from diffusion, tap, n-well, implants, thic
 layers, and nets are traced through contacts and metal to the met2 pin labels. Units merge into devices, and
 devices into partner groups, by the partner rule of lib/pattern.tcl.
 
+Devices whose gates each drive only that device are partners where they share a source net, as the two input
+devices of a differential pair do. A device with one end on its own body net has its source there, and either end
+of any other device may be its source. A tail device, whose drain is the pair's source net and whose source is the
+ring net, is therefore no partner of the input devices.
+
 Each invariant prints its measured value on one line, then `PASS name` or `FAIL name: reason`. The last line of a
 cell is `layout: CELL PASS` or `layout: CELL FAIL (names)`. The run exits non-zero on any failure.
 
