@@ -9,6 +9,7 @@ Vinn inn 0 DC 1.5
 Vdp dp 0 DC 2.0
 Vdn dn 0 DC 2.0
 .control
+set num_threads=1
 op
 let idp = -i(vdp)
 let idn = -i(vdn)
