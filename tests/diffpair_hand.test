@@ -255,6 +255,18 @@ test hand-main-missing-values {a missing values.csv stops the run before ngspice
     list [hand_test::main /nonexistent/values.csv] [file exists [file join $hand_test::runs op]]
 } -result {{/nonexistent/values.csv: not readable (signoff figures)} 0}
 
+test hand-main-missing-kit {a missing kit file stops the run before ngspice} -body {
+    hand_test::main [hand_test::values kit-missing] -kit_global /nonexistent/models_global.spice
+} -result {/nonexistent/models_global.spice: not readable (holds sw_mm_vth0_sky130_fd_pr__nfet_g5v0d10v5)}
+
+test hand-main-garbled-kit {a garbled mismatch parameter stops the run before ngspice} -body {
+    set f [open [file join $::env(PDK_ROOT) sky130A libs.tech combined continuous models_global.spice]]
+    set text [string map {"sw_mm_vth0_sky130_fd_pr__nfet_g5v0d10v5 = 8.200e-03" "sw_mm_vth0_sky130_fd_pr__nfet_g5v0d10v5 = 8.2.00e-03"} [read $f]]
+    close $f
+    set p [hand_test::spit [file join $hand_test::runs fake kit models_global.spice] $text]
+    string map [list $p FILE] [hand_test::main [hand_test::values kit-garbled] -kit_global $p]
+} -result {FILE: sw_mm_vth0_sky130_fd_pr__nfet_g5v0d10v5 = '8.2.00e-03' is not a number}
+
 test hand-main-pfet-kit {the kit's pfet_g5v0d10v5 parameters are read the same way} -body {
     set kit [file join $::env(PDK_ROOT) sky130A libs.tech combined]
     dict get [dm::unit_study::kit_mismatch [file join $kit sky130.lib.spice] [file join $kit continuous models_global.spice] \
