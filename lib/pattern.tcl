@@ -136,8 +136,15 @@ proc dm::pattern::extras {given} {
     return $options
 }
 
-# argument list to pattern; LEAST is the fewest devices a primitive takes
+# argument list to pattern, checked; LEAST is the fewest devices a primitive takes
 proc dm::pattern::parse {arglist {allowed {}} {least 2}} {
+    set pat [values $arglist $allowed $least]
+    check $pat
+    return $pat
+}
+
+# argument list to pattern, values only
+proc dm::pattern::values {arglist {allowed {}} {least 2}} {
     variable default_rows
     set allowed [lmap a $allowed {
         expr {[string match -* $a] ? $a : "-$a"}
@@ -156,7 +163,6 @@ proc dm::pattern::parse {arglist {allowed {}} {least 2}} {
         dict set pat rows [dict get $default_rows [dict get $pat order]]
     }
     dict set pat options [extras $given]
-    check $pat
     return $pat
 }
 
@@ -335,8 +341,9 @@ proc dm::pattern::check_rows {rows counts d} {
     }
 }
 
-# pattern to rows, bottom first
-proc dm::pattern::place {pat} {
+# Pattern to rows, bottom first. GROUPS lists the partner groups that must share a centroid, by device index;
+# by default every device is a partner of every other.
+proc dm::pattern::place {pat {groups {}}} {
     check $pat
     set counts [units $pat]
     set r [dict get $pat rows]
@@ -349,7 +356,10 @@ proc dm::pattern::place {pat} {
     if {[llength $counts] == 1} {
         centred $rows
     } else {
-        prove $rows [list [indices [llength $counts]]]
+        if {![llength $groups]} {
+            set groups [list [indices [llength $counts]]]
+        }
+        prove $rows $groups
     }
     return $rows
 }
