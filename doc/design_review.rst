@@ -19,7 +19,7 @@ judged or finished, and low where only cost is at stake. An open row stands in s
      - centroid check on a series device, the Vb diode or a resistor string
      - medium
      - one partner rule over whole devices, in lib/pattern.tcl and checks/layout.py
-     - tests/pattern.test; tests/test_layout.py series, cascode, resistor and p-cell fixtures
+     - tests/pattern.test, tests/diffpair.test, tests/resarray.test; tests/test_layout.py series, cascode, resistor, parallel-string, tail and p-cell fixtures
    * - R2
      - committed views compared with themselves, and CI built nothing
      - high
@@ -64,12 +64,12 @@ judged or finished, and low where only cost is at stake. An open row stands in s
      - six faults rebuilt every case
      - medium
      - one fault entry per fault and primitive on one fixed cell
-     - signoff/primitives.toml [[fault]] entries, each caught
+     - signoff/primitives.toml, 37 [[fault]] entries on the mirror, cascode, ring, differential pair and resistor array, each caught
    * - R11
      - about 95 case cells against a cap of 60
      - medium
      - a case table with dummies 1 and 2 alternating
-     - tests/cases/cases.tcl, 36 cells; open, brief:cases
+     - tests/cases/cases.tcl, 54 cells
    * - R12
      - no budget for one design iteration
      - low
@@ -114,7 +114,7 @@ judged or finished, and low where only cost is at stake. An open row stands in s
      - gate_turn on a resistor array has no orientation to break
      - medium
      - a resistor's orientation is its body's current direction
-     - checks/layout.py orientation of resistor bodies; open, brief:fault:res_array
+     - fault gate_turn_resarray (tests/faults/res_body_turn.patch); tests/test_layout.py fx_ori_res_d1
    * - R21
      - a stuck injector passes as a negative current
      - high
@@ -157,9 +157,6 @@ Notes
 R3 needed more than the review's arithmetic. With a halo of one track beside a p-tap the abutted pairs failed
 hvi.2a, the 0.7 µm thick-oxide spacing, because the p-tap ring's thick-oxide area ends 0.275 µm inside the boundary.
 A halo of two tracks puts it 0.735 µm inside.
-
-R10 leaves the differential pair and the resistor array without fault entries until those primitives are built
-(brief:fault:diff_pair, brief:fault:res_array).
 
 H1 to H4 were found by a random mutation draw, a draw of legal patterns and a reading of the tests on the first
 landing. Each test named fails on the code as it stood before the repair, and each fault named passed the old
