@@ -7,9 +7,11 @@ Times are benchmarks written here, never timed tests.
 
 | budget | limit | measured | run |
 |---|---|---|---|
-| .ci/run on a 2-core machine | ≤ 60 min (hard limit 120 min) | 302 s on 2 cores; 247 s on 8 cores (clean clone, empty HOME; 36 cells, 21 faults, 753 tests) | `taskset -c 0,1 bash .ci/run` and `bash .ci/run`, commit aad2222, 2026-12-25 |
+| .ci/run on a 2-core machine | ≤ 60 min (hard limit 120 min) | 393 s on 2 cores; 286 s on 8 cores (clean clone, empty HOME; 54 cells, 37 faults, 902 tests) | `taskset -c 0,1 bash .ci/run` and `bash .ci/run`, commit bc3fd62, 2026-12-25 |
+| earlier, 36 cells | | 302 s on 2 cores; 247 s on 8 cores (21 faults, 753 tests) | the same commands, commit aad2222, 2026-12-25 |
 | earlier, 35 cells | | 188 s on 2 cores; 145 s on 8 cores (16 faults) | the same commands, commit 39edf83, 2026-12-25 |
-| primitives sign-off on 2 cores | ≤ 12 min | 36 cells and 21 faults, 2 cores, inside the .ci/run above: drc 17 s, lvs 31 s, pex 31 s, spec 66 s, faults 73 s, the groups overlapping | `signoff run signoff/primitives.toml`, commit aad2222, 2026-12-25 |
+| primitives sign-off on 2 cores | ≤ 12 min | 54 cells and 37 faults, 2 cores, inside the .ci/run above: drc 24 s, lvs 45 s, pex 47 s, spec 105 s, faults 70 s, the groups overlapping | `signoff run signoff/primitives.toml`, commit bc3fd62, 2026-12-25 |
+| earlier, 36 cells | | 21 faults, 2 cores: drc 17 s, lvs 31 s, pex 31 s, spec 66 s, faults 73 s, the groups overlapping | `signoff run signoff/primitives.toml`, commit aad2222, 2026-12-25 |
 | earlier, 35 cells | | about 2.5 min for 35 cells and 16 faults (2 cores, inside the .ci/run above: drc 18 s, lvs 32 s, pex 32 s, spec 61 s, faults 66 s, the groups overlapping); 95 s on 8 cores | `signoff run signoff/primitives.toml`, commit 39edf83, 2026-12-25 |
 | earlier, 12 cells | | 31 s .ci/run (8 cores); 40 s primitives sign-off (2 cores) | commit c75682f, 2026-12-25 |
 | one ngspice run | one thread | mirror_mc: 200 operating points in about 9 s on 8 cores | `signoff run signoff/primitives.toml`, spec check, 2026-12-25 |
@@ -21,6 +23,7 @@ Times are benchmarks written here, never timed tests.
 | `make` (12 case cells: GDS and three views) | 1.9 s (8 cores); 2.2 s (2 cores) | `time make`, `time taskset -c 0,1 make`, 2026-12-25 |
 | `make` (35 case cells) | 7.0 s (8 cores) | `time make`, commit 39edf83, 2026-12-25 |
 | `make test` (tclsh tests/all.tcl: 506 tests) | 12.8 s | `time tclsh tests/all.tcl`, 2026-12-25 |
+| tclsh tests/all.tcl (760 tests), inside .ci/run on 2 cores | 160 s, from tcltest's begin and end stamps | `taskset -c 0,1 bash .ci/run`, commit bc3fd62, 2026-12-25 |
 | tclsh tests/all.tcl (635 tests), inside .ci/run on 2 cores | 117 s, from tcltest's begin and end stamps | `taskset -c 0,1 bash .ci/run`, commit aad2222, 2026-12-25 |
 | signoff checks, 12 cells, 8 cores | drc 6 s, lvs 2 s, pex 2 s, lef 1 s, rebuilt 1 s, spec 9 s, faults 8 s | `signoff run signoff/primitives.toml`, 2026-12-25 |
 
