@@ -1,0 +1,193 @@
+package require Tcl 8.6
+
+source [file join [file dirname [file normalize [info script]]] figures.tcl]
+
+namespace eval dm::baseline_hand {
+    variable root [file normalize [file join [file dirname [info script]] ..]]
+    variable out [file join $root build run baseline-hand]
+    variable vdd_high 3.3
+    variable vdd_low 3.0
+    variable target_ua 100.0
+    # I at 3.3 V, % of the target, inclusive
+    variable target_tol_pct 1.0
+    # simulated / hand, inclusive
+    variable limits {0.75 1.0}
+    # dii_pct against the printed currents, in % points
+    variable consistency_pct 1e-4
+    variable keys {i33_ua vgs_v i30_ua dii_pct}
+    # ngspice lines that carry no figure; any other line fails the run
+    variable quiet {
+        {^$}
+        {^Note: Compatibility modes selected: hs a$}
+        {^Circuit: baseline: }
+        {^option SCALE: Scale is set to 1e-06 for instance and model parameters$}
+        {^Doing analysis at TEMP = 27\.000000 and TNOM = 27\.000000$}
+        {^Using SPARSE 1\.3 as Direct Linear Solver$}
+        {^ ?Reference value : +[-+0-9.e]+$}
+        {^No\. of Data Rows : 1$}
+        {^Note: Simulation executed from \.control section *$}
+    }
+    variable checks {}
+    variable failures 0
+}
+
+proc dm::baseline_hand::die {msg} {
+    return -code error -level 2 -errorcode {DM FAIL} $msg
+}
+
+proc dm::baseline_hand::slurp {path what} {
+    if {![file isfile $path] || ![file readable $path]} {die "$path: not readable ($what)"}
+    set f [open $path r]
+    set text [read $f]
+    close $f
+    return $text
+}
+
+# record one check
+proc dm::baseline_hand::check {name ok figure} {
+    variable checks
+    variable failures
+    set result [expr {$ok ? "pass" : "FAIL"}]
+    lappend checks [list $name $figure $result]
+    puts [format "check %-8s %-4s %s" $name $result $figure]
+    if {!$ok} {incr failures}
+}
+
+# The deck carries no models or temperature of its own, as signoff supplies them; the run adds tt and 27 C
+# below its title line.
+proc dm::baseline_hand::deck_text {deck lib} {
+    set lines [split [slurp $deck "baseline deck"] \n]
+    foreach line $lines {
+        if {[regexp -nocase {^\s*\.(lib|temp|include)\M} $line]} {
+            die "$deck: a line of its own sets models or temperature: $line"
+        }
+    }
+    return [join [linsert $lines 1 ".lib $lib tt" ".temp 27"] \n]
+}
+
+# run the deck in OUT/tt; returns its figures
+proc dm::baseline_hand::simulate {deck lib} {
+    variable out
+    set dir [file join $out tt]
+    file delete -force $dir
+    file mkdir $dir
+    set text [deck_text $deck $lib]
+    set f [open [file join $dir baseline.sp] w]
+    puts $f $text
+    close $f
+    set f [open [file join $dir .spiceinit] w]
+    puts $f "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1"
+    close $f
+    set here [pwd]
+    cd $dir
+    set rc 0
+    set failed [catch {exec ngspice -b baseline.sp > stdout.log 2> stderr.log} msg opts]
+    cd $here
+    if {$failed} {
+        set code [dict get $opts -errorcode]
+        if {[lindex $code 0] ne "CHILDSTATUS"} {die "ngspice did not run: $msg"}
+        set rc [lindex $code 2]
+    }
+    return [run_result $dir $rc]
+}
+
+# figures of the run in DIR, which exited with RC
+proc dm::baseline_hand::run_result {dir rc} {
+    variable quiet
+    variable keys
+    variable consistency_pct
+    if {[catch {dm::figures::run_output $dir $rc $quiet} res]} {die "tt: $res"}
+    if {[catch {dm::figures::single [dict get $res figures] $keys} figs]} {die "tt: $figs"}
+    dict with figs {}
+    if {!($i33_ua > 0)} {die "tt: i33_ua = $i33_ua; the change needs a current at 3.3 V"}
+    set dii [expr {100.0 * ($i33_ua - $i30_ua) / $i33_ua}]
+    if {abs($dii - $dii_pct) > $consistency_pct} {
+        die "tt: dii_pct = $dii_pct, while i33_ua and i30_ua give [format %.6f $dii] %"
+    }
+    return $figs
+}
+
+# dI/I = dVDD / (VDD - Vgs), in %
+proc dm::baseline_hand::hand {vgs} {
+    variable vdd_high
+    variable vdd_low
+    if {!($vgs < $vdd_low)} {die "tt: Vgs = $vgs V; the hand figure needs Vgs below $vdd_low V"}
+    return [expr {100.0 * ($vdd_high - $vdd_low) / ($vdd_high - $vgs)}]
+}
+
+# simulated against hand: {ratio ok}
+proc dm::baseline_hand::ratio {sim hand} {
+    variable limits
+    lassign $limits lo hi
+    if {!($hand > 0) || !($sim > 0)} {return [list 0.0 0]}
+    set r [expr {$sim / $hand}]
+    return [list $r [expr {$r >= $lo && $r <= $hi}]]
+}
+
+proc dm::baseline_hand::current_ok {i} {
+    variable target_ua
+    variable target_tol_pct
+    expr {abs($i - $target_ua) <= $target_ua * $target_tol_pct / 100.0}
+}
+
+proc dm::baseline_hand::options {argv} {
+    variable root
+    set o [dict create -deck [file join $root benches baseline.sp] \
+        -kit_lib [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]]
+    if {[llength $argv] % 2} {die "option [lindex $argv end] has no value"}
+    foreach {opt val} $argv {
+        if {![dict exists $o $opt]} {die "unknown option $opt (options: [dict keys $o], each with a FILE)"}
+        dict set o $opt [file normalize $val]
+    }
+    return $o
+}
+
+proc dm::baseline_hand::main {argv} {
+    variable root
+    variable out
+    variable failures
+    variable checks
+    variable limits
+    variable target_ua
+    variable target_tol_pct
+    variable vdd_high
+    if {![info exists ::env(PDK_ROOT)]} {die "PDK_ROOT is not set"}
+    set o [options $argv]
+    slurp [dict get $o -kit_lib] "kit models"
+    file mkdir $out
+    set figs [simulate [dict get $o -deck] [dict get $o -kit_lib]]
+    dict with figs {}
+    set h [hand $vgs_v]
+    set r_kohm [expr {($vdd_high - $vgs_v) / $target_ua * 1e3}]
+
+    puts [format "op    Vgs %.6f V at %.4f uA; R for %.0f uA at this Vgs: %.4f kOhm" $vgs_v $i33_ua $target_ua \
+        $r_kohm]
+    check current [current_ok $i33_ua] [format "I(3.3 V) %.4f uA (limit %.0f uA +- %.0f %%)" $i33_ua $target_ua \
+        $target_tol_pct]
+    lassign $limits lo hi
+    lassign [ratio $dii_pct $h] r ok
+    check change $ok [format "simulated %.4f %%, hand %.4f %%: ratio %.4f (limit %.2f to %.2f)" $dii_pct $h $r \
+        $lo $hi]
+
+    set f [open [file join $out summary.txt] w]
+    puts $f "command: tclsh sizing/baseline_hand.tcl $argv"
+    if {![catch {exec git -C $root rev-parse --short HEAD} head]} {
+        set dirty [expr {[catch {exec git -C $root status --porcelain --untracked-files=no} st] || $st ne ""}]
+        puts $f "commit: $head[expr {$dirty ? " with uncommitted changes" : ""}]"
+    }
+    dict for {opt path} $o {puts $f "$opt: $path"}
+    puts $f [format "run: i33_ua %.6f, i30_ua %.6f, vgs_v %.6f, dii_pct %.6f" $i33_ua $i30_ua $vgs_v $dii_pct]
+    puts $f [format "hand: %.6f %%, ratio %.6f; R for %.0f uA %.6f kOhm" $h $r $target_ua $r_kohm]
+    foreach c $checks {puts $f "check [join $c { }]"}
+    close $f
+    puts [format "baseline_hand: wrote %s/summary.txt; %d check(s) failed" $out $failures]
+    if {$failures} {die "$failures check(s) failed"}
+}
+
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    if {[catch {dm::baseline_hand::main $::argv} msg opts]} {
+        if {[dict get $opts -errorcode] ne {DM FAIL}} {return -options $opts $msg}
+        puts stderr "baseline_hand: FAIL: $msg"
+        exit 1
+    }
+}

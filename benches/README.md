@@ -31,6 +31,7 @@ corner, the seed and the cell (extracted). Every bench prints its figures as `na
 | diffpair_char.sp | dm_diffpair_n_2x2_cc_r2_d1 | gm_us, id_ua (each side), vs_v (doc/diffpair.md) |
 | diffpair_mc.sp | dm_diffpair_n_2x2_cc_r2_d1 | vos_mv (200 samples, sigma) |
 | diffpair_hand.sp | dm_diffpair_n_2x2_cc_r2_d1, schematic level, run by sizing/diffpair_hand.tcl | per-unit Id, Vgs, Vth, Vov, gm for the hand gm |
+| baseline.sp | none: R into a diode of 10 kit units, run by sizing/baseline_hand.tcl | i33_ua, vgs_v, i30_ua, dii_pct (doc/baseline.md) |
 
 The two cascode_char decks keep one control script, word for word. They do not include it from a shared file,
 because signoff runs each deck in its own folder and drops the deck's own model and cell includes.
@@ -38,9 +39,9 @@ tests/cascode_bench.test checks that the two copies agree.
 
 ## Tests
 
-tests/cascode_bench.test runs cascode_char.sp and cascode_char_vb5.sp on a behavioural stub of the cell, with a known
-OUT1 current, and cascode_hand.sp on the committed schematic view. tests/diffpair_bench.test runs diffpair_char.sp and
-diffpair_mc.sp on a stub with a known gm and offset, and tests/diffpair_hand.test runs diffpair_hand.sp through
-sizing/diffpair_hand.tcl. tests/unit_study.test runs unit_mc.sp and
-unit_op.sp through sizing/unit_study.tcl. The figures are read by sizing/figures.tcl, which fails on any line it
-cannot account for.
+tests/cascode_bench.test runs cascode_char.sp and cascode_char_vb5.sp on a behavioural stub of the cell, with a
+known OUT1 current, and cascode_hand.sp on the committed schematic view. tests/diffpair_bench.test runs
+diffpair_char.sp and diffpair_mc.sp on a stub with a known gm and offset, and tests/diffpair_hand.test runs
+diffpair_hand.sp through sizing/diffpair_hand.tcl. tests/unit_study.test runs unit_mc.sp and unit_op.sp through
+sizing/unit_study.tcl, and tests/baseline_hand.test runs baseline.sp through sizing/baseline_hand.tcl. The figures
+are read by sizing/figures.tcl, which fails on any line it cannot account for.
