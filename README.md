@@ -46,9 +46,11 @@ the only step that writes committed files), `make signoff` (`signoff run signoff
     tests/cases/cases.tcl  one line per case cell
     views/               committed SPICE, LEF and symbol views of every case (make views)
     benches/             ngspice decks
-    sizing/              the unit study, the hand comparisons of the differential pair and the resistor values
+    sizing/              the unit study, the documents' beta-multiplier example (example.tcl), and the hand
+                         comparisons of the differential pair, the resistor values and the baseline
     signoff/             the sign-off configurations, the locked limits, and pending (the open items)
-    doc/                 primitive pages, study notes, budget, the design review table (design_review.rst)
+    doc/                 primitive pages, study notes, the baseline (baseline.md), budget, the design review table
+                         (design_review.rst)
 
 The specification is locked: signoff/*.limits.toml and the locked rows of signoff/pending are copies of the
 project's shared lock, compared by `signoff run` itself.
