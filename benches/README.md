@@ -18,6 +18,10 @@ corner, the seed and the cell (extracted). Every bench prints its figures as `na
    side carries under 1 µA, and diffpair_mc.sp prints `vos_unresolved: ...` where its search ends with more than
    1 pA between the sides.
 
+5. Every bmref bench compares its outputs' currents by magnitude with dead_ua, the guard of 1 µA in
+   benches/guard.spice, which signoff/bmref.toml loads into every simulation by [spice] include (`.csparam` makes it
+   a vector of the control script). A deck run by hand includes that file itself, as sizing/size.tcl does.
+
 ## Decks
 
 | deck | cell | figures |
@@ -30,6 +34,7 @@ corner, the seed and the cell (extracted). Every bench prints its figures as `na
 | unit_mc.sp, unit_op.sp | the unit transistor, schematic level, run by sizing/unit_study.tcl | see doc/unit-study.md |
 | diffpair_char.sp | dm_diffpair_n_2x2_cc_r2_d1 | gm_us, id_ua (each side), vs_v (doc/diffpair.md) |
 | diffpair_mc.sp | dm_diffpair_n_2x2_cc_r2_d1 | vos_mv (200 samples, sigma) |
+| dc.sp | bmref, schematic until the block is drawn | iout_ua (each output at 1.5 V; 0 for an output under the guard) |
 | diffpair_hand.sp | dm_diffpair_n_2x2_cc_r2_d1, schematic level, run by sizing/diffpair_hand.tcl | per-unit Id, Vgs, Vth, Vov, gm for the hand gm |
 
 The two cascode_char decks keep one control script, word for word. They do not include it from a shared file,
