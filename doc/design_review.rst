@@ -44,7 +44,7 @@ judged or finished, and low where only cost is at stake. An open row stands in s
      - a zero-current reference passes rows 2, 3 and 6a
      - high
      - nodeset on the labelled bias nets and a dead-output guard in every bench
-     - open, bmref:spec:* (no block benches yet)
+     - benches/dc.sp with benches/guard.spice; open for the other rows, bmref:spec:*
    * - R7
      - start-up figures pass a reference that never starts or collapses
      - high
@@ -69,7 +69,7 @@ judged or finished, and low where only cost is at stake. An open row stands in s
      - about 95 case cells against a cap of 60
      - medium
      - a case table with dummies 1 and 2 alternating
-     - tests/cases/cases.tcl, 54 cells
+     - tests/cases/cases.tcl, 57 cells
    * - R12
      - no budget for one design iteration
      - low
@@ -104,7 +104,7 @@ judged or finished, and low where only cost is at stake. An open row stands in s
      - a 5 µA guard fails a working block at the cold corners
      - medium
      - the block's guard at 1 µA, in one place
-     - open, bmref:spec:* (no block benches yet)
+     - benches/guard.spice, included in every bmref bench by signoff/bmref.toml; tests/size.test
    * - R19
      - the Verilog-A comparison cannot see Rout or the slopes
      - high
