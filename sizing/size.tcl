@@ -684,8 +684,9 @@ proc dm::size::main {argv} {
         rs_cell $rs_cell rs_join $how rs_units [f $value] pmos_units $n_p pmos_vb [dict get $ps vb] core_cascode_units $n2 \
         core_vcn [dict get $cs vb] sink_units $n_sink sink_vb [dict get $ss vb] sigma_pct [f $sigma] sink_knee3_v [f $knee3] \
         i_pred_ua [f $i_pred]]
-    file mkdir [file join $root block]
-    set f [open [file join $root block sizing.tcl] w]
+    # written under build/ like the views; make views copies it to the committed block/sizing.tcl
+    file mkdir [file join $root build block]
+    set f [open [file join $root build block sizing.tcl] w]
     puts -nonewline $f [sizing_text $s]
     close $f
     puts [format "predicted current: %.4f uA" $i_pred]

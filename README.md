@@ -24,9 +24,9 @@ bench; its start-up, its layout and its other benches are not built yet. Each pr
 a layout verdict as failed, so a broken run never ends with "0 failed". Each runner also runs alone as
 `make test-tcl`, `make test-python` or `make test-layout`, writing to TEST_OUT (default build/test).
 
-More targets: `make case CELL=NAME` (one case cell), `make check-layout [CELL=NAME]` (the layout invariants on every
-case, or on one), `make views` (copies build/views/ into the committed views/,
-the only step that writes committed files), `make signoff` (`signoff run signoff/primitives.toml`), `make clean`.
+More targets: `make sizing` (the block's sizing, build/block/sizing.tcl), `make case CELL=NAME` (one case cell), `make check-layout [CELL=NAME]` (the layout invariants on every
+case, or on one), `make views` (copies build/views/ into the committed views/ and
+build/block/sizing.tcl into block/, the only step that writes committed files), `make signoff` (`signoff run signoff/primitives.toml`), `make clean`.
 
 ## Tools the project needs
 

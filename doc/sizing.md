@@ -74,7 +74,9 @@ above and an ideal 1:1 mirror: secant steps on the current until M2 carries what
 ## Figures
 
 Run: `tclsh sizing/size.tcl` (from the repository root, PDK_ROOT=/opt/pdk, under `taskset -c 2-7`), at commit
-72e264f, ngspice-45, 8 cores, about 80 s wall. It wrote block/sizing.tcl.
+72e264f, ngspice-45, 8 cores, about 80 s wall. It wrote block/sizing.tcl, which `make sizing` now writes to
+build/block/sizing.tcl and `make views` copies to the committed block/sizing.tcl. signoff/bmref.toml compares the
+two.
 
 | choice | value |
 |---|---|
