@@ -34,17 +34,9 @@ namespace eval dm::diffpair_hand {
     variable failures 0
 }
 
-proc dm::diffpair_hand::die {msg} {
-    return -code error -level 2 -errorcode {DM FAIL} $msg
-}
+interp alias {} dm::diffpair_hand::die {} dm::figures::fail
 
-proc dm::diffpair_hand::slurp {path what} {
-    if {![file isfile $path] || ![file readable $path]} {die "$path: not readable ($what)"}
-    set f [open $path r]
-    set text [read $f]
-    close $f
-    return $text
-}
+interp alias {} dm::diffpair_hand::slurp {} dm::figures::slurp
 
 # record one check
 proc dm::diffpair_hand::check {name ok figure} {

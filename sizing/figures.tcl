@@ -8,6 +8,15 @@ proc dm::figures::fail {msg} {
     return -code error -level 2 -errorcode {DM FAIL} $msg
 }
 
+# the text of a file, WHAT naming what it should hold
+proc dm::figures::slurp {path what} {
+    if {![file isfile $path] || ![file readable $path]} {fail "$path: not readable ($what)"}
+    set f [open $path r]
+    set text [read $f]
+    close $f
+    return $text
+}
+
 # Read the logs of one ngspice run in DIR that exited with RC, and parse its stdout.
 # A non-zero exit or any stderr line fails the run before its figures are read.
 proc dm::figures::run_output {dir rc quiet {notes {}}} {

@@ -26,17 +26,9 @@ namespace eval dm::resarray_value {
     }
 }
 
-proc dm::resarray_value::die {msg} {
-    return -code error -level 2 -errorcode {DM FAIL} $msg
-}
+interp alias {} dm::resarray_value::die {} dm::figures::fail
 
-proc dm::resarray_value::slurp {path what} {
-    if {![file isfile $path] || ![file readable $path]} {die "$what $path: not readable"}
-    set f [open $path r]
-    set text [read $f]
-    close $f
-    return $text
-}
+interp alias {} dm::resarray_value::slurp {} dm::figures::slurp
 
 # resistors {p s} of a resistor array cell, and its rows and dummies, from the name
 proc dm::resarray_value::cell_pattern {cell} {

@@ -91,7 +91,7 @@ test rv-netlist-read {the plain fixture: ports, five units, one length} -body {
 
 test rv-netlist-missing {a missing netlist fails} -body {
     dm::resarray_value::read_netlist [file join $rv_test::fixtures none.spice] $rv_test::cell
-} -returnCodes error -match glob -result {netlist */none.spice: not readable}
+} -returnCodes error -match glob -result {*/none.spice: not readable (netlist)}
 
 test rv-netlist-garbled-length {a unit line with a garbled length fails} -body {
     dm::resarray_value::read_netlist [rv_test::variant garbled.spice {X2 R1A R1B B sky130_fd_pr__res_xhigh_po_1p41 l=7.21} \
@@ -118,7 +118,7 @@ test rv-kit-rs {the kit's sheet resistance of res_xhigh_po} -body {
 
 test rv-kit-rs-missing {a missing parameter file fails} -body {
     dm::resarray_value::kit_rs [file join $rv_test::tmp none.spice] sw_sky130_fd_pr__res_xhigh_po_rs
-} -returnCodes error -match glob -result {kit parameters */none.spice: not readable}
+} -returnCodes error -match glob -result {*/none.spice: not readable (kit parameters)}
 
 test rv-kit-rs-garbled {a sheet resistance not in the kit's form fails} -body {
     dm::resarray_value::kit_rs [rv_test::write rs.spice ".param sw_sky130_fd_pr__res_xhigh_po_rs = {2k+corner_factor*0.0}\n"] \

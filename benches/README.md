@@ -20,7 +20,7 @@ corner, the seed and the cell (extracted). Every bench prints its figures as `na
 
 5. Every bmref bench compares its outputs' currents by magnitude with dead_ua, the guard of 1 µA in
    benches/guard.spice, which signoff/bmref.toml loads into every simulation by [spice] include (`.csparam` makes it
-   a vector of the control script). A deck run by hand includes that file itself, as sizing/size.tcl does.
+   a vector of the control script). A deck run alone with ngspice includes that file itself, as sizing/size.tcl does.
 
 ## Decks
 
