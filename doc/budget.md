@@ -7,7 +7,8 @@ Times are benchmarks written here, never timed tests.
 
 | budget | limit | measured | run |
 |---|---|---|---|
-| .ci/run on a 2-core machine | ≤ 60 min (hard limit 120 min) | 393 s on 2 cores; 286 s on 8 cores (clean clone, empty HOME; 54 cells, 37 faults, 902 tests) | `taskset -c 0,1 bash .ci/run` and `bash .ci/run`, commit bc3fd62, 2026-12-25 |
+| .ci/run on a 2-core machine | ≤ 60 min (hard limit 120 min) | 443 s on 2 cores (clean clone, empty HOME; 57 cells, 37 faults, 984 tests, make sizing) | `taskset -c 0,1 bash .ci/run`, commit 4931808, 2026-12-25 |
+| earlier, 54 cells | | 393 s on 2 cores; 286 s on 8 cores (37 faults, 902 tests) | the same commands, commit bc3fd62, 2026-12-25 |
 | earlier, 36 cells | | 302 s on 2 cores; 247 s on 8 cores (21 faults, 753 tests) | the same commands, commit aad2222, 2026-12-25 |
 | earlier, 35 cells | | 188 s on 2 cores; 145 s on 8 cores (16 faults) | the same commands, commit 39edf83, 2026-12-25 |
 | primitives sign-off on 2 cores | ≤ 12 min | 54 cells and 37 faults, 2 cores, inside the .ci/run above: drc 24 s, lvs 45 s, pex 47 s, spec 105 s, faults 70 s, the groups overlapping | `signoff run signoff/primitives.toml`, commit bc3fd62, 2026-12-25 |
