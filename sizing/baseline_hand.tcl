@@ -61,25 +61,7 @@ proc dm::baseline_hand::deck_text {deck lib} {
 proc dm::baseline_hand::simulate {deck lib} {
     variable out
     set dir [file join $out tt]
-    file delete -force $dir
-    file mkdir $dir
-    set text [deck_text $deck $lib]
-    set f [open [file join $dir baseline.sp] w]
-    puts $f $text
-    close $f
-    set f [open [file join $dir .spiceinit] w]
-    puts $f "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1"
-    close $f
-    set here [pwd]
-    cd $dir
-    set rc 0
-    set failed [catch {exec ngspice -b baseline.sp > stdout.log 2> stderr.log} msg opts]
-    cd $here
-    if {$failed} {
-        set code [dict get $opts -errorcode]
-        if {[lindex $code 0] ne "CHILDSTATUS"} {die "ngspice did not run: $msg"}
-        set rc [lindex $code 2]
-    }
+    set rc [dm::figures::ngspice $dir baseline.sp [deck_text $deck $lib]]
     return [run_result $dir $rc]
 }
 

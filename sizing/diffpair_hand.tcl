@@ -98,25 +98,7 @@ proc dm::diffpair_hand::deck_text {deck view roles} {
 proc dm::diffpair_hand::operating_point {deck view roles} {
     variable out
     set dir [file join $out op]
-    file delete -force $dir
-    file mkdir $dir
-    set text [deck_text $deck $view $roles]
-    set f [open [file join $dir diffpair_hand.sp] w]
-    puts $f $text
-    close $f
-    set f [open [file join $dir .spiceinit] w]
-    puts $f "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1"
-    close $f
-    set here [pwd]
-    cd $dir
-    set rc 0
-    set failed [catch {exec ngspice -b diffpair_hand.sp > stdout.log 2> stderr.log} msg opts]
-    cd $here
-    if {$failed} {
-        set code [dict get $opts -errorcode]
-        if {[lindex $code 0] ne "CHILDSTATUS"} {die "ngspice did not run: $msg"}
-        set rc [lindex $code 2]
-    }
+    set rc [dm::figures::ngspice $dir diffpair_hand.sp [deck_text $deck $view $roles]]
     return [op_result $dir $rc]
 }
 

@@ -8,6 +8,27 @@ proc dm::figures::fail {msg} {
     return -code error -level 2 -errorcode {DM FAIL} $msg
 }
 
+# Run the deck TEXT as NAME in a fresh folder DIR, one ngspice thread, with the kit's compatibility settings;
+# return ngspice's exit code, or fail where ngspice did not start.
+proc dm::figures::ngspice {dir name text} {
+    file delete -force $dir
+    file mkdir $dir
+    set f [open [file join $dir $name] w]
+    puts $f $text
+    close $f
+    set f [open [file join $dir .spiceinit] w]
+    puts $f "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1"
+    close $f
+    set here [pwd]
+    cd $dir
+    set failed [catch {exec ngspice -b $name > stdout.log 2> stderr.log} msg opts]
+    cd $here
+    if {!$failed} { return 0 }
+    set code [dict get $opts -errorcode]
+    if {[lindex $code 0] ne "CHILDSTATUS"} {fail "ngspice did not run: $msg"}
+    return [lindex $code 2]
+}
+
 # the text of a file, WHAT naming what it should hold
 proc dm::figures::slurp {path what} {
     if {![file isfile $path] || ![file readable $path]} {fail "$path: not readable ($what)"}
