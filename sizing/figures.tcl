@@ -8,11 +8,14 @@ proc dm::figures::fail {msg} {
     return -code error -level 2 -errorcode {DM FAIL} $msg
 }
 
-# Run the deck TEXT as NAME in a fresh folder DIR, one ngspice thread, with the kit's compatibility settings;
-# return ngspice's exit code, or fail where ngspice did not start.
-proc dm::figures::ngspice {dir name text} {
+# Run the deck TEXT as NAME in a fresh folder DIR beside copies of FILES, one ngspice thread, with the kit's
+# compatibility settings; return ngspice's exit code, or fail where ngspice did not start.
+proc dm::figures::ngspice {dir name text {files {}}} {
     file delete -force $dir
     file mkdir $dir
+    foreach file $files {
+        file copy $file [file join $dir [file tail $file]]
+    }
     set f [open [file join $dir $name] w]
     puts $f $text
     close $f

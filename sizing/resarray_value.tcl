@@ -149,23 +149,7 @@ proc dm::resarray_value::deck {cell ports netlist lib} {
 
 # one ngspice run, one thread, in its own folder
 proc dm::resarray_value::simulate {dir cell ports netlist lib} {
-    file delete -force $dir
-    file mkdir $dir
-    file copy $netlist [file join $dir [file tail $netlist]]
-    set f [open [file join $dir deck.sp] w]
-    puts -nonewline $f [deck $cell $ports $netlist $lib]
-    close $f
-    set f [open [file join $dir .spiceinit] w]
-    puts $f "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1"
-    close $f
-    set here [pwd]
-    cd $dir
-    set rc [catch {exec ngspice -b deck.sp > stdout.log 2> stderr.log} msg opts]
-    cd $here
-    if {$rc} {
-        set code [dict get $opts -errorcode]
-        set rc [expr {[lindex $code 0] eq "CHILDSTATUS" ? [lindex $code 2] : 1}]
-    }
+    set rc [dm::figures::ngspice $dir deck.sp [deck $cell $ports $netlist $lib] [list $netlist]]
     return [list $dir $rc]
 }
 

@@ -229,11 +229,7 @@ proc dm::unit_study::column {recs key} {
 }
 
 proc dm::unit_study::read_kit_file {path param} {
-    if {![file isfile $path] || ![file readable $path]} {die "$path: not readable (holds $param)"}
-    set f [open $path r]
-    set text [read $f]
-    close $f
-    return $text
+    return [dm::figures::slurp $path "holds $param"]
 }
 
 # the value of PARAM, set once in LINES
