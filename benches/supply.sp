@@ -1,0 +1,67 @@
+supply: each output's current change of bmref for VDD from 3.0 V to 3.6 V at Vout = 1.5 V, over its current at 3.3 V
+Xdut vdd 0 iout1 iout2 iout3 iout4 0 bmref
+Vdd vdd 0 {vdd}
+Vo1 iout1 0 1.5
+Vo2 iout2 0 1.5
+Vo3 iout3 0 1.5
+Vo4 iout4 0 1.5
+.nodeset v(xdut.vbn)=1.1 v(xdut.vcn)=1.9 v(xdut.vbp)={vdd-1.4} v(xdut.vcp)={vdd-1.8} v(xdut.vb)=1.25 v(xdut.vin)=1.0
+.control
+* 13 steps of 50 mV, each its own operating point from the nodeset, since one continuous sweep can drop single
+* points into the zero-current state
+* every vector is made here, before the first op, so that it lives in the constants plot and keeps its value
+* across the operating points
+let steps = 13
+let nominal = 6
+let cur = vector(52)
+let k = 0
+let supply = 0
+let out = 0
+let first = 0
+let high = 0
+let low = 0
+let x = 0
+let number = 0
+let dii = 0
+let inom = 0
+while k < steps
+  let supply = 3.0 + 0.05 * k
+  alter vdd = $&supply
+  op
+  let cur[k] = abs(i(vo1)) * 1e6
+  let cur[k + 13] = abs(i(vo2)) * 1e6
+  let cur[k + 26] = abs(i(vo3)) * 1e6
+  let cur[k + 39] = abs(i(vo4)) * 1e6
+  let k = k + 1
+end
+
+* figure of each output
+while out < 4
+  let first = out * 13
+  let high = cur[first]
+  let low = cur[first]
+  let k = 1
+  while k < steps
+    let x = cur[first + k]
+    if x > high
+      let high = x
+    end
+    if x < low
+      let low = x
+    end
+    let k = k + 1
+  end
+  let number = out + 1
+  if low < dead_ua
+    echo "supply_dead: IOUT$&number carries under the guard current at some VDD step, its figure prints 100"
+    let dii = 100
+  else
+    let dii = (high - low) / cur[first + nominal] * 100
+  end
+  let inom = cur[first + nominal]
+  echo "i33_ua = $&inom"
+  echo "dii_pct = $&dii"
+  let out = out + 1
+end
+.endc
+.end

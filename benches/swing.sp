@@ -1,0 +1,65 @@
+swing: largest current error of each bmref output for Vout from 0.7 V to 1.5 V, against its current at 1.5 V
+Xdut vdd 0 iout1 iout2 iout3 iout4 0 bmref
+Vdd vdd 0 {vdd}
+Vo1 iout1 0 1.5
+Vo2 iout2 0 1.5
+Vo3 iout3 0 1.5
+Vo4 iout4 0 1.5
+.nodeset v(xdut.vbn)=1.1 v(xdut.vcn)=1.9 v(xdut.vbp)={vdd-1.4} v(xdut.vcp)={vdd-1.8} v(xdut.vb)=1.25 v(xdut.vin)=1.0
+.control
+* Vout in 17 steps of 50 mV from 1.5 V down, all four outputs together, each step its own operating point from
+* the nodeset; the outputs share no node that their drains move. Every vector is made before the first op, so
+* that it lives in the constants plot.
+let steps = 17
+let cur = vector(68)
+let k = 0
+let vout = 0
+let out = 0
+let first = 0
+let worst = 0
+let x = 0
+let low = 0
+let number = 0
+let err = 0
+while k < steps
+  let vout = 1.5 - 0.05 * k
+  alter vo1 = $&vout
+  alter vo2 = $&vout
+  alter vo3 = $&vout
+  alter vo4 = $&vout
+  op
+  let cur[k] = abs(i(vo1)) * 1e6
+  let cur[k + 17] = abs(i(vo2)) * 1e6
+  let cur[k + 34] = abs(i(vo3)) * 1e6
+  let cur[k + 51] = abs(i(vo4)) * 1e6
+  let k = k + 1
+end
+
+* figure of each output
+while out < 4
+  let first = out * 17
+  let worst = 0
+  let low = cur[first]
+  let k = 1
+  while k < steps
+    let x = abs(cur[first + k] - cur[first])
+    if x > worst
+      let worst = x
+    end
+    if cur[first + k] < low
+      let low = cur[first + k]
+    end
+    let k = k + 1
+  end
+  let number = out + 1
+  if low < dead_ua
+    echo "swing_dead: IOUT$&number carries under the guard current at some Vout step, its figure prints 100"
+    let err = 100
+  else
+    let err = worst / cur[first] * 100
+  end
+  echo "err_pct = $&err"
+  let out = out + 1
+end
+.endc
+.end
