@@ -35,6 +35,12 @@ corner, the seed and the cell (extracted). Every bench prints its figures as `na
 | diffpair_char.sp | dm_diffpair_n_2x2_cc_r2_d1 | gm_us, id_ua (each side), vs_v (doc/diffpair.md) |
 | diffpair_mc.sp | dm_diffpair_n_2x2_cc_r2_d1 | vos_mv (200 samples, sigma) |
 | dc.sp | bmref, schematic until the block is drawn | iout_ua (each output at 1.5 V; 0 for an output under the guard) |
+| supply.sp | bmref | i33_ua, dii_pct (each output, VDD 3.0 V to 3.6 V; 100 % for an output under the guard) |
+| rout.sp | bmref | rout_mohm (each output, Vout 1.45 V to 1.55 V; 0 for an output under the guard) |
+| swing.sp | bmref | err_pct (each output, Vout 0.7 V to 1.5 V; 100 % for an output under the guard) |
+| mc.sp | bmref | i1_ua, dii_pct (one sample a run; no figure for a dead sample) |
+| tempco.sp | bmref | tc_ppm (each output, −40 °C to 125 °C; no figure for a dead output) |
+| psrr.sp | bmref | psrr_10k_db (each output, ac on VDD at 10 kHz; no figure for a dead output) |
 | diffpair_hand.sp | dm_diffpair_n_2x2_cc_r2_d1, schematic level, run by sizing/diffpair_hand.tcl | per-unit Id, Vgs, Vth, Vov, gm for the hand gm |
 | baseline.sp | none: R into a diode of 10 kit units, run by sizing/baseline_hand.tcl | i33_ua, vgs_v, i30_ua, dii_pct (doc/baseline.md) |
 

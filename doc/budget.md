@@ -11,11 +11,31 @@ Times are benchmarks written here, never timed tests.
 | earlier, 54 cells | | 393 s on 2 cores; 286 s on 8 cores (37 faults, 902 tests) | the same commands, commit bc3fd62, 2026-12-25 |
 | earlier, 36 cells | | 302 s on 2 cores; 247 s on 8 cores (21 faults, 753 tests) | the same commands, commit aad2222, 2026-12-25 |
 | earlier, 35 cells | | 188 s on 2 cores; 145 s on 8 cores (16 faults) | the same commands, commit 39edf83, 2026-12-25 |
+| bmref sign-off on 2 cores | ≤ 35 min | 127 s on 2 cores for the schematic-level terms: 6 benches at 21 corners (dc at tt), 200 Monte Carlo operating points, and 3 fault entries (supply and swing at 21 corners, iout_tt at tt). Not in it yet: 42 start-up transients, 42 for the start-up fault, and the three patched block builds and extractions | `taskset -c 0,1 signoff run signoff/bmref.toml`, commit 12e4b09, 2026-12-25 |
 | primitives sign-off on 2 cores | ≤ 12 min | 54 cells and 37 faults, 2 cores, inside the .ci/run above: drc 24 s, lvs 45 s, pex 47 s, spec 105 s, faults 70 s, the groups overlapping | `signoff run signoff/primitives.toml`, commit bc3fd62, 2026-12-25 |
 | earlier, 36 cells | | 21 faults, 2 cores: drc 17 s, lvs 31 s, pex 31 s, spec 66 s, faults 73 s, the groups overlapping | `signoff run signoff/primitives.toml`, commit aad2222, 2026-12-25 |
 | earlier, 35 cells | | about 2.5 min for 35 cells and 16 faults (2 cores, inside the .ci/run above: drc 18 s, lvs 32 s, pex 32 s, spec 61 s, faults 66 s, the groups overlapping); 95 s on 8 cores | `signoff run signoff/primitives.toml`, commit 39edf83, 2026-12-25 |
 | earlier, 12 cells | | 31 s .ci/run (8 cores); 40 s primitives sign-off (2 cores) | commit c75682f, 2026-12-25 |
 | one ngspice run | one thread | mirror_mc: 200 operating points in about 9 s on 8 cores | `signoff run signoff/primitives.toml`, spec check, 2026-12-25 |
+
+## bmref benches, one run each
+
+One run of each deck as signoff wrote it (`ngspice -b run.sp` in its run folder of the bmref sign-off above),
+pinned to one core with `taskset -c 1`, schematic level, on the 8-core machine. About 1 s of each run is the
+reading of the kit's models. Repeats of the same run spread by up to 30 % (tempco 1.93 s and 2.89 s).
+
+| deck | corner | operating points | time |
+|---|---|---|---|
+| dc.sp | tt | 1 | 1.45 s |
+| supply.sp | ss_hot_rlow | 13 | 1.88 s |
+| rout.sp | ss_hot_rlow | 8 | 1.54 s |
+| swing.sp | ss_hot_rlow | 17 | 2.86 s |
+| tempco.sp | ss_hot_rlow | 35 | 2.89 s |
+| psrr.sp | ss_hot_rlow | 1 and one ac point | 1.11 s |
+| mc.sp | tt, sample 1 | 1 | 1.48 s |
+
+The same 200 Monte Carlo samples took 105 s through `taskset -c 1 signoff sim signoff/bmref.toml mc --schematic
+--samples 200`, about 0.53 s a sample.
 
 ## Build and tests
 
@@ -36,5 +56,5 @@ Times are benchmarks written here, never timed tests.
 | `$PYTHON_EXE tests/run_py.py` (43 tests, fixtures drawn at test time) | 14.4 s | `time $PYTHON_EXE tests/run_py.py`, 2026-12-25 |
 | signoff faults check (6 layout faults and mc_dead_output) | 150 s on 8 cores | `time signoff run signoff/primitives.toml --only faults`, 2026-12-25 |
 
-Not measured yet: the bmref sign-off terms (one extracted start-up transient, one extracted MC operating point),
-which architecture section 11 requires before the block layout.
+Not measured yet: the extracted bmref terms (one extracted start-up transient, one extracted Monte Carlo operating
+point), which architecture section 11 requires before the block layout.

@@ -137,8 +137,8 @@ a garbled, a short and a dead run.
 ## Not done
 
 - The baseline comparison (benches/baseline.sp) belongs to its own page and is not repeated here.
-- Rows 2 to 6 at schematic level, the corners, and an extraction of the new cells' resistance of wiring were not
-  run. The resistor array's wiring adds about 1.4 % to Rs (doc/resarray.md), which lowers the current by about
+- Rows 2 to 5 at schematic level and over the corners are in doc/bmref-schematic.md. Row 6 and an extraction of
+  the new cells' resistance of wiring were not run. The resistor array's wiring adds about 1.4 % to Rs (doc/resarray.md), which lowers the current by about
   2.7 %, to about 9.54 µA, near row 1's lower limit of 9.5 µA. That estimate is not a run.
 - The three block cells measure 1 036.8, 4 956.3 and 6 725.7 µm² (`signoff run signoff/primitives.toml`,
   commit 15783e0); the sinks' cell alone is over the 6 000 µm² that architecture section 11 allots to the output

@@ -1,0 +1,126 @@
+# bmref at schematic level
+
+The block schematic block/bmref.spice (doc/sizing.md) is held to rows 1 to 5 of the specification and to its
+stretch rows at every locked corner before any layout exists. The schematic is built of the library's case cells,
+so only the wiring between cells and the cells' own wiring resistance are missing from these figures. The start-up
+circuit is not part of the block yet, and row 6 is not run.
+
+## Benches
+
+Each bench is a plain ngspice deck that instantiates bmref by name, feeds it from {vdd} and holds the four outputs
+at their voltage sources. Every operating point starts from one nodeset on the labelled bias nets VBN, VCN, VBP,
+VCP, VB and VIN. Every bench reads each output's current by magnitude and compares it with dead_ua, the 1 µA guard
+of benches/guard.spice.
+
+| deck | row | figure | how it is measured | a dead output prints |
+|---|---|---|---|---|
+| dc.sp | 1 | iout_ua | each output at 1.5 V | 0 µA |
+| supply.sp | 2 | dii_pct | (max − min) / I(3.3 V) over VDD 3.0 V to 3.6 V, 13 steps of 50 mV | 100 % |
+| rout.sp | 3 | rout_mohm | 0.1 V / (I(1.55 V) − I(1.45 V)), one output at a time, the others at 1.5 V | 0 MΩ |
+| swing.sp | 4 | err_pct | max abs(I(Vout) − I(1.5 V)) / I(1.5 V) over Vout 1.5 V down to 0.7 V, 17 steps of 50 mV | 100 % |
+| mc.sp | 5 | dii_pct | (I1 − I4) / mean(I1, I4) at 1.5 V, one sample a run, 200 samples at tt | no figure |
+| tempco.sp | stretch | tc_ppm | (max − min) / (I(27 °C) · 165 °C) over −40 °C to 125 °C in steps of 5 °C | no figure |
+| psrr.sp | stretch | psrr_10k_db | 20·log10((1 / VDD) / (abs(iout) / Iout)), ac 1 V on VDD at 10 kHz | no figure |
+
+Each VDD, Vout and temperature step is its own operating point from the nodeset, because a continuous sweep can
+drop single points into the zero-current state (architecture review, supply probe). The supply bench therefore
+alters its VDD source in a loop and uses {vdd} only for the first point. The rout bench solves its operating points
+with reltol 1e-7, since a 100 mV step moves an output of some 200 MΩ by about 0.5 nA in 10 µA.
+
+A Monte Carlo sample with a dead output prints no figure, so that signoff counts it as failed and a run of dead
+samples cannot give a sigma of 0 %. The tempco and psrr rows have no limit, and a dead output prints no figure there
+for the same reason.
+
+## Results
+
+Run: `signoff run signoff/bmref.toml` at commit 12e4b09, schematic level. The table gives each corner's worst
+output. All four outputs read the same figures to the printed digits, since the schematic carries no mismatch.
+
+| corner | I at 3.3 V (µA) | supply (%) | rout (MΩ) | swing (%) | tempco (ppm/°C) | psrr (dB) |
+|---|---|---|---|---|---|---|
+| tt | 9.806 | 0.038 | 191.2 | 0.083 | 5544 | 52.5 |
+| tt_cold_rlow | 8.980 | 0.028 | 177.5 | 0.086 | 5791 | 51.0 |
+| tt_cold_rhigh | 5.233 | 0.104 | 241.2 | 0.099 | 5309 | 48.0 |
+| tt_hot_rlow | 21.817 | 0.239 | 118.2 | 0.246 | 5811 | 48.0 |
+| tt_hot_rhigh | 11.880 | 0.038 | 190.3 | 0.101 | 5308 | 53.0 |
+| ss_cold_rlow | 9.099 | 0.040 | 174.1 | 0.087 | 5836 | 51.1 |
+| ss_cold_rhigh | 5.288 | 0.089 | 237.4 | 0.100 | 5359 | 48.2 |
+| ss_hot_rlow | 22.250 | 0.290 | 114.0 | 0.273 | 5861 | 45.9 |
+| ss_hot_rhigh | 12.084 | 0.039 | 185.6 | 0.104 | 5357 | 53.1 |
+| ff_cold_rlow | 8.866 | 0.059 | 180.8 | 0.085 | 5747 | 50.8 |
+| ff_cold_rhigh | 5.180 | 0.094 | 245.1 | 0.099 | 5261 | 47.8 |
+| ff_hot_rlow | 21.398 | 0.192 | 122.4 | 0.223 | 5762 | 49.7 |
+| ff_hot_rhigh | 11.683 | 0.037 | 194.9 | 0.098 | 5259 | 52.8 |
+| sf_cold_rlow | 8.975 | 0.044 | 177.3 | 0.086 | 5743 | 51.1 |
+| sf_cold_rhigh | 5.235 | 0.054 | 241.1 | 0.099 | 5264 | 48.2 |
+| sf_hot_rlow | 21.664 | 0.205 | 118.8 | 0.237 | 5759 | 49.3 |
+| sf_hot_rhigh | 11.809 | 0.036 | 190.6 | 0.100 | 5262 | 53.0 |
+| fs_cold_rlow | 8.986 | 0.050 | 177.6 | 0.086 | 5840 | 50.8 |
+| fs_cold_rhigh | 5.233 | 0.109 | 241.4 | 0.099 | 5356 | 47.8 |
+| fs_hot_rlow | 21.976 | 0.279 | 117.5 | 0.256 | 5863 | 46.4 |
+| fs_hot_rhigh | 11.954 | 0.040 | 189.9 | 0.101 | 5355 | 52.9 |
+
+| row | limit | aim before extraction | worst on the schematic | corner |
+|---|---|---|---|---|
+| 1 iout_tt | 9.5 to 10.5 µA | | 9.806 µA | tt |
+| 2 supply | ≤ 3 % | | 0.290 % | ss_hot_rlow |
+| 3 rout | ≥ 50 MΩ | ≥ 100 MΩ | 114.0 MΩ | ss_hot_rlow |
+| 4 swing | ≤ 1 % | ≤ 0.5 % | 0.273 % | ss_hot_rlow |
+| 5 mismatch | σ ≤ 1.5 % | σ ≤ 1.2 % | σ = 1.077 % over 200 samples | tt |
+
+The output current spans 5.18 µA (ff_cold_rhigh) to 22.25 µA (ss_hot_rlow), 0.53 to 2.27 times its tt value. The
+current of a beta multiplier goes as 1/(µ·Rs²), and the res_xhigh_po units lose resistance as they warm, so the
+temperature coefficient is large and positive. The 200 Monte Carlo samples put IOUT1 between 8.85 µA and 10.82 µA
+(σ 0.368 µA) and (I1 − I4) / mean between −2.51 % and +2.49 %.
+
+## Row 2
+
+Row 2 holds at every corner with the block as sized, the first design tried, and needed no further attempt.
+
+| attempt | topology | worst corner | row 2 |
+|---|---|---|---|
+| 1 | core M1 2 units and M2 8 units with Rs of 8/7 unit, M2 cascoded under a VCN diode of 1/5, PMOS wide-swing cascode mirror of 6 units a device (Vb 2/2), sinks of 6 units a device (Vb 2/2) | ss_hot_rlow | 0.290 % |
+
+Both the core's M2 and the PMOS mirror are cascoded, so a change of VDD falls across the PMOS cascodes and reaches
+the core's loop only through gm·ro² of each side ("Current mirrors and bias circuits: current replication, cascode
+and start-up circuits", sections 5 and 6). M1 needs no cascode, because its drain is its own gate. The figure is
+largest on the hot low-resistance corners, where the current is 2.2 times its tt value. The plan's supply probe, with a smaller PMOS mirror and one-unit sinks,
+read 3.9 % for a plain core and 0.61 % with cascodes on both sides at the same corners. psrr at 10 kHz follows the
+same corners, 45.9 dB at ss_hot_rlow and up to 53.1 dB.
+
+## Faults on the schematic
+
+Two patches of tests/faults are applied by signoff to a copy of the project, and each row named by its
+[[fault]] entry is run on the patched schematic at every corner of that row.
+
+| entry | patch | row | result |
+|---|---|---|---|
+| output_drain_open | output_drain_open.patch: the sink cell's OUT1 goes to a net of its own | supply | caught, 100 % at every corner |
+| cascode_gate_short | cascode_gate_short.patch: output 1's six cascode units take their gates from IIN | swing | not caught |
+| cascode_gate_short_iout | cascode_gate_short.patch | iout_tt | caught, 4.641 µA at tt |
+
+An open output carries no current and its supply figure would read 0 %, so output_drain_open is caught only by the
+dead-output guard of supply.sp. It proves the guard on the block.
+
+The cascode gate short joins output 1's cascode and bottom units into one device of twice the length under the
+diode gate VIN. Its current falls to 0.47 times the healthy output's, and its knee drops from the cascode's to one
+Vdsat, so its own swing figure, normalised to its own current at 1.5 V, stays under 1 % (review finding R17).
+
+| corner | swing of output 1 (%) | swing of healthy outputs (%) | IOUT1 at 1.5 V (µA) | healthy output (µA) |
+|---|---|---|---|---|
+| tt | 0.538 | 0.083 | 4.641 | 9.806 |
+| ss_cold_rhigh | 0.580 | 0.100 | 2.556 | 5.287 |
+| ss_hot_rlow | 0.606 | 0.273 | 10.452 | 22.269 |
+
+Runs: `signoff sim signoff/bmref.toml swing --schematic` and `signoff sim signoff/bmref.toml dc --schematic
+--corner C` on a copy of commit 12e4b09 with the patch applied. At tt the rout bench on the same copy reads
+47.96 MΩ for output 1, and the swing error it predicts is 0.8 V / (47.96 MΩ × 4.641 µA) = 0.36 %. The bench's
+0.538 % is larger because the output conductance grows as Vout falls toward 0.7 V. The swing entry is therefore
+listed in signoff/pending as a miss with these figures, and the design is not changed to catch it. Row 1 catches
+the short at tt.
+
+## Not run
+
+- Row 6 and the start-up circuit.
+- Any row on an extracted netlist: the block has no layout.
+- The baseline row (doc/baseline.md).
