@@ -44,7 +44,8 @@ judged or finished, and low where only cost is at stake. An open row stands in s
      - a zero-current reference passes rows 2, 3 and 6a
      - high
      - nodeset on the labelled bias nets and a dead-output guard in every bench
-     - benches/dc.sp with benches/guard.spice; open for the other rows, bmref:spec:*
+     - benches/dc.sp, supply.sp, rout.sp, swing.sp, mc.sp, tempco.sp and psrr.sp with benches/guard.spice; fault
+       output_drain_open on row 2; tests/bmref_bench.test; open for row 6, bmref:spec:startup_time
    * - R7
      - start-up figures pass a reference that never starts or collapses
      - high
@@ -99,7 +100,8 @@ judged or finished, and low where only cost is at stake. An open row stands in s
      - the cascode gate short fails row 4 only through the guard
      - medium
      - row 4 entry run on the patched schematic first, a second entry on row 1
-     - open, brief:fault:cascode_gate_short
+     - run on the schematic, doc/bmref-schematic.md: row 4's own figure stays at 0.54 % to 0.61 %, listed as
+       bmref:faults:cascode_gate_short; row 1 catches it; the layout patch is open, brief:fault:cascode_gate_short
    * - R18
      - a 5 µA guard fails a working block at the cold corners
      - medium
@@ -129,7 +131,7 @@ judged or finished, and low where only cost is at stake. An open row stands in s
      - row 5 passes when every Monte Carlo sample is dead
      - high
      - a dead sample prints no figure
-     - fault mc_dead_output on mirror_mismatch; open for bmref, bmref:spec:mismatch
+     - fault mc_dead_output on mirror_mismatch; benches/mc.sp for bmref, tests/bmref_bench.test
    * - H1
      - a ring without contacts passes, tied through the substrate
      - high
