@@ -53,6 +53,9 @@ tests/cascode_bench.test checks that the two copies agree.
 tests/cascode_bench.test runs cascode_char.sp and cascode_char_vb5.sp on a behavioural stub of the cell, with a
 known OUT1 current, and cascode_hand.sp on the committed schematic view. tests/diffpair_bench.test runs
 diffpair_char.sp and diffpair_mc.sp on a stub with a known gm and offset, and tests/diffpair_hand.test runs
-diffpair_hand.sp through sizing/diffpair_hand.tcl. tests/unit_study.test runs unit_mc.sp and unit_op.sp through
-sizing/unit_study.tcl, and tests/baseline_hand.test runs baseline.sp through sizing/baseline_hand.tcl. The figures
-are read by sizing/figures.tcl, which fails on any line it cannot account for.
+diffpair_hand.sp through sizing/diffpair_hand.tcl. tests/bmref_bench.test runs the seven bmref decks on a
+behavioural stub of the block whose outputs carry currents of known law in VDD, Vout and temperature, and checks
+each printed figure against its law, the guard just either side of 1 µA, and a run without benches/guard.spice or
+without a bmref cell. tests/unit_study.test runs unit_mc.sp and unit_op.sp through sizing/unit_study.tcl, and
+tests/baseline_hand.test runs baseline.sp through sizing/baseline_hand.tcl. The figures are read by
+sizing/figures.tcl, which fails on any line it cannot account for.
