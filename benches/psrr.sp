@@ -7,6 +7,14 @@ Vo3 iout3 0 1.5
 Vo4 iout4 0 1.5
 .nodeset v(xdut.vbn)=1.1 v(xdut.vcn)=1.9 v(xdut.vbp)={vdd-1.4} v(xdut.vcp)={vdd-1.8} v(xdut.vb)=1.25 v(xdut.vin)=1.0
 .control
+* A deck run without benches/guard.spice would compare every output with an undefined vector, which ngspice
+* takes as false, and so pass a dead output.
+if dead_ua > 0
+else
+  echo "guard_missing: dead_ua is not defined; benches/guard.spice was not loaded"
+  quit 1
+end
+
 * every vector is made before the first analysis, so that it lives in the constants plot
 let supply = 0
 let bias = vector(4)
@@ -32,8 +40,12 @@ while out < 4
   if bias[out] * 1e6 < dead_ua
     echo "psrr_dead: IOUT$&number carries under the guard current, no figure"
   else
-    let psrr = 20 * log10((1 / supply) / (ripple[out] / bias[out]))
-    echo "psrr_10k_db = $&psrr"
+    if ripple[out] = 0
+      echo "psrr_unresolved: IOUT$&number carries no ripple, no figure"
+    else
+      let psrr = 20 * log10((1 / supply) / (ripple[out] / bias[out]))
+      echo "psrr_10k_db = $&psrr"
+    end
   end
   let out = out + 1
 end

@@ -7,6 +7,14 @@ Vo3 iout3 0 1.5
 Vo4 iout4 0 1.5
 .nodeset v(xdut.vbn)=1.1 v(xdut.vcn)=1.9 v(xdut.vbp)={vdd-1.4} v(xdut.vcp)={vdd-1.8} v(xdut.vb)=1.25 v(xdut.vin)=1.0
 .control
+* A deck run without benches/guard.spice would compare every output with an undefined vector, which ngspice
+* takes as false, and so pass a dead output.
+if dead_ua > 0
+else
+  echo "guard_missing: dead_ua is not defined; benches/guard.spice was not loaded"
+  quit 1
+end
+
 * A 100 mV step moves a 10 uA output of some 500 MOhm by 0.2 nA, two parts in 1e5, so the operating points are
 * solved to far tighter tolerances than the defaults.
 option reltol=1e-7 abstol=1e-16 vntol=1e-12
@@ -57,6 +65,10 @@ while out < 4
     echo "rout_dead: IOUT$&number carries under the guard current, its figure prints 0"
     let rout = 0
   else
+    if high[out] = low[out]
+      echo "rout_unresolved: IOUT$&number carries the same current at 1.45 V and 1.55 V"
+      quit 1
+    end
     let rout = 0.1 / (high[out] - low[out]) / 1e6
   end
   echo "rout_mohm = $&rout"

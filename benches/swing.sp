@@ -7,6 +7,14 @@ Vo3 iout3 0 1.5
 Vo4 iout4 0 1.5
 .nodeset v(xdut.vbn)=1.1 v(xdut.vcn)=1.9 v(xdut.vbp)={vdd-1.4} v(xdut.vcp)={vdd-1.8} v(xdut.vb)=1.25 v(xdut.vin)=1.0
 .control
+* A deck run without benches/guard.spice would compare every output with an undefined vector, which ngspice
+* takes as false, and so pass a dead output.
+if dead_ua > 0
+else
+  echo "guard_missing: dead_ua is not defined; benches/guard.spice was not loaded"
+  quit 1
+end
+
 * Vout in 17 steps of 50 mV from 1.5 V down, all four outputs together, each step its own operating point from
 * the nodeset; the outputs share no node that their drains move. Every vector is made before the first op, so
 * that it lives in the constants plot.

@@ -13,7 +13,7 @@ namespace eval bmref_test {
         {^Using SPARSE 1\.3 as Direct Linear Solver$}
         {^Doing analysis at TEMP = -?[0-9]+\.000000 and TNOM = 27\.000000$}
     }
-    variable notes {dc_dead supply_dead rout_dead swing_dead mc_dead tempco_dead psrr_dead}
+    variable notes {dc_dead supply_dead rout_dead swing_dead mc_dead tempco_dead psrr_dead psrr_unresolved}
     variable decks {dc supply rout swing mc tempco psrr}
 }
 source [file join $bmref_test::root sizing figures.tcl]
@@ -176,6 +176,16 @@ test bmref-rout-falling {a current that falls as Vout rises prints a negative re
     list [bmref_test::notes $out] [bmref_test::near $out {rout_mohm {-20 20 -300 300}}]
 } -result {{} 1}
 
+test bmref-rout-flat {an output whose current does not move over the step fails the run} -body {
+    lassign [bmref_test::simulate rout flat {
+        {10e-6 + (@vout - 1.5) / 20e6}
+        {10e-6}
+        {10e-6 + (@vout - 1.5) / 300e6}
+        {10e-6 + (@vout - 1.5) / 30e6}
+    }] rc dir
+    list $rc [regexp -line {^rout_unresolved: IOUT2 } [bmref_test::slurp [file join $dir stdout.log]]]
+} -result {1 1}
+
 test bmref-rout-guard {0.99 uA at the lower current of the two steps prints 0, 1.01 uA is measured} -body {
     set out [bmref_test::run rout guard {
         {1.04e-6 + (@vout - 1.5) / 1e6}
@@ -296,6 +306,24 @@ test bmref-psrr-guard {0.99 uA prints no figure, 1.01 uA is measured} -body {
     set db [bmref_test::psrr 0.68e-6 1e-7]
     list [bmref_test::notes $out] [bmref_test::near $out [list psrr_10k_db [list $db $db]]]
 } -result {{{psrr_dead IOUT1} {psrr_dead IOUT3}} 1}
+
+test bmref-psrr-flat {an output without ripple prints no figure and takes none from its neighbour} -body {
+    set out [bmref_test::run psrr flat {
+        {5e-6 + 1e-7 * @vdd}
+        {10e-6}
+        {20e-6 - 1e-8 * @vdd}
+        {12e-6}
+    }]
+    list [bmref_test::notes $out] [bmref_test::near $out [list psrr_10k_db [list \
+        [bmref_test::psrr 5e-6 1e-7] [bmref_test::psrr 20e-6 -1e-8]]]]
+} -result {{{psrr_unresolved IOUT2} {psrr_unresolved IOUT4}} 1}
+
+foreach deck $bmref_test::decks {
+    test bmref-$deck-guard-missing {without benches/guard.spice the run stops with a guard_missing line} -body {
+        lassign [bmref_test::simulate $deck guard_missing {{10e-6} {11e-6} {12e-6} {13e-6}} 0] rc dir
+        list $rc [regexp -line {^guard_missing: } [bmref_test::slurp [file join $dir stdout.log]]]
+    } -result {1 1}
+}
 
 set bmref_test::healthy {
     {10e-6 + 1e-6 * (@vdd - 3.3) + (@vout - 1.5) / 50e6 + 2e-9 * (temper - 27)}

@@ -21,6 +21,11 @@ corner, the seed and the cell (extracted). Every bench prints its figures as `na
 5. Every bmref bench compares its outputs' currents by magnitude with dead_ua, the guard of 1 µA in
    benches/guard.spice, which signoff/bmref.toml loads into every simulation by [spice] include (`.csparam` makes it
    a vector of the control script). A deck run alone with ngspice includes that file itself, as sizing/size.tcl does.
+   A bmref deck run without it stops at once with a `guard_missing: ...` line and exit code 1, since ngspice takes
+   a comparison with an undefined vector as false and would pass a dead output.
+6. rout.sp stops with `rout_unresolved: ...` and exit code 1 where an output carries the same current at both
+   steps, and psrr.sp prints `psrr_unresolved: ...` and no figure for an output without ripple. A division by zero
+   in ngspice leaves the last value in place, so either would otherwise print its neighbour's figure.
 
 ## Decks
 
