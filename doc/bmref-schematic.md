@@ -33,8 +33,9 @@ for the same reason.
 
 ## Results
 
-Run: `signoff run signoff/bmref.toml` at commit 12e4b09, schematic level. The table gives each corner's worst
-output. All four outputs read the same figures to the printed digits, since the schematic carries no mismatch.
+Run: `signoff run signoff/bmref.toml` at commit 12e4b09, schematic level, and again at f794ae7 with the same
+figures. The table gives each corner's worst output. All four outputs read the same figures to the printed digits,
+since the schematic carries no mismatch.
 
 | corner | I at 3.3 V (µA) | supply (%) | rout (MΩ) | swing (%) | tempco (ppm/°C) | psrr (dB) |
 |---|---|---|---|---|---|---|
