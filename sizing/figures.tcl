@@ -42,8 +42,8 @@ proc dm::figures::slurp {path what} {
 }
 
 # Read the logs of one ngspice run in DIR that exited with RC, and parse its stdout.
-# A non-zero exit or any stderr line fails the run before its figures are read.
-proc dm::figures::run_output {dir rc quiet {notes {}}} {
+# A non-zero exit or any stderr line that matches no pattern of STDERR_QUIET fails the run before its figures are read.
+proc dm::figures::run_output {dir rc quiet {notes {}} {stderr_quiet {}}} {
     if {$rc != 0} {fail "ngspice exit code $rc (see $dir/stdout.log, stderr.log)"}
     foreach log {stderr.log stdout.log} {
         if {![file readable [file join $dir $log]]} {fail "$dir/$log is missing"}
@@ -51,7 +51,17 @@ proc dm::figures::run_output {dir rc quiet {notes {}}} {
     set f [open [file join $dir stderr.log] r]
     set err [string trim [read $f]]
     close $f
-    if {$err ne ""} {fail "ngspice wrote to stderr: [lindex [split $err \n] 0]"}
+    foreach line [split $err \n] {
+        if {$line eq ""} continue
+        set known 0
+        foreach re $stderr_quiet {
+            if {[regexp -- $re $line]} {
+                set known 1
+                break
+            }
+        }
+        if {!$known} {fail "ngspice wrote to stderr: $line"}
+    }
     set f [open [file join $dir stdout.log] r]
     set text [read $f]
     close $f

@@ -96,6 +96,26 @@ test figures-run-stderr {a run with a line in stderr fails} -setup {
     dm::figures::run_output $dir 0 {}
 } -returnCodes error -result {ngspice wrote to stderr: Error: no such vector x}
 
+test figures-run-stderr-known {a stderr line that matches a pattern of the caller's passes} -setup {
+    set dir [file join $figures_test::root build run tests figures stderr-known]
+    file mkdir $dir
+    set f [open [file join $dir stdout.log] w]; puts $f "a = 1"; close $f
+    set f [open [file join $dir stderr.log] w]; puts $f "Note: Starting source stepping\nNote: Source stepping completed"; close $f
+} -body {
+    dict get [dm::figures::run_output $dir 0 {{^$}} {} {{^Note: Starting source stepping$} {^Note: Source stepping completed$}}] figures
+} -result {{a 1}}
+
+test figures-run-stderr-unknown {a stderr line beside the known ones fails} -setup {
+    set dir [file join $figures_test::root build run tests figures stderr-unknown]
+    file mkdir $dir
+    set f [open [file join $dir stdout.log] w]; puts $f "a = 1"; close $f
+    set f [open [file join $dir stderr.log] w]
+    puts $f "Note: Starting source stepping\nWarning: singular matrix:  check node x\nNote: Source stepping completed"
+    close $f
+} -body {
+    dm::figures::run_output $dir 0 {} {} {{^Note: Starting source stepping$} {^Note: Source stepping completed$}}
+} -returnCodes error -result {ngspice wrote to stderr: Warning: singular matrix:  check node x}
+
 test figures-run-missing-log {a run without its stdout log fails} -setup {
     set dir [file join $figures_test::root build run tests figures nolog]
     file delete -force $dir
