@@ -37,6 +37,8 @@ corner, the seed and the cell (extracted). Every bench prints its figures as `na
 | dc.sp | bmref, schematic until the block is drawn | iout_ua (each output at 1.5 V; 0 for an output under the guard) |
 | diffpair_hand.sp | dm_diffpair_n_2x2_cc_r2_d1, schematic level, run by sizing/diffpair_hand.tcl | per-unit Id, Vgs, Vth, Vov, gm for the hand gm |
 | baseline.sp | none: R into a diode of 10 kit units, run by sizing/baseline_hand.tcl | i33_ua, vgs_v, i30_ua, dii_pct (doc/baseline.md) |
+| bmref_hand.sp | bmref, schematic, run by sizing/bmref_hand.tcl at tt | gm_us, gmbs_us, gds_ns, id_ua of each sink unit of IOUT1; IOUT1 at 3.25 V and 3.35 V; psrr_10_db |
+| supply_sweep.sp | bmref, schematic, run by sizing/bmref_hand.tcl at ss_hot_rlow | vdd_v, iout_ua of IOUT1 at each point of one dc sweep, 3.0 V to 3.6 V in 10 mV steps |
 
 The two cascode_char decks keep one control script, word for word. They do not include it from a shared file,
 because signoff runs each deck in its own folder and drops the deck's own model and cell includes.
@@ -48,5 +50,6 @@ tests/cascode_bench.test runs cascode_char.sp and cascode_char_vb5.sp on a behav
 known OUT1 current, and cascode_hand.sp on the committed schematic view. tests/diffpair_bench.test runs
 diffpair_char.sp and diffpair_mc.sp on a stub with a known gm and offset, and tests/diffpair_hand.test runs
 diffpair_hand.sp through sizing/diffpair_hand.tcl. tests/unit_study.test runs unit_mc.sp and unit_op.sp through
-sizing/unit_study.tcl, and tests/baseline_hand.test runs baseline.sp through sizing/baseline_hand.tcl. The figures
-are read by sizing/figures.tcl, which fails on any line it cannot account for.
+sizing/unit_study.tcl, tests/baseline_hand.test runs baseline.sp through sizing/baseline_hand.tcl, and
+tests/bmref_hand.test runs supply.sp, rout.sp, psrr.sp, supply_sweep.sp and bmref_hand.sp through
+sizing/bmref_hand.tcl. The figures are read by sizing/figures.tcl, which fails on any line it cannot account for.
