@@ -428,29 +428,34 @@ proc bmref_test::hand {} {
     return $hand
 }
 
-# IOUT1's figures of bench NAME with MAP applied, its deck kept as TAG
-proc bmref_test::bench {name tag map} {
+# IOUT1's figures of bench NAME with tests/faults/PATCH applied to a copy
+proc bmref_test::bench {name patch} {
     variable root
+    variable runs
     variable toml
-    set deck [file_with [file join $root benches $name.sp] $tag $map]
+    set dir [file join $runs files [file rootname $patch]]
+    file delete -force $dir
+    file mkdir [file join $dir benches]
+    file copy [file join $root benches $name.sp] [file join $dir benches]
+    exec patch -s -p1 -d $dir -i [file join $root tests faults $patch]
+    set deck [file join $dir benches $name.sp]
     set kit [file join $::env(PDK_ROOT) sky130A libs.tech combined]
     return [lindex [lindex [dm::bmref_hand::simulate $name $deck $kit [dm::bmref_hand::cell_files $toml]] 0] 0]
 }
 
 test bmref-bench-rout-double {a bench that takes twice the step fails the rout check} -body {
-    set bench [dict get [bmref_test::bench rout rout-double {"0.1 / (high" "0.2 / (high"}] rout_mohm]
+    set bench [dict get [bmref_test::bench rout bmref_rout_step_double.patch] rout_mohm]
     lassign [dm::bmref_hand::ratio rout $bench [dict get [bmref_test::hand] rout_mohm]] r ok
     list [format %.2f $r] $ok
 } -result {2.00 0}
 
 test bmref-bench-rout-sign {a bench with the two currents swapped fails the rout check} -body {
-    set bench [dict get [bmref_test::bench rout rout-sign {"(high[out] - low[out])" "(low[out] - high[out])"}] rout_mohm]
+    set bench [dict get [bmref_test::bench rout bmref_rout_sign.patch] rout_mohm]
     list [expr {$bench < 0}] [dm::bmref_hand::ratio rout $bench [dict get [bmref_test::hand] rout_mohm]]
 } -result {1 {0.0 0}}
 
 test bmref-bench-psrr-double {a bench that doubles the ripple fails the flatness and psrr checks} -body {
-    set bench [dict get [bmref_test::bench psrr psrr-double {"(ripple[out] / bias[out])" "(2 * ripple[out] / bias[out])"}] \
-        psrr_10k_db]
+    set bench [dict get [bmref_test::bench psrr bmref_psrr_ripple_double.patch] psrr_10k_db]
     set h [bmref_test::hand]
     lassign [dm::bmref_hand::flat [dict get $h psrr_10_db] $bench] fd flat
     lassign [dm::bmref_hand::psrr_difference $bench [dict get $h psrr_db]] pd psrr
@@ -458,7 +463,7 @@ test bmref-bench-psrr-double {a bench that doubles the ripple fails the flatness
 } -result {7.2 0 7.2 0}
 
 test bmref-bench-psrr-sign {a bench figure of the wrong sign fails the flatness and psrr checks} -body {
-    set bench [dict get [bmref_test::bench psrr psrr-sign {"let psrr = 20 *" "let psrr = -20 *"}] psrr_10k_db]
+    set bench [dict get [bmref_test::bench psrr bmref_psrr_sign.patch] psrr_10k_db]
     set h [bmref_test::hand]
     list [lindex [dm::bmref_hand::flat [dict get $h psrr_10_db] $bench] 1] \
         [lindex [dm::bmref_hand::psrr_difference $bench [dict get $h psrr_db]] 1]

@@ -120,8 +120,39 @@ Runs: `signoff sim signoff/bmref.toml swing --schematic` and `signoff sim signof
 listed in signoff/pending as a miss with these figures, and the design is not changed to catch it. Row 1 catches
 the short at tt.
 
+## Checks of the benches' figures
+
+sizing/bmref_hand.tcl runs supply.sp, rout.sp and psrr.sp with plain ngspice, each with the kit files of its
+corner added below the title line, and compares IOUT1's figure with a hand calculation or a second simulation.
+benches/bmref_hand.sp reads the inner BSIM4 figures of output 1's six bottom and six cascode units of XSINK, after
+it has checked each unit's nets against its role. benches/supply_sweep.sp sweeps VDD in one continuous dc sweep.
+
+| check | corner | bench | second figure | compared | limit |
+|---|---|---|---|---|---|
+| rout | tt | 191.208 MΩ | 191.499 MΩ from ro_c + ro_b + (gm_c + gmbs_c)·ro_c·ro_b | ratio 0.9985 | 0.90 to 1.10 |
+| supply | ss_hot_rlow | 0.2896 % | 0.2904 % from a 61-point dc sweep | ratio 0.9975 | 0.90 to 1.10 |
+| flat | tt | 52.479 dB at 10 kHz | 53.616 dB at 10 Hz | 1.14 dB | within 2 dB |
+| psrr | tt | 52.479 dB at 10 kHz | 53.618 dB from the DC slope between 3.25 V and 3.35 V | 1.14 dB | within 3 dB |
+
+In the hand figure of row 3 the six cascode units give gm_c = 99.887 µS, gmbs_c = 37.147 µS and ro_c = 9.663 MΩ,
+and the six bottom units ro_b = 0.1372 MΩ. The sweep reads 22.2046 µA at 3.0 V and 22.2692 µA at 3.6 V. The DC
+relative slope (ΔI/I)/(ΔV/V) is 0.002085. A factor of 2 moves psrr by 6 dB and breaks both psrr limits.
+
+Run: `tclsh sizing/bmref_hand.tcl` at commit b29857b, about 10 s. tests/bmref_hand.test holds each comparison
+just past its limits and runs four patched copies of the benches (tests/faults/bmref_rout_step_double.patch,
+bmref_rout_sign.patch, bmref_psrr_ripple_double.patch and bmref_psrr_sign.patch), each of which fails its check.
+
+The continuous sweep at ss_hot_rlow needs `option gminsteps=0`. With ngspice's default dynamic gmin stepping most
+points there miss the continuation from the point before and are solved again, and one such solve at 3.57 V
+settled at 183.5 µA with VBP at −0.71 V, between two points at 22.27 µA. That point needs the drain of M2's
+cascode below ground and is taken for a false solution of the solver, not a state of the block. Benches that
+solve each step as its own operating point from the nodeset did not show it. Source stepping keeps all 61 points
+on the working curve. This was seen with ngspice's hsa compatibility mode, as signoff runs it, and not without it.
+
 ## Not run
 
 - Row 6 and the start-up circuit.
 - Any row on an extracted netlist: the block has no layout.
 - The baseline row (doc/baseline.md).
+- The 183.5 µA solution of the continuous sweep was not searched for as a DC state by a return curve. That belongs
+  to the start-up study, with the zero-current state.
