@@ -7,7 +7,8 @@ Times are benchmarks written here, never timed tests.
 
 | budget | limit | measured | run |
 |---|---|---|---|
-| .ci/run on a 2-core machine | ≤ 60 min (hard limit 120 min) | 443 s on 2 cores (clean clone, empty HOME; 57 cells, 37 faults, 984 tests, make sizing) | `taskset -c 0,1 bash .ci/run`, commit 4931808, 2026-12-25 |
+| .ci/run on a 2-core machine | ≤ 60 min (hard limit 120 min) | 518 s on 2 cores (clean clone, empty HOME; 57 cells, 37 faults, 1107 tests, make sizing, bmref benches of rows 1 to 5 at 21 corners and 3 schematic faults) | `taskset -c 0,1 bash .ci/run`, commit 39f9f3f, 2026-12-25 |
+| earlier, before the bmref benches | | 443 s on 2 cores (57 cells, 37 faults, 984 tests, make sizing) | the same command, commit 4931808, 2026-12-25 |
 | earlier, 54 cells | | 393 s on 2 cores; 286 s on 8 cores (37 faults, 902 tests) | the same commands, commit bc3fd62, 2026-12-25 |
 | earlier, 36 cells | | 302 s on 2 cores; 247 s on 8 cores (21 faults, 753 tests) | the same commands, commit aad2222, 2026-12-25 |
 | earlier, 35 cells | | 188 s on 2 cores; 145 s on 8 cores (16 faults) | the same commands, commit 39edf83, 2026-12-25 |
