@@ -41,6 +41,14 @@ proc dm::figures::slurp {path what} {
     return $text
 }
 
+# 1 where LINE matches a pattern of PATTERNS
+proc dm::figures::quiet {line patterns} {
+    foreach re $patterns {
+        if {[regexp -- $re $line]} {return 1}
+    }
+    return 0
+}
+
 # Read the logs of one ngspice run in DIR that exited with RC, and parse its stdout.
 # A non-zero exit or any stderr line that matches no pattern of STDERR_QUIET fails the run before its figures are read.
 proc dm::figures::run_output {dir rc quiet {notes {}} {stderr_quiet {}}} {
@@ -52,15 +60,7 @@ proc dm::figures::run_output {dir rc quiet {notes {}} {stderr_quiet {}}} {
     set err [string trim [read $f]]
     close $f
     foreach line [split $err \n] {
-        if {$line eq ""} continue
-        set known 0
-        foreach re $stderr_quiet {
-            if {[regexp -- $re $line]} {
-                set known 1
-                break
-            }
-        }
-        if {!$known} {fail "ngspice wrote to stderr: $line"}
+        if {$line ne "" && ![quiet $line $stderr_quiet]} {fail "ngspice wrote to stderr: $line"}
     }
     set f [open [file join $dir stdout.log] r]
     set text [read $f]
@@ -87,14 +87,7 @@ proc dm::figures::parse {text quiet {notes {}}} {
             lappend found [list $key $words $lineno]
             continue
         }
-        set known 0
-        foreach re $quiet {
-            if {[regexp -- $re $line]} {
-                set known 1
-                break
-            }
-        }
-        if {!$known} {fail "line $lineno not parsed: $line"}
+        if {![quiet $line $quiet]} {fail "line $lineno not parsed: $line"}
     }
     return [dict create figures $figures notes $found]
 }
