@@ -33,6 +33,23 @@ cascode, which holds the bottom devices at Vds = Vb − Vgs of the cascode.
 | -vb p/s | the Vb diode as p parallel strings of s series units, s of 2 or more, so 1/4 is the unit's W/L over 4 |
 | -order, -dummies, -rows | as for the ratioed mirror (doc/mirror.md) |
 
+The array holds each branch twice, its bottom device and its cascode, and the Vb diode, and the row rules are
+judged on all of these units together. A set is refused only where that array cannot be placed.
+
+| order | rule | refused, for example |
+|---|---|---|
+| cc | at least 2 rows | -rows 1 |
+| cc | every branch has an even unit count, since its bottom and its cascode would both be odd and the array has one centre site | -ratio 1:2 |
+| cc | a Vb diode of odd unit count takes the centre site, so the row count is odd | -vb 1/5 -rows 2 |
+| cc and id | the unit total, twice the branches plus the Vb diode, divides by the row count | -ratio 2:8 -vb 1/4 -rows 5 (24 units) |
+| id | every branch divides by the row count | -ratio 2:8 -rows 4 |
+| id | every branch has an even unit count a row, for the same reason as in cc | -ratio 2:2 -rows 2 |
+
+So -ratio 2:8 -vb 1/4 -order cc -rows 4 places 24 units in 4 rows, although the branches alone, 10 units, would
+not fill them. Each refusal names the option and the value given, the branch by its role (the reference branch,
+output 1, and so on) or the Vb diode, and the rule. tests/cascode_rows.test places and proves three such sets and
+holds each rule just past its limit on both sides.
+
 ## The case
 
 - Cell: dm_cascode_n_2x8_vb1s4_cc_r2_d2 (tests/cases/cases.tcl: `cascode -polarity n -ratio 2:8 -vb 1/4 -order cc -dummies 2`).
