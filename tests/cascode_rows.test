@@ -75,4 +75,29 @@ foreach {name arglist} {
     } -result [dict get [dict create {*}$arglist] -rows]
 }
 
+# Over a fixed grid of sets every refusal is one of dm::cascode's own rules, never the engine's on the derived
+# pattern, and every accepted set is placed and proved by the plan itself.
+test cascode-rows-grid {a grid of 2160 sets: refused by a named rule or placed, and never by the engine} -body {
+    set counts [dict create placed 0 refused 0 engine {}]
+    foreach ratio {1:2 2:2 2:3 2:8 4:4 3:3 2:2:2 4:4:4:4:4 6:6:6:6:6:6 8:8} {
+        foreach vb {1/2 1/3 1/4 1/5 2/2 2/3 3/2 2/4 3/3} {
+            foreach order {cc id} {
+                foreach rows {1 2 3 4 5 6} {
+                    foreach dummies {1 2} {
+                        set arglist [list -polarity n -ratio $ratio -vb $vb -order $order -rows $rows -dummies $dummies]
+                        if {![catch {dm::cascode::plan $arglist} msg]} {
+                            dict incr counts placed
+                        } elseif {[string match "dm::cascode: *" $msg]} {
+                            dict incr counts refused
+                        } else {
+                            dict lappend counts engine $arglist
+                        }
+                    }
+                }
+            }
+        }
+    }
+    list [dict get $counts placed] [dict get $counts refused] [dict get $counts engine]
+} -result {394 1766 {}}
+
 cleanupTests

@@ -48,7 +48,19 @@ judged on all of these units together. A set is refused only where that array ca
 So -ratio 2:8 -vb 1/4 -order cc -rows 4 places 24 units in 4 rows, although the branches alone, 10 units, would
 not fill them. Each refusal names the option and the value given, the branch by its role (the reference branch,
 output 1, and so on) or the Vb diode, and the rule. tests/cascode_rows.test places and proves three such sets and
-holds each rule just past its limit on both sides.
+holds each rule just past its limit on both sides. Over a grid of 2 160 sets it holds that 394 are placed and the
+other 1 766 refused by these rules, none by the array engine.
+
+The three sets are not cases, so that the case list keeps room under its 60 cells. They were drawn once in a copy
+of the project at commit 808cbbb with the three added to tests/cases/cases.tcl and to the cell list of
+signoff/primitives.toml. `make check-layout` passed the six layout checks on each, and
+`signoff run signoff/primitives.toml --only drc,lvs,pex` passed DRC, LVS and extraction on all 60 cells.
+
+| set | cell | area (µm²) |
+|---|---|---|
+| -polarity n -ratio 2:8 -vb 1/4 -order cc -rows 4 -dummies 1 | dm_cascode_n_2x8_vb1s4_cc_r4_d1 | 2171.0 |
+| -polarity n -ratio 2:2 -vb 1/4 -order cc -rows 3 -dummies 1 | dm_cascode_n_2x2_vb1s4_cc_r3_d1 | 1328.4 |
+| -polarity p -ratio 4:4:4:4:4 -vb 1/5 -order cc -rows 3 -dummies 2 | dm_cascode_p_4x4x4x4x4_vb1s5_cc_r3_d2 | 4555.3 |
 
 ## The case
 
