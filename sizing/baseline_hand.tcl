@@ -35,15 +35,7 @@ interp alias {} dm::baseline_hand::die {} dm::figures::fail
 
 interp alias {} dm::baseline_hand::slurp {} dm::figures::slurp
 
-# record one check
-proc dm::baseline_hand::check {name ok figure} {
-    variable checks
-    variable failures
-    set result [expr {$ok ? "pass" : "FAIL"}]
-    lappend checks [list $name $figure $result]
-    puts [format "check %-8s %-4s %s" $name $result $figure]
-    if {!$ok} {incr failures}
-}
+interp alias {} dm::baseline_hand::check {} dm::figures::check dm::baseline_hand 8
 
 # The deck carries no models or temperature of its own, as signoff supplies them; the run adds tt and 27 C
 # below its title line.

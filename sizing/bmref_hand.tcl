@@ -59,15 +59,7 @@ interp alias {} dm::bmref_hand::die {} dm::figures::fail
 
 interp alias {} dm::bmref_hand::slurp {} dm::figures::slurp
 
-# record one check
-proc dm::bmref_hand::check {name ok figure} {
-    variable checks
-    variable failures
-    set result [expr {$ok ? "pass" : "FAIL"}]
-    lappend checks [list $name $figure $result]
-    puts [format "check %-6s %-4s %s" $name $result $figure]
-    if {!$ok} {incr failures}
-}
+interp alias {} dm::bmref_hand::check {} dm::figures::check dm::bmref_hand 6
 
 # The block's schematic and cell views, from the bmref [[cell]] of the signoff configuration TOML.
 proc dm::bmref_hand::cell_files {toml} {

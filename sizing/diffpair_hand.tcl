@@ -38,15 +38,7 @@ interp alias {} dm::diffpair_hand::die {} dm::figures::fail
 
 interp alias {} dm::diffpair_hand::slurp {} dm::figures::slurp
 
-# record one check
-proc dm::diffpair_hand::check {name ok figure} {
-    variable checks
-    variable failures
-    set result [expr {$ok ? "pass" : "FAIL"}]
-    lappend checks [list $name $figure $result]
-    puts [format "check %-18s %-4s %s" $name $result $figure]
-    if {!$ok} {incr failures}
-}
+interp alias {} dm::diffpair_hand::check {} dm::figures::check dm::diffpair_hand 18
 
 # input units of the schematic view: role -> {units area first}
 proc dm::diffpair_hand::view_units {path} {

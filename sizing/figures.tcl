@@ -41,6 +41,15 @@ proc dm::figures::slurp {path what} {
     return $text
 }
 
+# Record one check of a hand script in its namespace NS: {name figure result} goes on NS's checks, a failure
+# counts in NS's failures, and the line is printed with the name padded to WIDTH.
+proc dm::figures::check {ns width name ok figure} {
+    set result [expr {$ok ? "pass" : "FAIL"}]
+    lappend ::${ns}::checks [list $name $figure $result]
+    puts [format "check %-*s %-4s %s" $width $name $result $figure]
+    if {!$ok} {incr ::${ns}::failures}
+}
+
 # 1 where LINE matches a pattern of PATTERNS
 proc dm::figures::quiet {line patterns} {
     foreach re $patterns {
