@@ -55,12 +55,12 @@ judged or finished, and low where only cost is at stake. An open row stands in s
      - the bmref sign-off does not fit 35 minutes
      - medium
      - terms timed on the extracted block before layout, the bmref line a sum of measured terms
-     - open, brief:budget:bmref
+     - open, scope:budget:bmref
    * - R9
      - a series-stack start-up of 1 500 units
      - medium
      - the start-up is capped and its area allotted
-     - open, brief:study:startup
+     - open, scope:study:startup
    * - R10
      - six faults rebuilt every case
      - medium
@@ -75,33 +75,33 @@ judged or finished, and low where only cost is at stake. An open row stands in s
      - no budget for one design iteration
      - low
      - one block iteration of at most 10 minutes
-     - open, brief:budget:bmref
+     - open, scope:budget:bmref
    * - R13
      - the plan's block faults were not the specification's three
      - high
      - rs_half_length, startup_drain_open and cascode_gate_short as layout patches
-     - open, brief:fault:rs_half_length, startup_drain_open, cascode_gate_short
+     - open, scope:fault:rs_half_length, startup_drain_open, cascode_gate_short
    * - R14
      - no Verilog-A hand-over view
      - medium
      - models/bmref.va compiled by OpenVAF and compared with the block
-     - open, brief:view:veriloga
+     - open, scope:view:veriloga
    * - R15
      - no run at the corner crossings
      - high
      - the shortest benches once at each crossing
-     - open, brief:study:corner_crossings
+     - open, scope:study:corner_crossings
    * - R16
      - a static start-up bleed cannot meet row 6b within the area
      - medium
      - a start-up released by the reference's own current, at most 60 units
-     - open, brief:study:startup
+     - open, scope:study:startup
    * - R17
      - the cascode gate short fails row 4 only through the guard
      - medium
      - row 4 entry run on the patched schematic first, a second entry on row 1
      - run on the schematic, doc/bmref-schematic.md: row 4's own figure stays at 0.54 % to 0.61 %, listed as
-       bmref:faults:cascode_gate_short; row 1 catches it; the layout patch is open, brief:fault:cascode_gate_short
+       bmref:faults:cascode_gate_short; row 1 catches it; the layout patch is open, scope:fault:cascode_gate_short
    * - R18
      - a 5 µA guard fails a working block at the cold corners
      - medium
@@ -111,7 +111,7 @@ judged or finished, and low where only cost is at stake. An open row stands in s
      - the Verilog-A comparison cannot see Rout or the slopes
      - high
      - Rout by row 3's method and the four slopes each within 20 %
-     - open, brief:view:veriloga
+     - open, scope:view:veriloga
    * - R20
      - gate_turn on a resistor array has no orientation to break
      - medium

@@ -1,6 +1,6 @@
 # Start-up study of bmref
 
-Not done yet (signoff/pending: brief:study:startup). This page holds the rules that bind the start-up circuit
+Not done yet (signoff/pending: scope:study:startup). This page holds the rules that bind the start-up circuit
 before it is drawn.
 
 ## Rules
