@@ -15,7 +15,42 @@ else
   quit 1
 end
 
+* Each point is solved to tight tolerances, because at the defaults the solver's error is of the size of
+* the supply and swing figures.
+option reltol=1e-7 abstol=1e-16 vntol=1e-12
+
+* guard vectors, made before the first op so that they live in the constants plot
+let bias_top = 0
+let bias_out = 0
+let solve = 0
+let false_points = 0
+
 op
+* A labelled bias net outside VSS - 0.3 V to VDD + 0.3 V is a false solution, which KCL at NRS forbids. It is
+* solved once more by source stepping, and counted where it stays. Source stepping fails at the tolerances above
+* and then falls back to a transient op that ends in the zero state, so it runs at looser ones.
+let solve = 0
+while solve < 2
+  let bias_top = v(vdd) + 0.3
+  let bias_out = (v(xdut.vbn) lt -0.3) + (v(xdut.vbn) gt bias_top) + (v(xdut.vcn) lt -0.3) + (v(xdut.vcn) gt bias_top)
+  let bias_out = bias_out + (v(xdut.vbp) lt -0.3) + (v(xdut.vbp) gt bias_top) + (v(xdut.vcp) lt -0.3) + (v(xdut.vcp) gt bias_top)
+  let bias_out = bias_out + (v(xdut.vb) lt -0.3) + (v(xdut.vb) gt bias_top) + (v(xdut.vin) lt -0.3) + (v(xdut.vin) gt bias_top)
+  let bias_out = bias_out + (v(xdut.nrs) lt -0.3) + (v(xdut.nrs) gt bias_top) + (v(xdut.nd2) lt -0.3) + (v(xdut.nd2) gt bias_top)
+  if bias_out = 0
+    break
+  end
+  echo "false_solution: VDD $&v(vdd) VBN $&v(xdut.vbn) VCN $&v(xdut.vcn) VBP $&v(xdut.vbp) VCP $&v(xdut.vcp) VB $&v(xdut.vb) VIN $&v(xdut.vin) NRS $&v(xdut.nrs) ND2 $&v(xdut.nd2)"
+  if solve = 0
+    option noopiter gminsteps=0 reltol=1e-5 abstol=1e-14 vntol=1e-10
+    op
+    option noopiter=0 gminsteps=1 reltol=1e-7 abstol=1e-16 vntol=1e-12
+  else
+    echo "false_solution_stays: source stepping found no other solution"
+    let false_points = false_points + 1
+  end
+  let solve = solve + 1
+end
+
 * sink currents read negative: the guard and the figure take magnitudes
 let i1 = abs(i(vo1)) * 1e6
 let i2 = abs(i(vo2)) * 1e6
@@ -35,6 +70,12 @@ if i3 < dead_ua
 end
 if i4 < dead_ua
   echo "dc_dead: IOUT4 carries under the guard current, its figure prints 0"
+  let i4 = 0
+end
+if false_points > 0
+  let i1 = 0
+  let i2 = 0
+  let i3 = 0
   let i4 = 0
 end
 echo "iout_ua = $&i1"

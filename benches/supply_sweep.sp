@@ -12,6 +12,10 @@ Vo4 iout4 0 1.5
 * 3.57 V, or no current at steps of 2 mV), so source stepping takes its place.
 option gminsteps=0
 set numdgt=10
+
+* Solved to tighter tolerances than the defaults, at which the solver's error is of the size of the cold corners'
+* figures. Source stepping fails at the supply bench's own tolerances and leaves a point in the zero state.
+option reltol=1e-5 abstol=1e-14 vntol=1e-10
 dc vdd 3.0 3.6 0.01
 let supply = v(vdd)
 let current = abs(i(vo1)) * 1e6

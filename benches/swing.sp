@@ -15,6 +15,10 @@ else
   quit 1
 end
 
+* Each point is solved to tight tolerances, because at the defaults the solver's error is of the size of
+* the supply and swing figures.
+option reltol=1e-7 abstol=1e-16 vntol=1e-12
+
 * Vout in 17 steps of 50 mV from 1.5 V down, all four outputs together, each step its own operating point from
 * the nodeset; the outputs share no node that their drains move. Every vector is made before the first op, so
 * that it lives in the constants plot.
@@ -29,6 +33,12 @@ let x = 0
 let low = 0
 let number = 0
 let err = 0
+* guard vectors, made before the first op so that they live in the constants plot
+let bias_top = 0
+let bias_out = 0
+let solve = 0
+let false_points = 0
+
 while k < steps
   let vout = 1.5 - 0.05 * k
   alter vo1 = $&vout
@@ -36,6 +46,31 @@ while k < steps
   alter vo3 = $&vout
   alter vo4 = $&vout
   op
+  * A labelled bias net outside VSS - 0.3 V to VDD + 0.3 V is a false solution, which KCL at NRS forbids. It is
+  * solved once more by source stepping, and counted where it stays. Source stepping fails at the tolerances above
+* and then falls back to a transient op that ends in the zero state, so it runs at looser ones.
+  let solve = 0
+  while solve < 2
+    let bias_top = v(vdd) + 0.3
+    let bias_out = (v(xdut.vbn) lt -0.3) + (v(xdut.vbn) gt bias_top) + (v(xdut.vcn) lt -0.3) + (v(xdut.vcn) gt bias_top)
+    let bias_out = bias_out + (v(xdut.vbp) lt -0.3) + (v(xdut.vbp) gt bias_top) + (v(xdut.vcp) lt -0.3) + (v(xdut.vcp) gt bias_top)
+    let bias_out = bias_out + (v(xdut.vb) lt -0.3) + (v(xdut.vb) gt bias_top) + (v(xdut.vin) lt -0.3) + (v(xdut.vin) gt bias_top)
+    let bias_out = bias_out + (v(xdut.nrs) lt -0.3) + (v(xdut.nrs) gt bias_top) + (v(xdut.nd2) lt -0.3) + (v(xdut.nd2) gt bias_top)
+    if bias_out = 0
+      break
+    end
+    echo "false_solution: VDD $&v(vdd) VBN $&v(xdut.vbn) VCN $&v(xdut.vcn) VBP $&v(xdut.vbp) VCP $&v(xdut.vcp) VB $&v(xdut.vb) VIN $&v(xdut.vin) NRS $&v(xdut.nrs) ND2 $&v(xdut.nd2)"
+    if solve = 0
+      option noopiter gminsteps=0 reltol=1e-5 abstol=1e-14 vntol=1e-10
+      op
+      option noopiter=0 gminsteps=1 reltol=1e-7 abstol=1e-16 vntol=1e-12
+    else
+      echo "false_solution_stays: source stepping found no other solution"
+      let false_points = false_points + 1
+    end
+    let solve = solve + 1
+  end
+
   let cur[k] = abs(i(vo1)) * 1e6
   let cur[k + 17] = abs(i(vo2)) * 1e6
   let cur[k + 34] = abs(i(vo3)) * 1e6
@@ -60,11 +95,15 @@ while out < 4
     let k = k + 1
   end
   let number = out + 1
-  if low < dead_ua
-    echo "swing_dead: IOUT$&number carries under the guard current at some Vout step, its figure prints 100"
+  if false_points > 0
     let err = 100
   else
-    let err = worst / cur[first] * 100
+    if low < dead_ua
+      echo "swing_dead: IOUT$&number carries under the guard current at some Vout step, its figure prints 100"
+      let err = 100
+    else
+      let err = worst / cur[first] * 100
+    end
   end
   echo "err_pct = $&err"
   let out = out + 1

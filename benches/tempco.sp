@@ -15,35 +15,67 @@ else
   quit 1
 end
 
+* solved to the tolerances of the other bmref benches, which the false-solution guard restores after a re-solve
+option reltol=1e-7 abstol=1e-16 vntol=1e-12
+
 * 27 C first, then -40 C to 125 C in 34 steps of 5 C; the corner's temperature is replaced. Every vector is made
 * before the first op, so that it lives in the constants plot.
-let steps = 34
+let steps = 35
 let nominal = vector(4)
 let high = vector(4)
 let low = vector(4)
+let x = vector(4)
 let k = 0
-let celsius = 0
+let celsius = 27
 let out = 0
 let number = 0
-let x = 0
 let tc = 0
-option temp=27
-op
-let nominal[0] = abs(i(vo1)) * 1e6
-let nominal[1] = abs(i(vo2)) * 1e6
-let nominal[2] = abs(i(vo3)) * 1e6
-let nominal[3] = abs(i(vo4)) * 1e6
-let high = nominal
-let low = nominal
+* guard vectors, made before the first op so that they live in the constants plot
+let bias_top = 0
+let bias_out = 0
+let solve = 0
+let false_points = 0
+
 while k < steps
-  let celsius = -40 + 5 * k
+  if k > 0
+    let celsius = -40 + 5 * (k - 1)
+  end
   option temp=$&celsius
   op
-  let x = vector(4)
+  * A labelled bias net outside VSS - 0.3 V to VDD + 0.3 V is a false solution, which KCL at NRS forbids. It is
+  * solved once more by source stepping, and counted where it stays. Source stepping fails at the tolerances above
+* and then falls back to a transient op that ends in the zero state, so it runs at looser ones.
+  let solve = 0
+  while solve < 2
+    let bias_top = v(vdd) + 0.3
+    let bias_out = (v(xdut.vbn) lt -0.3) + (v(xdut.vbn) gt bias_top) + (v(xdut.vcn) lt -0.3) + (v(xdut.vcn) gt bias_top)
+    let bias_out = bias_out + (v(xdut.vbp) lt -0.3) + (v(xdut.vbp) gt bias_top) + (v(xdut.vcp) lt -0.3) + (v(xdut.vcp) gt bias_top)
+    let bias_out = bias_out + (v(xdut.vb) lt -0.3) + (v(xdut.vb) gt bias_top) + (v(xdut.vin) lt -0.3) + (v(xdut.vin) gt bias_top)
+    let bias_out = bias_out + (v(xdut.nrs) lt -0.3) + (v(xdut.nrs) gt bias_top) + (v(xdut.nd2) lt -0.3) + (v(xdut.nd2) gt bias_top)
+    if bias_out = 0
+      break
+    end
+    echo "false_solution: VDD $&v(vdd) VBN $&v(xdut.vbn) VCN $&v(xdut.vcn) VBP $&v(xdut.vbp) VCP $&v(xdut.vcp) VB $&v(xdut.vb) VIN $&v(xdut.vin) NRS $&v(xdut.nrs) ND2 $&v(xdut.nd2)"
+    if solve = 0
+      option noopiter gminsteps=0 reltol=1e-5 abstol=1e-14 vntol=1e-10
+      op
+      option noopiter=0 gminsteps=1 reltol=1e-7 abstol=1e-16 vntol=1e-12
+    else
+      echo "false_solution_stays: source stepping found no other solution"
+      let false_points = false_points + 1
+    end
+    let solve = solve + 1
+  end
+
   let x[0] = abs(i(vo1)) * 1e6
   let x[1] = abs(i(vo2)) * 1e6
   let x[2] = abs(i(vo3)) * 1e6
   let x[3] = abs(i(vo4)) * 1e6
+  if k = 0
+    let nominal = x
+    let high = x
+    let low = x
+  end
   let out = 0
   while out < 4
     if x[out] > high[out]
@@ -61,11 +93,15 @@ end
 let out = 0
 while out < 4
   let number = out + 1
-  if low[out] < dead_ua
-    echo "tempco_dead: IOUT$&number carries under the guard current at some temperature, no figure"
+  if false_points > 0
+    echo "tempco_false: IOUT$&number stays in a false solution at some temperature, no figure"
   else
-    let tc = (high[out] - low[out]) / (nominal[out] * 165) * 1e6
-    echo "tc_ppm = $&tc"
+    if low[out] < dead_ua
+      echo "tempco_dead: IOUT$&number carries under the guard current at some temperature, no figure"
+    else
+      let tc = (high[out] - low[out]) / (nominal[out] * 165) * 1e6
+      echo "tc_ppm = $&tc"
+    end
   end
   let out = out + 1
 end

@@ -13,16 +13,18 @@ namespace eval dm::bmref_hand {
     variable corners {
         tt {process tt res nom cap nom rescap res_typical__cap_typical temp 27 vdd 3.3}
         ss_hot_rlow {process ss res low cap low rescap res_low__cap_low temp 125 vdd 3.6}
+        fs_cold_rhigh {process fs res high cap high rescap res_high__cap_high temp -40 vdd 3.0}
     }
     # hand sweep from, to, largest step and nominal VDD (V)
     variable sweep {3.0 3.6 0.01 3.3}
     # bench / hand, inclusive
-    variable limits {rout {0.9 1.1} supply {0.9 1.1}}
+    variable limits {rout {0.9 1.1} supply {0.9 1.1} supply_cold {0.9 1.1}}
     # A factor of 2 in the ripple moves psrr by 6.0 dB. The hand DC figure may lie within 3 dB of the bench's, room
     # for the ac response's fall of up to flat_db between 10 Hz and 10 kHz, so a factor of 2 either way falls outside.
     variable psrr_limits {-3.0 3.0}
     variable flat_db 2.0
-    # each run: corner, notes, and the records of dm::figures::records; ss_hot_rlow is the supply row's worst corner
+    # each run: corner, notes, and the records of dm::figures::records; ss_hot_rlow is the supply row's worst
+    # corner, and fs_cold_rhigh the cold corner where the bench read a third above the sweep at looser tolerances
     variable runs {
         hand {corner tt notes {role_error hand_dead}
             records {gm_us {gm_us gmbs_us gds_ns id_ua}
@@ -31,6 +33,8 @@ namespace eval dm::bmref_hand {
         psrr {corner tt notes psrr_dead records {psrr_10k_db psrr_10k_db}}
         supply {corner ss_hot_rlow notes supply_dead records {i33_ua {i33_ua dii_pct}}}
         sweep {corner ss_hot_rlow notes sweep_dead records {vdd_v {vdd_v iout_ua}}}
+        supply_cold {corner fs_cold_rhigh notes supply_dead records {i33_ua {i33_ua dii_pct}}}
+        sweep_cold {corner fs_cold_rhigh notes sweep_dead records {vdd_v {vdd_v iout_ua}}}
     }
     # ngspice lines that carry no figure; any other line fails the run
     variable quiet {
@@ -193,7 +197,7 @@ proc dm::bmref_hand::run_result {name dir rc} {
     if {[catch {dm::figures::records [dict get $res figures] {*}[dict get $runs $name records]} recs]} {
         die "$name: $recs"
     }
-    if {$name in {rout psrr supply} && [llength [lindex $recs 0]] != $outputs} {
+    if {$name in {rout psrr supply supply_cold} && [llength [lindex $recs 0]] != $outputs} {
         die "$name: [llength [lindex $recs 0]] outputs, $outputs due"
     }
     return $recs
@@ -299,6 +303,19 @@ proc dm::bmref_hand::flat {at10 at10k} {
     return [list $d [expr {abs($d) <= $flat_db}]]
 }
 
+# the supply bench's IOUT1 figure of run NAME against the sweep SW at the same corner
+proc dm::bmref_hand::supply_check {name bench sw} {
+    variable limits
+    variable runs
+    lassign [dict get $limits $name] lo hi
+    lassign [ratio supply [dict get $bench dii_pct] [dict get $sw dii_pct]] sr ok
+    check $name $ok [format "IOUT1 at %s: bench %.4f %% (I(3.3 V) %.4f uA), sweep of %d points %.4f %%\
+        (I(3.3 V) %.4f uA, least %.4f uA at %.2f V, most %.4f uA at %.2f V): ratio %.4f (limit %.2f to %.2f)" \
+        [dict get $runs $name corner] [dict get $bench dii_pct] [dict get $bench i33_ua] [dict get $sw points] \
+        [dict get $sw dii_pct] [dict get $sw inom_ua] [dict get $sw low_ua] [dict get $sw vlow_v] \
+        [dict get $sw high_ua] [dict get $sw vhigh_v] $sr $lo $hi]
+}
+
 proc dm::bmref_hand::options {argv} {
     variable root
     set o [dict create -toml [file join $root signoff bmref.toml] \
@@ -339,6 +356,8 @@ proc dm::bmref_hand::main {argv} {
     set psrr_bench [dict get [lindex [lindex [simulate psrr [dict get $o -psrr_deck] $kit $cells] 0] 0] psrr_10k_db]
     set supply_bench [lindex [lindex [simulate supply [dict get $o -supply_deck] $kit $cells] 0] 0]
     set s [sweep_change [lindex [simulate sweep [dict get $o -sweep_deck] $kit $cells] 0]]
+    set cold_bench [lindex [lindex [simulate supply_cold [dict get $o -supply_deck] $kit $cells] 0] 0]
+    set c [sweep_change [lindex [simulate sweep_cold [dict get $o -sweep_deck] $kit $cells] 0]]
 
     puts [format "op     output 1 at tt: %.4f uA; cascode units %s, bottom units %s" [dict get $op iout_ua] \
         [join [dict get $roles cascode] ,] [join [dict get $roles bottom] ,]]
@@ -348,13 +367,8 @@ proc dm::bmref_hand::main {argv} {
     lassign [ratio rout $rout_bench [dict get $r rout_mohm]] rr ok
     check rout $ok [format "IOUT1 at tt: bench %.4f MOhm, hand %.4f MOhm: ratio %.4f (limit %.2f to %.2f)" \
         $rout_bench [dict get $r rout_mohm] $rr $lo $hi]
-    lassign [dict get $limits supply] lo hi
-    lassign [ratio supply [dict get $supply_bench dii_pct] [dict get $s dii_pct]] sr ok
-    check supply $ok [format "IOUT1 at %s: bench %.4f %% (I(3.3 V) %.4f uA), sweep of %d points %.4f %%\
-        (I(3.3 V) %.4f uA, least %.4f uA at %.2f V, most %.4f uA at %.2f V): ratio %.4f (limit %.2f to %.2f)" \
-        [dict get $runs supply corner] [dict get $supply_bench dii_pct] [dict get $supply_bench i33_ua] [dict get $s points] \
-        [dict get $s dii_pct] [dict get $s inom_ua] [dict get $s low_ua] [dict get $s vlow_v] [dict get $s high_ua] \
-        [dict get $s vhigh_v] $sr $lo $hi]
+    supply_check supply $supply_bench $s
+    supply_check supply_cold $cold_bench $c
     lassign [flat [dict get $op psrr_10_db] $psrr_bench] fd ok
     check flat $ok [format "IOUT1 at tt: psrr %.4f dB at 10 Hz, %.4f dB at 10 kHz: difference %.4f dB (limit %.1f dB)" \
         [dict get $op psrr_10_db] $psrr_bench $fd $flat_db]
@@ -374,9 +388,11 @@ proc dm::bmref_hand::main {argv} {
     puts $f [format "hand rout: gm_c %.6f uS, gmbs_c %.6f uS, ro_c %.6f MOhm, ro_b %.6f MOhm, Rout %.6f MOhm" \
         [dict get $r gm_c_us] [dict get $r gmbs_c_us] [dict get $r ro_c_mohm] [dict get $r ro_b_mohm] \
         [dict get $r rout_mohm]]
-    puts $f [format "hand sweep: %.6f %%, I(3.3 V) %.6f uA, least %.6f uA at %.2f V, most %.6f uA at %.2f V" \
-        [dict get $s dii_pct] [dict get $s inom_ua] [dict get $s low_ua] [dict get $s vlow_v] [dict get $s high_ua] \
-        [dict get $s vhigh_v]]
+    foreach {name sw} [list sweep $s sweep_cold $c] {
+        puts $f [format "hand %s at %s: %.6f %%, I(3.3 V) %.6f uA, least %.6f uA at %.2f V, most %.6f uA at %.2f V" \
+            $name [dict get $runs $name corner] [dict get $sw dii_pct] [dict get $sw inom_ua] [dict get $sw low_ua] \
+            [dict get $sw vlow_v] [dict get $sw high_ua] [dict get $sw vhigh_v]]
+    }
     puts $f [format "hand psrr: slope %.8f, %.6f dB at DC, %.6f dB at 10 Hz" [dict get $p slope] \
         [dict get $p psrr_db] [dict get $op psrr_10_db]]
     foreach c $checks {puts $f "check [join $c { }]"}

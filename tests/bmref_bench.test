@@ -13,8 +13,25 @@ namespace eval bmref_test {
         {^Using SPARSE 1\.3 as Direct Linear Solver$}
         {^Doing analysis at TEMP = -?[0-9]+\.000000 and TNOM = 27\.000000$}
     }
-    variable notes {dc_dead supply_dead rout_dead swing_dead mc_dead tempco_dead psrr_dead psrr_unresolved}
+    variable notes {
+        dc_dead supply_dead rout_dead swing_dead mc_dead tempco_dead psrr_dead psrr_unresolved
+        false_solution false_solution_stays mc_false tempco_false psrr_false
+    }
+    # the solver's notes on stderr where a point is solved again by source stepping
+    variable stderr_quiet {
+        {^Note: Starting source stepping$}
+        {^Note: Source stepping completed$}
+    }
     variable decks {dc supply rout swing mc tempco psrr}
+    # more quiet lines of a run on the kit's models
+    variable schematic_quiet {
+        {^option SCALE: Scale is set to 1e-06 for instance and model parameters$}
+        {^( ?Reference value : +[-+0-9.e]+)+$}
+    }
+    variable schematic_stderr {
+        {^Note: Starting dynamic gmin stepping$}
+        {^Note: Dynamic gmin stepping completed$}
+    }
 }
 source [file join $bmref_test::root sizing figures.tcl]
 
@@ -32,11 +49,16 @@ proc bmref_test::spit {path text} {
 }
 
 # A stub of the block: output n sinks the current LAW n, in which @vdd stands for the supply and @vout for that
-# output's voltage. The inner bias nodes rest on resistors to VSS, so that the benches' nodesets find them.
-proc bmref_test::stub {laws} {
+# output's voltage. The inner bias nodes rest on resistors to VSS, so that the benches' nodesets find them, except
+# those that FORCE, a dict of node and voltage law, holds at a voltage.
+proc bmref_test::stub {laws {force {}}} {
     set lines {".subckt bmref VDD VSS IOUT1 IOUT2 IOUT3 IOUT4 VSSU"}
-    foreach node {vbn vcn vbp vcp vb vin} {
-        lappend lines "R$node $node VSS 1Meg"
+    foreach node {vbn vcn vbp vcp vb vin nrs nd2} {
+        if {[dict exists $force $node]} {
+            lappend lines "B$node $node VSS V = [string map {@vdd V(VDD,VSS)} [dict get $force $node]]"
+        } else {
+            lappend lines "R$node $node VSS 1Meg"
+        }
     }
     set n 0
     foreach law $laws {
@@ -49,7 +71,7 @@ proc bmref_test::stub {laws} {
 
 # The deck benches/DECK.sp on a stub of LAWS, run in its own folder with the settings signoff supplies, and
 # without the guard include where GUARD is 0 or without a bmref cell where LAWS is empty. Returns {exit-code folder}.
-proc bmref_test::simulate {deck name laws {guard 1}} {
+proc bmref_test::simulate {deck name laws {guard 1} {force {}}} {
     variable root
     variable runs
     set lines [split [slurp [file join $root benches $deck.sp]] \n]
@@ -65,7 +87,7 @@ proc bmref_test::simulate {deck name laws {guard 1}} {
     file mkdir $dir
     spit [file join $dir .spiceinit] "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
     if {[llength $laws]} {
-        spit [file join $dir stub.sp] [stub $laws]
+        spit [file join $dir stub.sp] [stub $laws $force]
     }
     spit [file join $dir deck.sp] [join [linsert $lines 1 {*}$head] \n]
     set here [pwd]
@@ -81,12 +103,13 @@ proc bmref_test::simulate {deck name laws {guard 1}} {
     return [list $rc $dir]
 }
 
-# the parsed output of DECK on a stub of LAWS
-proc bmref_test::run {deck name laws} {
+# the parsed output of DECK on a stub of LAWS and FORCE
+proc bmref_test::run {deck name laws {force {}}} {
     variable quiet
     variable notes
-    lassign [simulate $deck $name $laws] rc dir
-    dm::figures::run_output $dir $rc $quiet $notes
+    variable stderr_quiet
+    lassign [simulate $deck $name $laws 1 $force] rc dir
+    dm::figures::run_output $dir $rc $quiet $notes $stderr_quiet
 }
 
 # each note's name and the output it names
@@ -331,6 +354,78 @@ set bmref_test::healthy {
     {12e-6 + 1e-6 * (@vdd - 3.3) + (@vout - 1.5) / 70e6 + 2e-9 * (temper - 27)}
     {13e-6 + 1e-6 * (@vdd - 3.3) + (@vout - 1.5) / 80e6 + 2e-9 * (temper - 27)}
 }
+
+# the note names of OUT, each once
+proc bmref_test::note_names {out} {
+    lsort -unique [lmap n [dict get $out notes] {lindex $n 0}]
+}
+
+# The guard's window is VSS - 0.3 V to VDD + 0.3 V on each labelled net; 10 mV inside passes, 10 mV past fails.
+set bmref_test::bounds {
+    low_inside {-0.29} low_past {-0.31} high_inside {@vdd + 0.29} high_past {@vdd + 0.31}
+}
+
+foreach net {vbn vcn vbp vcp vb vin nrs nd2} {
+    foreach {bound law} $bmref_test::bounds {
+        set past [string match *_past $bound]
+        test bmref-dc-false-$net-$bound "dc with $net at $law" -body {
+            set out [bmref_test::run dc false_${net}_$bound {10e-6 11e-6 12e-6 13e-6} [list $net $law]]
+            list [bmref_test::note_names $out] [bmref_test::near $out [dict get {
+                0 {iout_ua {10 11 12 13}}
+                1 {iout_ua {0 0 0 0}}
+            } $past]]
+        } -result [list [expr {$past ? {false_solution false_solution_stays} : {}}] 1]
+    }
+}
+
+# each deck's figures for the healthy stub, and for a false solution that stays
+set bmref_test::false_due {
+    supply {{} {i33_ua {10 11 12 13} dii_pct {6 5.454545 5 4.615385}}
+        {false_solution false_solution_stays} {i33_ua {10 11 12 13} dii_pct {100 100 100 100}}}
+    rout {{} {rout_mohm {50 60 70 80}} {false_solution false_solution_stays} {rout_mohm {0 0 0 0}}}
+    swing {{} {err_pct {0.16 0.1212121 0.0952381 0.0769231}}
+        {false_solution false_solution_stays} {err_pct {100 100 100 100}}}
+    mc {{} {i1_ua 10 dii_pct -26.086957} {false_solution false_solution_stays mc_false} {}}
+    tempco {{} {tc_ppm {200 181.81818 166.66667 153.84615}}
+        {false_solution false_solution_stays tempco_false} {}}
+    psrr {{} {psrr_10k_db {9.629721 10.457575 11.213346 11.908588}}
+        {false_solution false_solution_stays psrr_false} {}}
+}
+
+dict for {deck due} $bmref_test::false_due {
+    lassign $due inside_notes inside_figures past_notes past_figures
+    foreach {bound law} $bmref_test::bounds net {vbp nrs vcp nd2} {
+        set past [string match *_past $bound]
+        test bmref-$deck-false-$net-$bound "$deck with $net at $law" -body {
+            set out [bmref_test::run $deck false_${net}_$bound $bmref_test::healthy [list $net $law]]
+            list [bmref_test::note_names $out] [bmref_test::near $out [expr {$past ? $past_figures : $inside_figures}]]
+        } -result [list [expr {$past ? $past_notes : $inside_notes}] 1]
+    }
+}
+
+test bmref-supply-false-one-point {a false solution at 3.6 V alone fails every output of the supply row} -body {
+    set out [bmref_test::run supply false_one_point $bmref_test::healthy {vbp {@vdd > 3.55 ? -0.5 : 1.0}}]
+    list [bmref_test::note_names $out] [llength [lsearch -all -index 0 [dict get $out notes] false_solution]] \
+        [bmref_test::near $out {i33_ua {10 11 12 13} dii_pct {100 100 100 100}}]
+} -result {{false_solution false_solution_stays} 2 1}
+
+# The one false solution found on the schematic: at VDD = 3.57 V, ss, 125 C, res low, the first solve lands on
+# 183.5 uA with VBP at -0.707 V and NRS at -1.360 V. Source stepping finds the working state of about 22.27 uA.
+test bmref-dc-false-schematic {the schematic at 3.57 V, ss_hot_rlow: solved again, about 22.27 uA each output} -body {
+    source [file join $bmref_test::root sizing bmref_hand.tcl]
+    dict set dm::bmref_hand::corners ss_hot_rlow_357 \
+        {process ss res low cap low rescap res_low__cap_low temp 125 vdd 3.57}
+    set kit [file join $::env(PDK_ROOT) sky130A libs.tech combined]
+    set cells [dm::bmref_hand::cell_files [file join $bmref_test::root signoff bmref.toml]]
+    set text [dm::bmref_hand::deck_text [file join $bmref_test::root benches dc.sp] ss_hot_rlow_357 $kit $cells]
+    set dir [file join $bmref_test::runs dc_false_schematic]
+    set rc [dm::figures::ngspice $dir dc.sp $text]
+    set out [dm::figures::run_output $dir $rc [concat $bmref_test::quiet $bmref_test::schematic_quiet] \
+        $bmref_test::notes [concat $bmref_test::stderr_quiet $bmref_test::schematic_stderr]]
+    set currents [lmap p [dict get $out figures] {lindex $p 1}]
+    list [bmref_test::note_names $out] [llength $currents] \
+        [llength [lmap i $currents {if {$i > 22.0 && $i < 22.5} {set i} continue}]]
+} -result {false_solution 4 4}
 
 foreach deck $bmref_test::decks {
     test bmref-$deck-no-guard {without benches/guard.spice, dead_ua is undefined: no figure or a failed run} -body {

@@ -459,8 +459,9 @@ test bmref-bench-psrr-double {a bench that doubles the ripple fails the flatness
     set h [bmref_test::hand]
     lassign [dm::bmref_hand::flat [dict get $h psrr_10_db] $bench] fd flat
     lassign [dm::bmref_hand::psrr_difference $bench [dict get $h psrr_db]] pd psrr
-    list [format %.1f $fd] $flat [format %.1f $pd] $psrr
-} -result {7.2 0 7.2 0}
+    # doubling the ripple takes 6.02 dB off a figure that already lies 1.13 dB under the hand one
+    list [expr {abs($fd - 7.15) < 0.1}] $flat [expr {abs($pd - 7.15) < 0.1}] $psrr
+} -result {1 0 1 0}
 
 test bmref-bench-psrr-sign {a bench figure of the wrong sign fails the flatness and psrr checks} -body {
     set bench [dict get [bmref_test::bench psrr bmref_psrr_sign.patch] psrr_10k_db]
@@ -469,15 +470,15 @@ test bmref-bench-psrr-sign {a bench figure of the wrong sign fails the flatness 
         [lindex [dm::bmref_hand::psrr_difference $bench [dict get $h psrr_db]] 1]
 } -result {0 0}
 
-test bmref-main-pass {the committed design passes all four checks} -body {
+test bmref-main-pass {the committed design passes all five checks} -body {
     list [bmref_test::main] [lmap c $dm::bmref_hand::checks {lrange $c 0 0}] \
         [lmap c $dm::bmref_hand::checks {lindex $c 2}]
-} -result {{no error} {rout supply flat psrr} {pass pass pass pass}}
+} -result {{no error} {rout supply supply_cold flat psrr} {pass pass pass pass pass}}
 
 test bmref-main-missing-kit {a missing kit stops the run before ngspice} -body {
     file delete -force [file join $bmref_test::runs hand]
     list [bmref_test::main -kit /nonexistent] [file exists [file join $bmref_test::runs hand]]
-} -result {{/nonexistent/continuous/parameters_fet_ss.spice: not readable (kit models at ss_hot_rlow)} 0}
+} -result {{/nonexistent/continuous/parameters_fet_fs.spice: not readable (kit models at fs_cold_rhigh)} 0}
 
 test bmref-main-unknown-option {an unknown option fails} -body {
     bmref_test::main -corner ss
