@@ -40,18 +40,20 @@ proc dm::diffpair::inputs {base} {
 }
 
 # The tail joins the placement as device 2 after the input devices have passed their own rule, so a pattern
-# that then fails is the tail's, and the message names -tail.
+# that then fails is the tail's, and the message names -tail. The pattern drops the -ratio text as given, which
+# names the input devices only, so that the rule's counts are read against the ratio with the tail.
 proc dm::diffpair::with_tail {base text} {
     set t [dm::pattern::whole "-tail '$text'" "the tail's unit count" $text]
     set where "-ratio '[dm::pattern::ratio_text $base]' -order [dict get $base order] -rows [dict get $base rows]"
     dm::pattern::check_[dict get $base order] $base $where
-    set pat $base
+    set pat [dict remove $base given]
     dict lappend pat devices [dict create par $t ser 1 units $t]
     set full "-ratio '[dm::pattern::ratio_text $pat]' -order [dict get $pat order] -rows [dict get $pat rows]"
     if {[catch {dm::pattern::check $pat} msg]} {
         set rule [string map [list "dm::pattern: $full: " ""] $msg]
+        set pair [tcl::mathop::+ {*}[dm::pattern::units $base]]
         error "dm::diffpair: -tail '$text' cannot be placed with $where (the tail is device 2 of\
-            -ratio '[dm::pattern::ratio_text $pat]'): $rule"
+            -ratio '[dm::pattern::ratio_text $pat]', after the pair's $pair units): $rule"
     }
     return $pat
 }

@@ -73,6 +73,49 @@ proc dm::ring::child_nodes {cell spice names net} {
     return [expr {[llength $ports] > [llength $names] ? [concat $names [list $net]] : $names}]
 }
 
+# The devices are read from the subcircuit and not from the drawn layers, because a plain cell draws its
+# device in a used leaf cell and its own .mag holds only metal and, for a pfet, the n-well.
+proc dm::ring::suit {cell polarity} {
+    set head "dm::ring: -polarity '$polarity' with -cell $cell"
+    set rule "a p-tap ring (polarity n) suits nfet and res_xhigh_po devices, and an n-tap ring (polarity p) suits pfet devices"
+    set path [file join $::dm::build::leafdir $cell.spice]
+    if {![file readable $path]} { error "$head: no leaf/$cell.spice to read its devices from; $rule" }
+    set f [open $path]
+    set lines [split [read $f] \n]
+    close $f
+
+    # element lines and the subcircuits they may call
+    set subckts {}
+    set elements {}
+    foreach line $lines {
+        set words [regexp -all -inline {\S+} $line]
+        if {![llength $words]} continue
+        set first [string tolower [lindex $words 0]]
+        if {$first eq ".subckt" && [llength $words] > 1} { lappend subckts [string tolower [lindex $words 1]] }
+        if {[string index $first 0] in {* . +}} continue
+        lappend elements [list [lindex $words 0] [string tolower [lindex [lsearch -all -inline -not -glob [lrange $words 1 end] *=*] end]]]
+    }
+
+    # device kinds
+    set kinds {}
+    foreach e $elements {
+        lassign $e element model
+        if {$model in $subckts} continue
+        if {![regexp {^sky130_fd_pr__(nfet|pfet|res_xhigh_po)(_|$)} $model -> kind]} {
+            error "$head: device $element of leaf/$cell.spice has model '$model', which is no nfet, pfet or res_xhigh_po; $rule"
+        }
+        lappend kinds $kind
+    }
+    set kinds [lsort -unique $kinds]
+    if {![llength $kinds]} { error "$head: leaf/$cell.spice holds no device; $rule" }
+
+    set suited [dict get {n {nfet res_xhigh_po} p {pfet}} $polarity]
+    set held [join [lreplace $kinds end end] ", "][expr {[llength $kinds] > 1 ? " and " : ""}][lindex $kinds end]
+    set wrong [lmap k $kinds {expr {$k in $suited ? [continue] : $k}}]
+    if {[llength $wrong] == [llength $kinds]} { error "$head: the cell holds $held devices; $rule" }
+    if {[llength $wrong]} { error "$head: the cell holds $held devices, which no one ring suits; $rule" }
+}
+
 proc dm::ring::option {arglist name} {
     set i [lsearch -exact $arglist $name]
     if {$i < 0 || $i % 2} { error "dm::ring: $name is required" }
@@ -95,6 +138,7 @@ proc dm::ring::wrap {arglist} {
     }
     set names [lmap p [dict get $mag ports] {lindex $p 0}]
     if {$net ni $names} { error "dm::ring: -net '$net': the ring net must be a port of $cell (ports: $names)" }
+    suit $cell $polarity
     set halo [dm::array::halo $polarity]
     set o [expr {($halo + $::dm::grid::ring_tracks + $::dm::grid::ring_gap_tracks) * $T}]
     set dx [expr {$o - $bx0}]

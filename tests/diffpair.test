@@ -123,6 +123,14 @@ foreach {tname script words} {
         -returnCodes error -match glob -result $words
 }
 
+test diffpair-refuses-tail-fill-count {the fill rule counts the ratio with the tail, and the pair's own units are named apart} -body {
+    dm::diffpair::plan {-polarity n -ratio 6:6 -order id -rows 3 -dummies 1 -tail 4}
+} -returnCodes error -result {dm::diffpair: -tail '4' cannot be placed with -ratio '6:6' -order id -rows 3 (the tail is device 2 of -ratio '6:6:4', after the pair's 12 units): 16 units do not fill 3 rows; the unit total must divide by the row count}
+
+test diffpair-tail-fills-rows {one tail unit fewer fills the 3 rows, one unit of the tail in the middle of each} -body {
+    dict get [dm::diffpair::plan {-polarity n -ratio 6:6 -order id -rows 3 -dummies 1 -tail 3}] rows
+} -result {{D 0 1 2 1 0 D} {D 0 1 2 1 0 D} {D 0 1 2 1 0 D}}
+
 test diffpair-build-good {a good case writes its GDS and three views, and no temporary file} -body {
     lassign [dm::dptest::build good $dm::dptest::good] status out
     list $status [lmap {f size} [dm::dptest::snapshot good] {set f}]

@@ -103,6 +103,80 @@ foreach {tname script words} {
         -returnCodes error -match glob -result $words
 }
 
+# A ring of the wrong polarity passes the layout checks and fails DRC and LVS, so the wrapper refuses it.
+foreach {tname cell polarity message} {
+    pfet-in-ptap dm_plain_pfet n
+        {dm::ring: -polarity 'n' with -cell dm_plain_pfet: the cell holds pfet devices; a p-tap ring (polarity n) suits nfet and res_xhigh_po devices, and an n-tap ring (polarity p) suits pfet devices}
+    nfet-in-ntap dm_plain_nfet p
+        {dm::ring: -polarity 'p' with -cell dm_plain_nfet: the cell holds nfet devices; a p-tap ring (polarity n) suits nfet and res_xhigh_po devices, and an n-tap ring (polarity p) suits pfet devices}
+    res-in-ntap dm_plain_res p
+        {dm::ring: -polarity 'p' with -cell dm_plain_res: the cell holds res_xhigh_po devices; a p-tap ring (polarity n) suits nfet and res_xhigh_po devices, and an n-tap ring (polarity p) suits pfet devices}
+} {
+    test ring-refuses-$tname "a ring whose polarity does not suit the cell's devices ($tname) is refused" -body {
+        dm::ring::wrap [list -cell $cell -polarity $polarity -net [expr {$cell eq "dm_plain_res" ? "SUB" : "S"}]]
+    } -returnCodes error -result $message
+}
+
+foreach {cell polarity net name} {
+    dm_plain_pfet p S dm_ring_p_plain_pfet_netS
+    dm_plain_nfet n S dm_ring_n_plain_nfet_netS
+    dm_plain_res n SUB dm_ring_n_plain_res_netSUB
+} {
+    test ring-polarity-suits-$cell "$cell takes the ring of polarity $polarity" -body {
+        dict get [dm::ring::wrap [list -cell $cell -polarity $polarity -net $net]] name
+    } -result $name
+}
+
+# The plain nfet drawing under a subcircuit of the test's own, wrapped with net S; returns {code name-or-message}.
+proc dm::primtest::wrap_spice {spice polarity} {
+    set dir [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] dm-primtest-spice-[pid]]
+    file delete -force $dir
+    file mkdir $dir
+    file copy [file join $dm::build::leafdir dm_plain_nfet.mag] [file join $dir dm_x.mag]
+    if {$spice ne ""} {
+        set f [open [file join $dir dm_x.spice] w]
+        puts -nonewline $f $spice
+        close $f
+    }
+    set keep $dm::build::leafdir
+    set dm::build::leafdir $dir
+    set code [catch {dict get [dm::ring::wrap [list -cell dm_x -polarity $polarity -net S]] name} out]
+    set dm::build::leafdir $keep
+    file delete -force $dir
+    return [list $code $out]
+}
+
+foreach {tname polarity spice result} {
+    no-spice n {}
+        {1 {dm::ring: -polarity 'n' with -cell dm_x: no leaf/dm_x.spice to read its devices from; a p-tap ring (polarity n) suits nfet and res_xhigh_po devices, and an n-tap ring (polarity p) suits pfet devices}}
+    no-device n ".subckt dm_x S G D B\n.ends dm_x\n"
+        {1 {dm::ring: -polarity 'n' with -cell dm_x: leaf/dm_x.spice holds no device; a p-tap ring (polarity n) suits nfet and res_xhigh_po devices, and an n-tap ring (polarity p) suits pfet devices}}
+    model-missing n ".subckt dm_x S G D B\nXU0 D G S B w=4 l=4\n.ends dm_x\n"
+        {1 {dm::ring: -polarity 'n' with -cell dm_x: device XU0 of leaf/dm_x.spice has model 'b', which is no nfet, pfet or res_xhigh_po; a p-tap ring (polarity n) suits nfet and res_xhigh_po devices, and an n-tap ring (polarity p) suits pfet devices}}
+    other-model n ".subckt dm_x S G D B\nXU0 D G S B sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4\nXR0 D S B sky130_fd_pr__res_high_po_1p41 l=7\n.ends dm_x\n"
+        {1 {dm::ring: -polarity 'n' with -cell dm_x: device XR0 of leaf/dm_x.spice has model 'sky130_fd_pr__res_high_po_1p41', which is no nfet, pfet or res_xhigh_po; a p-tap ring (polarity n) suits nfet and res_xhigh_po devices, and an n-tap ring (polarity p) suits pfet devices}}
+    nfet-then-pfet n ".subckt dm_x S G D B\nXU0 D G S B sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4\nXU1 D G S B sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4\n.ends dm_x\n"
+        {1 {dm::ring: -polarity 'n' with -cell dm_x: the cell holds nfet and pfet devices, which no one ring suits; a p-tap ring (polarity n) suits nfet and res_xhigh_po devices, and an n-tap ring (polarity p) suits pfet devices}}
+    pfet-then-nfet p ".subckt dm_x S G D B\nXU0 D G S B sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4\nXU1 D G S B sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4\n.ends dm_x\n"
+        {1 {dm::ring: -polarity 'p' with -cell dm_x: the cell holds nfet and pfet devices, which no one ring suits; a p-tap ring (polarity n) suits nfet and res_xhigh_po devices, and an n-tap ring (polarity p) suits pfet devices}}
+    nfet-and-res-in-ntap p ".subckt dm_x S G D B\nXU0 D G S B sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4\nXR0 D S B sky130_fd_pr__res_xhigh_po_1p41 l=7.21\n.ends dm_x\n"
+        {1 {dm::ring: -polarity 'p' with -cell dm_x: the cell holds nfet and res_xhigh_po devices; a p-tap ring (polarity n) suits nfet and res_xhigh_po devices, and an n-tap ring (polarity p) suits pfet devices}}
+    nfet-and-res-in-ptap n ".subckt dm_x S G D B\nXU0 D G S B sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4\nXR0 D S B sky130_fd_pr__res_xhigh_po_1p41 l=7.21\n.ends dm_x\n"
+        {0 dm_ring_n_x_netS}
+    upper-case-model n "* comment line\n.SUBCKT dm_x S G D B\nXU0 D G S B SKY130_FD_PR__NFET_G5V0D10V5\n+ w=4 l=4\n.ENDS dm_x\n"
+        {0 dm_ring_n_x_netS}
+    inner-pfet-in-ptap n ".subckt dm_inner D G S B\nXU0 D G S B sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4\n.ends dm_inner\n.subckt dm_x S G D B\nX0 D G S B dm_inner\n.ends dm_x\n"
+        {1 {dm::ring: -polarity 'n' with -cell dm_x: the cell holds pfet devices; a p-tap ring (polarity n) suits nfet and res_xhigh_po devices, and an n-tap ring (polarity p) suits pfet devices}}
+    inner-pfet-in-ntap p ".subckt dm_inner D G S B\nXU0 D G S B sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4\n.ends dm_inner\n.subckt dm_x S G D B\nX0 D G S B dm_inner\n.ends dm_x\n"
+        {0 dm_ring_p_x_netS}
+    outside-subckt n ".subckt dm_x S G D B\nX0 D G S B dm_elsewhere\n.ends dm_x\n"
+        {1 {dm::ring: -polarity 'n' with -cell dm_x: device X0 of leaf/dm_x.spice has model 'dm_elsewhere', which is no nfet, pfet or res_xhigh_po; a p-tap ring (polarity n) suits nfet and res_xhigh_po devices, and an n-tap ring (polarity p) suits pfet devices}}
+} {
+    test ring-devices-$tname "the ring polarity judged from leaf/CELL.spice ($tname)" -body {
+        dm::primtest::wrap_spice $spice $polarity
+    } -result $result
+}
+
 test ring-cell-without-ports {a wrapped cell without a port label on metal2 is refused} -setup {
     set dir [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] dm-primtest-[pid]]
     file mkdir $dir

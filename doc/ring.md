@@ -24,3 +24,8 @@ under the via1.
 | -net | the port that the ring is tied to |
 
 The wrapped cell sits one track inside the ring, and the outline follows the halo rules of the array engine.
+
+The polarity must suit the devices that the wrapped cell's subcircuit in leaf/CELL.spice names. A p-tap ring
+(-polarity n) wraps nfet and res_xhigh_po devices, and an n-tap ring (-polarity p) wraps pfet devices. A cell that
+holds both kinds, no device, or a device of another model is refused for either polarity, and so is a cell without
+a subcircuit file.
