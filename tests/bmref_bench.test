@@ -427,6 +427,37 @@ test bmref-dc-false-schematic {the schematic at 3.57 V, ss_hot_rlow: solved agai
         [llength [lmap i $currents {if {$i > 22.0 && $i < 22.5} {set i} continue}]]
 } -result {false_solution 4 4}
 
+# the false-solution guard of DECK, each line trimmed
+proc bmref_test::guard_block {deck} {
+    variable root
+    set lines [split [slurp [file join $root benches $deck.sp]] \n]
+    set from [lsearch -regexp $lines {^\s*\* A labelled bias net outside}]
+    if {$from < 0} {return "no guard block"}
+    set block {}
+    set depth 0
+    foreach line [lrange $lines $from end] {
+        set line [string trim $line]
+        lappend block $line
+        if {[regexp {^(while|if) } $line]} {incr depth}
+        if {$line eq "end"} {
+            incr depth -1
+            if {$depth == 0} {return $block}
+        }
+    }
+    return "guard block not closed"
+}
+
+test bmref-dc-guard-block-whole {dc.sp's guard block is found and closed, from its comment to its end} -body {
+    set block [bmref_test::guard_block dc]
+    list [llength $block] [lindex $block 3] [lindex $block end]
+} -result {24 {let solve = 0} end}
+
+foreach deck $bmref_test::decks {
+    test bmref-$deck-guard-block {the deck's false-solution guard is dc.sp's, word for word} -body {
+        expr {[bmref_test::guard_block $deck] eq [bmref_test::guard_block dc]}
+    } -result 1
+}
+
 foreach deck $bmref_test::decks {
     test bmref-$deck-no-guard {without benches/guard.spice, dead_ua is undefined: no figure or a failed run} -body {
         bmref_test::refused {*}[bmref_test::simulate $deck no_guard $bmref_test::healthy 0]
