@@ -133,5 +133,49 @@ test make-builds-every-case {make, into a fresh build folder, exits 0 and writes
     list [expr {[llength $names] >= 12}] $missing
 } -result {1 {}}
 
+# the case lines of the README's section on cells of one's own
+proc dm::buildtest::readme_cases {} {
+    variable root
+    set f [open [file join $root README.md]]
+    set text [read $f]
+    close $f
+    set lines {}
+    set inside 0
+    foreach line [split $text \n] {
+        if {[string match "## *" $line]} { set inside [expr {$line eq "## Cells of your own"}] }
+        if {$inside && [regexp {^    (case .*)$} $line -> c]} { lappend lines $c }
+    }
+    return $lines
+}
+
+test make-builds-a-case-file-of-ones-own {the README's case lines, named by DM_CASES, build one cell of each primitive} -body {
+    set dir [file join $dm::buildtest::tmp own]
+    file mkdir $dir
+    set lines [dm::buildtest::readme_cases]
+    set f [open [file join $dir cells.tcl] w]
+    puts $f [join $lines \n]
+    close $f
+    exec env DM_CASES=[file join $dir cells.tcl] DM_BUILD=[file join $dir build] make -C $dm::buildtest::root cases 2>@1
+    set names [lmap l $lines {lindex $l 1}]
+    set primitives [lsort [lmap l $lines {lindex $l 2}]]
+    set missing {}
+    foreach n $names {
+        foreach p [list gds/$n.gds views/spice/$n.spice views/lef/$n.lef views/sym/$n.sym] {
+            if {![file exists [file join $dir build $p]]} { lappend missing $p }
+        }
+    }
+    list $primitives $missing
+} -result {{cascode diffpair mirror pair resarray ring} {}}
+
+test make-own-case-file-verdicts {each README cell passes the six layout checks} -body {
+    set dir [file join $dm::buildtest::tmp own]
+    set names [lmap l [dm::buildtest::readme_cases] {lindex $l 1}]
+    set python [expr {[info exists ::env(PYTHON_EXE)] ? $::env(PYTHON_EXE) : "/opt/eda/bin/python3"}]
+    set gds [lmap n $names {file join $dir build gds $n.gds}]
+    catch {exec $python [file join $dm::buildtest::root checks layout.py] {*}$gds 2>@1} out
+    expr {[lsort [regexp -all -inline -line {^layout: \S+ (?:PASS|FAIL.*)$} $out]] eq
+        [lsort [lmap n $names {string cat "layout: $n PASS"}]]}
+} -result 1
+
 file delete -force $dm::buildtest::tmp
 cleanupTests

@@ -10,8 +10,9 @@ with MOS and resistor unit footprints, the ratioed mirror (n and p, common-centr
 sources, series devices), the wide-swing cascode mirror with its Vb diode, the differential pair with an optional
 tail, the res_xhigh_po resistor array, the guard ring around an array or around any hand-drawn cell, abutted pairs,
 the views, the six layout invariants (checks/layout.py), the planted faults, and 57 case cells. The block bmref
-has its sizing (sizing/size.tcl, doc/sizing.md), a schematic built from case cells (block/bmref.spice) and its dc
-bench; its start-up, its layout and its other benches are not built yet. Each primitive has its page in doc/
+has its sizing (sizing/size.tcl, doc/sizing.md), a schematic built from case cells (block/bmref.spice) and its
+benches of rows 1 to 5, the stretch rows and the baseline, each run on the schematic at every corner
+(doc/bmref-schematic.md). Its start-up and its layout are not built yet. Each primitive has its page in doc/
 (mirror.md, cascode.md, diffpair.md, resarray.md, ring.md, pair.md).
 
 ## Commands
@@ -27,6 +28,29 @@ a layout verdict as failed, so a broken run never ends with "0 failed". Each run
 More targets: `make sizing` (the block's sizing, build/block/sizing.tcl), `make case CELL=NAME` (one case cell), `make check-layout [CELL=NAME]` (the layout invariants on every
 case, or on one), `make views` (copies build/views/ into the committed views/ and
 build/block/sizing.tcl into block/, the only step that writes committed files), `make signoff` (`signoff run signoff/primitives.toml`), `make clean`.
+
+## Cells of your own
+
+A chip's cells are listed in a case file of its own, in the form of tests/cases/cases.tcl, and built by naming
+that file in DM_CASES. DM_BUILD names the folder that receives gds/ and views/ (default build/). The library's
+own case list is left as it is.
+
+    DM_CASES=chip/cells.tcl DM_BUILD=build/chip make cases
+
+Each line is `case NAME PRIMITIVE ARGUMENTS`. The name must be the one the generator gives, which encodes every
+argument, and a wrong name stops the build with a message that gives the right one. A pair may abut only cells
+of the same file. One line for each primitive:
+
+    case dm_mirror_p_2x4_cc_r2_d1                 mirror -polarity p -ratio 2:4 -order cc -dummies 1
+    case dm_cascode_n_2x4_vb1s4_id_r1_d1          cascode -polarity n -ratio 2:4 -vb 1/4 -order id -dummies 1
+    case dm_diffpair_n_6x6_t2_cc_r2_d1            diffpair -polarity n -ratio 6:6 -tail 2 -order cc -dummies 1
+    case dm_resarray_1s4x2s2_id_r1_d1             resarray -ratio 1/4:2/2 -order id -dummies 1
+    case dm_ring_p_plain_pfet_netS                ring -cell dm_plain_pfet -polarity p -net S
+    case dm_pair_right_mirror_p_2x4_cc_r2_d1_diffpair_n_6x6_t2_cc_r2_d1  pair -a dm_mirror_p_2x4_cc_r2_d1 -b dm_diffpair_n_6x6_t2_cc_r2_d1 -side right
+
+The layout invariants run on any built cell as `$PYTHON_EXE checks/layout.py build/chip/gds/CELL.gds`. The
+cells of such a file are not signed off by signoff/primitives.toml, which judges the library's own cases.
+tests/build.test builds the six lines above and checks them.
 
 ## Tools the project needs
 
