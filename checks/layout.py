@@ -701,19 +701,20 @@ def cell_dummies(name):
     return found[0]
 
 
-def rows_of(units):
-    """Rows of units: groups whose gate (or body) y-spans overlap, bottom first; each row sorted by x."""
-    order = sorted(units, key=lambda u: (u.box.bottom, u.box.top))
+def rows_of(units, box=lambda u: u.box):
+    """Rows of units (or of polygons, with box=bbox): groups whose gate (or body) y-spans overlap, bottom first;
+    each row sorted by x."""
+    order = sorted(units, key=lambda u: (box(u).bottom, box(u).top))
     rows = []
     top = None
     for u in order:
-        if rows and u.box.bottom < top:
+        if rows and box(u).bottom < top:
             rows[-1].append(u)
-            top = max(top, u.box.top)
+            top = max(top, box(u).top)
         else:
             rows.append([u])
-            top = u.box.top
-    return [sorted(r, key=lambda u: (u.box.left + u.box.right, u.box.bottom)) for r in rows]
+            top = box(u).top
+    return [sorted(r, key=lambda u: (box(u).left + box(u).right, box(u).bottom)) for r in rows]
 
 
 def ring_groups(units, rings):
@@ -774,6 +775,66 @@ def check_dummies(c):
     return True, measured, ""
 
 
+def area_groups(db, area, rings):
+    """Gate or body area split as ring_groups splits units: the part in the hole of one ring alone under that
+    ring's index, the rest under None."""
+    groups = []
+    rest = area
+    for k, r in enumerate(rings):
+        own = r.hole
+        for j, other in enumerate(rings):
+            if j != k:
+                own = own - other.hole
+        rest = rest - own
+        part = area & own
+        if not part.is_empty():
+            groups.append((k, part))
+    if not rest.is_empty():
+        groups.append((None, rest))
+    return groups
+
+
+def footprints_held(width, pitch):
+    """The unit footprints a gate or body polygon holds: its width in unit pitches, rounded up. That is one for a
+    unit's own gate or body, and N for the gates or bodies of N neighbouring units merged into one polygon."""
+    return math.ceil(Fraction(width) / pitch)
+
+
+def footprint_rows(c):
+    """Rows of unit footprints from the gate and body layers alone: (where, kind, row index, extracted units in
+    the row, footprints held). A row is the gate or body polygons of one ring whose y-spans overlap."""
+    db, L = c["db"], c["L"]
+    pitch_of = {"mos": c["unit_tracks"] * c["track"], "res": c["res_tracks"] * c["track"]}
+    area = {"mos": (L["ngate"] + L["pgate"]).merged(), "res": (L["b_x"] + L["b_h"] + L["b_o"]).merged()}
+    found = []
+    for kind in ("mos", "res"):
+        for key, part in area_groups(db, area[kind], c["rings"]):
+            rows = rows_of(list(part.each()), box=lambda p: p.bbox())
+            found.append((key, kind, rows, [db.Region(row) for row in rows]))
+
+    # each unit in the first row that holds part of its gate or body
+    members = {}
+    for u in c["units"]:
+        own = db.Region(u.polys)
+        for key, kind, rows, regions in found:
+            hit = next((k for k, r in enumerate(regions) if kind == u.kind and not (own & r).is_empty()), None)
+            if hit is not None:
+                members[(key, kind, hit)] = members.get((key, kind, hit), 0) + 1
+                break
+
+    keys = set(f[0] for f in found)
+    out = []
+    for key, kind, rows, _ in found:
+        where = "" if len(keys) == 1 else (f"ring {key} " if key is not None else "outside the rings ")
+        for k, row in enumerate(rows):
+            held = sum(footprints_held(p.bbox().width(), pitch_of[kind]) for p in row)
+            out.append((where, kind, k, members.get((key, kind, k), 0), held))
+    return out
+
+
+KIND_WORDS = {"mos": ("MOS", "MOS gate", "MOS gates"), "res": ("resistor", "resistor body", "resistor bodies")}
+
+
 def check_orientation(c):
     db = c["db"]
     sd = c["L"]["nsd"] + c["L"]["psd"]
@@ -797,9 +858,27 @@ def check_orientation(c):
             ang = "+".join(fmt(Fraction(a).limit_denominator(1000)) for a in k[1]) or "none"
             n = len(found[k])
             parts.append(f"{what} {ang} deg ({plural(n, 'gate') if kind == 'mos' else plural(n, 'body', 'bodies')})")
+
+    # gates or bodies that the extraction merged or left out were never judged
+    total = {}
+    short = []
+    for where, kind, k, n, m in footprint_rows(c):
+        total[kind] = total.get(kind, 0) + m
+        if n != m:
+            _, one, many = KIND_WORDS[kind]
+            short.append(f"{plural(n, one, many)} {'was' if n == 1 else 'were'} extracted where {where}row {k} "
+                         f"holds {plural(m, 'unit')}")
+    for kind in ("mos", "res"):
+        if kind in total:
+            parts.append(plural(total[kind], f"{KIND_WORDS[kind][0]} unit footprint"))
     measured = "; ".join(parts)
+
+    undecided_parts = []
     if undecided:
-        return False, measured, f"cannot decide: {undecided} unit(s) have no source/drain or terminal edge"
+        undecided_parts.append(f"{undecided} unit(s) have no source/drain or terminal edge")
+    undecided_parts += short
+    if undecided_parts:
+        return False, measured, "cannot decide: " + ", ".join(undecided_parts)
     for kind in ("mos", "res"):
         keys = [k for k in found if k[0] == kind]
         if len(keys) > 1 or any(len(k[1]) > 1 for k in keys):

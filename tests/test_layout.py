@@ -357,30 +357,86 @@ class TestDummies(Base):
 class TestOrientation(Base):
     def test_one_direction_passes(self):
         rc, lines, _ = fixture("fx_mirror_n_d1")
-        self.assertEqual(line(lines, "orientation:"), "orientation: MOS channel 0 deg (6 gates)")
+        self.assertEqual(line(lines, "orientation:"), "orientation: MOS channel 0 deg (6 gates); 6 MOS unit footprints")
 
     def test_left_unit_turned(self):
         lines = self.assertFails("fx_ori_left_d1", "orientation")
         self.assertEqual(line(lines, "orientation:"),
-                         "orientation: MOS channel 0 deg (5 gates); MOS channel 90 deg (1 gate)")
+                         "orientation: MOS channel 0 deg (5 gates); MOS channel 90 deg (1 gate); 6 MOS unit footprints")
 
     def test_right_unit_turned(self):
         lines = self.assertFails("fx_ori_right_d1", "orientation")
         self.assertEqual(line(lines, "orientation:"),
-                         "orientation: MOS channel 0 deg (5 gates); MOS channel 90 deg (1 gate)")
+                         "orientation: MOS channel 0 deg (5 gates); MOS channel 90 deg (1 gate); 6 MOS unit footprints")
 
     def test_resistor_bodies_one_way(self):
         # the body's current runs from head to head, in y: 90 degrees, as a gate whose channel runs in y
         self.assertPass("fx_res_d1")
         rc, lines, _ = fixture("fx_res_d1")
-        self.assertEqual(line(lines, "orientation:"), "orientation: resistor body 90 deg (6 bodies)")
+        self.assertEqual(line(lines, "orientation:"),
+                         "orientation: resistor body 90 deg (6 bodies); 6 resistor unit footprints")
 
     def test_resistor_body_turned(self):
         # one body keeps its box and its nets, but its heads lie left and right of it: its current runs in x
         lines = self.assertFails("fx_ori_res_d1", "orientation")
         self.assertEqual(line(lines, "orientation:"),
-                         "orientation: resistor body 0 deg (1 body); resistor body 90 deg (5 bodies)")
+                         "orientation: resistor body 0 deg (1 body); resistor body 90 deg (5 bodies); 6 resistor unit "
+                         "footprints")
         self.assertEqual(line(lines, "FAIL orientation"), "FAIL orientation: resistor bodies differ in direction")
+
+    def test_interdigitated_resistor_array_passes(self):
+        self.assertPass("fx_res_id_d2")
+        rc, lines, _ = fixture("fx_res_id_d2")
+        self.assertEqual(line(lines, "orientation:"),
+                         "orientation: resistor body 90 deg (12 bodies); 12 resistor unit footprints")
+
+    def test_resistor_unit_turned_in_place(self):
+        # unit 4 turned about its own centre: its body, 3.6 um long, now lies across both neighbours' bodies and
+        # the three merge into one body with four heads, which the extraction leaves out; the nine bodies left
+        # all run at 90 degrees
+        lines = self.assertFails("fx_ori_res_spun_d2", "orientation", alone=False)
+        self.assertEqual(line(lines, "orientation:"),
+                         "orientation: resistor body 90 deg (9 bodies); 12 resistor unit footprints")
+        self.assertEqual(line(lines, "FAIL orientation"), "FAIL orientation: cannot decide: 9 resistor bodies were "
+                         "extracted where row 0 holds 12 units")
+
+    def test_one_body_short(self):
+        # the outer left dummy moved 460 nm right: its body merges with the next dummy's, 2.79 um wide, two
+        # footprints that make one resistor
+        lines = self.assertFails("fx_ori_res_short_d2", "orientation", alone=False)
+        self.assertEqual(line(lines, "orientation:"),
+                         "orientation: resistor body 90 deg (11 bodies); 12 resistor unit footprints")
+        self.assertEqual(line(lines, "FAIL orientation"), "FAIL orientation: cannot decide: 11 resistor bodies were "
+                         "extracted where row 0 holds 12 units")
+
+    def test_two_bodies_in_one_footprint(self):
+        # two strips of one unit are two bodies, each judged; it is the pitch check that refuses them
+        lines = self.assertFails("fx_ori_res_over_d2", "pitch", alone=False)
+        self.assertIn("PASS orientation", lines)
+        self.assertEqual(line(lines, "orientation:"),
+                         "orientation: resistor body 90 deg (13 bodies); 13 resistor unit footprints")
+        self.assertIn("row 0 units 4 and 5 share a column", line(lines, "FAIL pitch"))
+
+    def test_footprints_held_by_width(self):
+        # resistor unit pitch 1840 nm: a body of 1410 nm, a merged body just inside and just past two pitches
+        for width, held in ((1410, 1), (1840, 1), (1841, 2), (3680, 2), (3681, 3)):
+            with self.subTest(width=width):
+                self.assertEqual(layout.footprints_held(width, 1840), held)
+
+    def test_one_gate_short(self):
+        # the outer left dummy's gate merged with the next dummy's: one device of both
+        lines = self.assertFails("fx_ori_mos_short_d2", "orientation", alone=False)
+        self.assertEqual(line(lines, "orientation:"), "orientation: MOS channel 0 deg (7 gates); 8 MOS unit footprints")
+        self.assertEqual(line(lines, "FAIL orientation"),
+                         "FAIL orientation: cannot decide: 7 MOS gates were extracted where row 0 holds 8 units")
+
+    def test_body_without_a_device(self):
+        # a resistor body with no heads above the ring, from which no device is extracted
+        lines = self.assertFails("fx_ori_stray_body_d1", "orientation")
+        self.assertEqual(line(lines, "orientation:"),
+                         "orientation: MOS channel 0 deg (6 gates); 6 MOS unit footprints; 1 resistor unit footprint")
+        self.assertEqual(line(lines, "FAIL orientation"), "FAIL orientation: cannot decide: 0 resistor bodies were "
+                         "extracted where outside the rings row 0 holds 1 unit")
 
 
 class TestRing(Base):
