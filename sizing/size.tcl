@@ -153,8 +153,12 @@ proc dm::size::pick_sink {recs avt} {
             sink3_n$n [stack_text sink3_n$n n $n 0 $vout [expr {$span * $i_ua}]]
     }
     run_batch $named
-    foreach r [lrange $recs 1 end] {
-        set n [dict get $r n_units]
+
+    # rising unit counts, so that the first to keep both limits is the fewest
+    set candidates [lsort -integer -index 0 [lmap r $recs {list [dict get $r n_units] $r}]]
+    foreach candidate $candidates {
+        lassign $candidate n r
+        if {$n < 2} continue
         set sigma [sigma_pct [dict get $r nfet_gmid_per_v] $n $avt]
         set nominal [stack_result sink_n$n]
         set wide [stack_result sink3_n$n]

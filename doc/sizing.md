@@ -134,6 +134,15 @@ the core loop leaves more than 1 ‰ of the current, and on any ngspice exit cod
 line. tests/size.test holds a case just past each limit, the picks with unequal values in both orders, and a missing,
 a garbled, a short and a dead run.
 
+tests/size_figures.test holds the figures of the sinks and M1. It runs the diode pick and the sink pick on known
+candidates listed in both orders, and checks that size.tcl's own runs give the committed M1 count and the sinks'
+string, σ estimate and knee. The sink pick sorts its candidates by unit count, so the fewest that keep both limits
+win in either order. The test compares the σ estimate with the kit's Pelgrom figure and with 100 Monte Carlo
+samples of benches/mc.sp on the schematic at tt, seeds 1 to 100, which give σ = 1.035 %. It compares the knee,
+scaled to 10 µA by the square law, with the output voltage at which benches/swing.sp, its sweep stretched further
+down, reads 1 % at tt, 0.354 V against a scaled knee of 0.371 V. Four planted bugs, tests/faults/size_*.patch,
+each fail the test on a copy of the project.
+
 ## Not done
 
 - The baseline comparison (benches/baseline.sp) belongs to its own page and is not repeated here.
