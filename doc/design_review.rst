@@ -1,10 +1,11 @@
 Design review
 =============
 
-The table holds every finding of the plan's design review (R1 to R21), the two cases of the second review
-(6.1, 6.2) and the four holes found in the review of the first landing (H1 to H4). Severity is high where a wrong
-cell or block could be signed off or shipped, medium where a correct design is refused or a sign-off cannot be
-judged or finished, and low where only cost is at stake. An open row stands in signoff/pending under the key named.
+The table holds every finding of the plan's design reviews (R1 to R25), the two cases of the second review
+(6.1, 6.2), the four holes found in the review of the first landing (H1 to H4) and the seven found in the review
+of issues 8 to 12 (H5 to H11). Severity is high where a wrong cell or block could be signed off or shipped, medium
+where a correct design is refused or a sign-off cannot be judged or finished, and low where only cost is at stake.
+An open row stands in signoff/pending under the key named, and the issue that will close it is given.
 
 .. list-table::
    :header-rows: 1
@@ -50,17 +51,17 @@ judged or finished, and low where only cost is at stake. An open row stands in s
      - start-up figures pass a reference that never starts or collapses
      - high
      - stop at tramp + 200 µs, t90 from the last sample below 90 %, isu the larger of two readings
-     - open, bmref:spec:startup_time and startup_current
+     - open, bmref:spec:startup_time and startup_current (issue 17)
    * - R8
      - the bmref sign-off does not fit 35 minutes
      - medium
      - terms timed on the extracted block before layout, the bmref line a sum of measured terms
-     - open, scope:budget:bmref
+     - open, scope:budget:bmref (issue 19)
    * - R9
      - a series-stack start-up of 1 500 units
      - medium
      - the start-up is capped and its area allotted
-     - open, scope:study:startup
+     - open, scope:study:startup (issue 17)
    * - R10
      - six faults rebuilt every case
      - medium
@@ -75,33 +76,34 @@ judged or finished, and low where only cost is at stake. An open row stands in s
      - no budget for one design iteration
      - low
      - one block iteration of at most 10 minutes
-     - open, scope:budget:bmref
+     - open, scope:budget:bmref (issues 18 and 19)
    * - R13
      - the plan's block faults were not the specification's three
      - high
      - rs_half_length, startup_drain_open and cascode_gate_short as layout patches
-     - open, scope:fault:rs_half_length, startup_drain_open, cascode_gate_short
+     - open, scope:fault:rs_half_length, startup_drain_open, cascode_gate_short (startup_drain_open on the
+       schematic in issue 17, the layout patches in issue 19)
    * - R14
      - no Verilog-A hand-over view
      - medium
      - models/bmref.va compiled by OpenVAF and compared with the block
-     - open, scope:view:veriloga
+     - open, scope:view:veriloga (issue 21)
    * - R15
      - no run at the corner crossings
      - high
      - the shortest benches once at each crossing
-     - open, scope:study:corner_crossings
+     - open, scope:study:corner_crossings (issue 19)
    * - R16
      - a static start-up bleed cannot meet row 6b within the area
      - medium
      - a start-up released by the reference's own current, at most 60 units
-     - open, scope:study:startup
+     - open, scope:study:startup (issue 17)
    * - R17
      - the cascode gate short fails row 4 only through the guard
      - medium
      - row 4 entry run on the patched schematic first, a second entry on row 1
      - run on the schematic, doc/bmref-schematic.md: row 4's own figure stays at 0.54 % to 0.61 %, listed as
-       bmref:faults:cascode_gate_short; row 1 catches it; the layout patch is open, scope:fault:cascode_gate_short
+       bmref:faults:cascode_gate_short; row 1 catches it; the layout patch is open, scope:fault:cascode_gate_short (issue 19)
    * - R18
      - a 5 µA guard fails a working block at the cold corners
      - medium
@@ -111,7 +113,7 @@ judged or finished, and low where only cost is at stake. An open row stands in s
      - the Verilog-A comparison cannot see Rout or the slopes
      - high
      - Rout by row 3's method and the four slopes each within 20 %
-     - open, scope:view:veriloga
+     - open, scope:view:veriloga (issue 21)
    * - R20
      - gate_turn on a resistor array has no orientation to break
      - medium
@@ -121,12 +123,37 @@ judged or finished, and low where only cost is at stake. An open row stands in s
      - a stuck injector passes as a negative current
      - high
      - isu, the guard and t90 compare magnitudes, a 1 µA self-test
-     - open, bmref:spec:startup_current
+     - open, bmref:spec:startup_current (issue 17)
+   * - R22
+     - supply dips to 1.0 V and 1.4 V recover with no start-up, so they cannot show one that fails to re-arm
+     - high
+     - dips to 0 V, 0.5 V and 0.8 V at the five cold corners, judged by t90 from the end of the return
+     - open, scope:study:startup (issue 17)
+   * - R23
+     - a false high-current state passes row 6, and NRS is not guarded
+     - high
+     - a labelled bias net outside VSS - 0.3 V to VDD + 0.3 V is a false solution, solved once more by source
+       stepping and failed where it stays; each output's last transient sample within 10 % of its reference
+     - the DC part: the false-solution guard of benches/dc.sp, supply.sp, rout.sp, swing.sp, mc.sp, tempco.sp,
+       psrr.sp and baseline.sp, on all eight labelled nets with NRS and ND2; tests/bmref_bench.test
+       (bmref-*-false-*, and the 3.57 V point at ss_hot_rlow as bmref-dc-false-schematic). The transient part is
+       open, bmref:spec:startup_time (issue 17)
+   * - R24
+     - a run that ngspice stops could read as a dead start-up or as a fault's catch
+     - high
+     - the start-up bench prints an error line and no figure where the run ends early
+     - open, bmref:spec:startup_time (issue 17)
+   * - R25
+     - the area lines no longer held
+     - low
+     - lines restated from the drawn cells, the start-up capped at 3 300 µm², the wiring measured in the floor plan
+     - open, scope:study:startup for the start-up's area (issue 17), scope:stretch:area for the floor plan
+       (issue 18)
    * - 6.1
      - start-up current bypasses VSSU
      - high
      - every start-up current returns through VSSU (doc/startup-study.md)
-     - open, bmref:spec:startup_current
+     - open, bmref:spec:startup_current (issue 17)
    * - 6.2
      - row 5 passes when every Monte Carlo sample is dead
      - high
@@ -152,6 +179,43 @@ judged or finished, and low where only cost is at stake. An open row stands in s
      - medium
      - a runner that did not start, crashed or ran no test counts as failed
      - tests/counting.test
+   * - H5
+     - four planted bugs of the sizing picks and figures passed every sizing test
+     - medium
+     - tests of the picks on known candidates in both orders, σ against the kit's Pelgrom figure and 100 Monte
+       Carlo samples, the knee against the swing bench; the sink pick sorts its candidates
+     - tests/size_figures.test with tests/faults/size_pick_most.patch, size_nearest_far.patch,
+       size_sigma_double.patch and size_knee_sign.patch
+   * - H6
+     - a ring of the wrong polarity around a hand-drawn cell passes the layout checks and fails DRC and LVS
+     - high
+     - the wrapper reads the cell's devices from its subcircuit and refuses a polarity that does not suit them
+     - tests/primitives.test, a refusal for each wrong pairing and an accepted case for each cell
+   * - H7
+     - a resistor unit turned in place leaves fewer bodies than units, and orientation passed
+     - high
+     - a row whose extracted gates or bodies differ in number from its unit footprints fails as undecided
+     - tests/test_layout.py with the fixtures fx_ori_res_spun_d2, fx_ori_res_short_d2 and fx_ori_mos_short_d2
+   * - H8
+     - a tail refusal named the pair's ratio with the tail's units counted in
+     - low
+     - the message names the pair's own count and reads the rule against the ratio with the tail
+     - tests/diffpair.test diffpair-refuses-tail-fill-count, matched whole
+   * - H9
+     - an operating point at 3.57 V, ss_hot_rlow, lands on 183.5 µA with internal nets below ground
+     - high
+     - see R23
+     - tests/bmref_bench.test bmref-dc-false-schematic and bmref-*-false-*
+   * - H10
+     - at the cold corners the supply figure was of the size of the solver's error
+     - medium
+     - the dc, supply, swing and other bmref points solved at reltol 1e-7
+     - sizing/bmref_hand.tcl check supply_cold at fs_cold_rhigh against a 61-point sweep, in tests/bmref_hand.test
+   * - H11
+     - the baseline row was left unmeasured, since its deck held no cell of the configuration
+     - low
+     - the documents' reference beside bmref in one deck, under one step
+     - signoff/bmref.toml bench baseline at 21 corners; tests/baseline_hand.test
 
 Notes
 -----

@@ -23,7 +23,13 @@ corner, the seed and the cell (extracted). Every bench prints its figures as `na
    a vector of the control script). A deck run alone with ngspice includes that file itself, as sizing/size.tcl does.
    A bmref deck run without it stops at once with a `guard_missing: ...` line and exit code 1, since ngspice takes
    a comparison with an undefined vector as false and would pass a dead output.
-6. rout.sp stops with `rout_unresolved: ...` and exit code 1 where an output carries the same current at both
+6. Every bmref bench judges each operating point before it reads a current: a labelled bias net (VBN, VCN, VBP,
+   VCP, VB, VIN, NRS, ND2) outside VSS − 0.3 V to VDD + 0.3 V is a false solution. It prints a `false_solution:`
+   line with the nets' voltages and is solved once more by source stepping; where it stays, a
+   `false_solution_stays:` line follows and the bench prints its failure values, or no figure where its rule 2 or 4
+   says so. The guard block is dc.sp's, word for word, in every bmref deck, and every bmref operating point is
+   solved at reltol 1e-7.
+7. rout.sp stops with `rout_unresolved: ...` and exit code 1 where an output carries the same current at both
    steps, and psrr.sp prints `psrr_unresolved: ...` and no figure for an output without ripple. A division by zero
    in ngspice leaves the last value in place, so either would otherwise print its neighbour's figure.
 
@@ -47,9 +53,9 @@ corner, the seed and the cell (extracted). Every bench prints its figures as `na
 | tempco.sp | bmref | tc_ppm (each output, −40 °C to 125 °C; no figure for a dead output) |
 | psrr.sp | bmref | psrr_10k_db (each output, ac on VDD at 10 kHz; no figure for a dead output) |
 | diffpair_hand.sp | dm_diffpair_n_2x2_cc_r2_d1, schematic level, run by sizing/diffpair_hand.tcl | per-unit Id, Vgs, Vth, Vov, gm for the hand gm |
-| baseline.sp | none: R into a diode of 10 kit units, run by sizing/baseline_hand.tcl | i33_ua, vgs_v, i30_ua, dii_pct (doc/baseline.md) |
+| baseline.sp | bmref beside the documents' R into a diode of 10 kit units, one supply stepped from 3.3 V to 3.0 V | i33_ua, vgs_v, i30_ua, dii_pct, bmref_dii_pct (doc/baseline.md) |
 | bmref_hand.sp | bmref, schematic, run by sizing/bmref_hand.tcl at tt | gm_us, gmbs_us, gds_ns, id_ua of each sink unit of IOUT1; IOUT1 at 3.25 V and 3.35 V; psrr_10_db |
-| supply_sweep.sp | bmref, schematic, run by sizing/bmref_hand.tcl at ss_hot_rlow | vdd_v, iout_ua of IOUT1 at each point of one dc sweep, 3.0 V to 3.6 V in 10 mV steps |
+| supply_sweep.sp | bmref, schematic, run by sizing/bmref_hand.tcl at ss_hot_rlow and fs_cold_rhigh | vdd_v, iout_ua of IOUT1 at each point of one dc sweep, 3.0 V to 3.6 V in 10 mV steps |
 
 The two cascode_char decks keep one control script, word for word. They do not include it from a shared file,
 because signoff runs each deck in its own folder and drops the deck's own model and cell includes.
@@ -62,8 +68,8 @@ known OUT1 current, and cascode_hand.sp on the committed schematic view. tests/d
 diffpair_char.sp and diffpair_mc.sp on a stub with a known gm and offset, and tests/diffpair_hand.test runs
 diffpair_hand.sp through sizing/diffpair_hand.tcl. tests/bmref_bench.test runs the seven bmref decks on a
 behavioural stub of the block whose outputs carry currents of known law in VDD, Vout and temperature, and checks
-each printed figure against its law, the guard just either side of 1 µA, and a run without benches/guard.spice or
-without a bmref cell. tests/unit_study.test runs unit_mc.sp and unit_op.sp through sizing/unit_study.tcl,
+each printed figure against its law, the guard just either side of 1 µA, each labelled net held 10 mV inside and
+10 mV past either bound of the false-solution guard, and a run without benches/guard.spice or without a bmref cell. tests/unit_study.test runs unit_mc.sp and unit_op.sp through sizing/unit_study.tcl,
 tests/baseline_hand.test runs baseline.sp through sizing/baseline_hand.tcl, and tests/bmref_hand.test runs
 supply.sp, rout.sp, psrr.sp, supply_sweep.sp and bmref_hand.sp through sizing/bmref_hand.tcl. The figures are read
 by sizing/figures.tcl, which fails on any line it cannot account for.

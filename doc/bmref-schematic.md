@@ -24,8 +24,19 @@ of benches/guard.spice.
 
 Each VDD, Vout and temperature step is its own operating point from the nodeset, because a continuous sweep can
 drop single points into the zero-current state (architecture review, supply probe). The supply bench therefore
-alters its VDD source in a loop and uses {vdd} only for the first point. The rout bench solves its operating points
-with reltol 1e-7, since a 100 mV step moves an output of some 200 MΩ by about 0.5 nA in 10 µA.
+alters its VDD source in a loop from 3.0 V, and {vdd} reaches only the nodeset. Every operating point is solved
+with reltol 1e-7, abstol 1e-16 A and vntol 1e-12 V. At ngspice's defaults the solver's error is of the size of the
+figures at the cold corners, and a 100 mV step of rout.sp moves an output of some 200 MΩ by only about 0.5 nA.
+
+Each bench judges its solution before it prints. A labelled bias net (VBN, VCN, VBP, VCP, VB, VIN, NRS or ND2)
+outside VSS − 0.3 V to VDD + 0.3 V is a false solution: NRS below ground needs a current out of Rs that no source
+gives. The point is solved once more by source stepping, at reltol 1e-5, because at the benches' own tolerances
+source stepping fails and ngspice falls back to a transient operating point that ends in the zero state. A point
+whose false solution stays prints a `false_solution_stays:` note, and the bench prints its failure values for every
+output (0 µA, 100 %, 0 MΩ, or no figure). The one false solution seen lies at 3.57 V, ss_hot_rlow, where the first
+solve lands on 183.5 µA with VBP at −0.707 V, ND2 at −0.820 V and NRS at −1.360 V. Source stepping finds the
+working state there, 22.27 µA (tests/bmref_bench.test, bmref-dc-false-schematic). The benches' own grids do not
+include that point, and no run of the table below needed a second solve.
 
 A Monte Carlo sample with a dead output prints no figure, so that signoff counts it as failed and a run of dead
 samples cannot give a sigma of 0 %. The tempco and psrr rows have no limit, and a dead output prints no figure there
@@ -33,33 +44,37 @@ for the same reason.
 
 ## Results
 
-Run: `signoff run signoff/bmref.toml` at commit 12e4b09, schematic level, and again at f794ae7 with the same
-figures. The table gives each corner's worst output. All four outputs read the same figures to the printed digits,
-since the schematic carries no mismatch.
+Run: `signoff run signoff/bmref.toml` at commit 1530be8, schematic level, 116 s on 2 cores. The table gives each
+corner's worst output. All four outputs read the same figures to the printed digits, since the schematic carries
+no mismatch.
 
 | corner | I at 3.3 V (µA) | supply (%) | rout (MΩ) | swing (%) | tempco (ppm/°C) | psrr (dB) |
 |---|---|---|---|---|---|---|
 | tt | 9.806 | 0.038 | 191.2 | 0.083 | 5544 | 52.5 |
-| tt_cold_rlow | 8.980 | 0.028 | 177.5 | 0.086 | 5791 | 51.0 |
-| tt_cold_rhigh | 5.233 | 0.104 | 241.2 | 0.099 | 5309 | 48.0 |
-| tt_hot_rlow | 21.817 | 0.239 | 118.2 | 0.246 | 5811 | 48.0 |
+| tt_cold_rlow | 8.980 | 0.049 | 177.4 | 0.086 | 5792 | 51.0 |
+| tt_cold_rhigh | 5.234 | 0.069 | 241.2 | 0.099 | 5310 | 48.0 |
+| tt_hot_rlow | 21.817 | 0.238 | 118.2 | 0.246 | 5812 | 48.1 |
 | tt_hot_rhigh | 11.880 | 0.038 | 190.3 | 0.101 | 5308 | 53.0 |
-| ss_cold_rlow | 9.099 | 0.040 | 174.1 | 0.087 | 5836 | 51.1 |
-| ss_cold_rhigh | 5.288 | 0.089 | 237.4 | 0.100 | 5359 | 48.2 |
-| ss_hot_rlow | 22.250 | 0.290 | 114.0 | 0.273 | 5861 | 45.9 |
+| ss_cold_rlow | 9.099 | 0.047 | 174.1 | 0.087 | 5837 | 51.1 |
+| ss_cold_rhigh | 5.288 | 0.067 | 237.4 | 0.100 | 5359 | 48.2 |
+| ss_hot_rlow | 22.250 | 0.290 | 114.0 | 0.273 | 5862 | 45.9 |
 | ss_hot_rhigh | 12.084 | 0.039 | 185.6 | 0.104 | 5357 | 53.1 |
-| ff_cold_rlow | 8.866 | 0.059 | 180.8 | 0.085 | 5747 | 50.8 |
-| ff_cold_rhigh | 5.180 | 0.094 | 245.1 | 0.099 | 5261 | 47.8 |
+| ff_cold_rlow | 8.866 | 0.050 | 180.8 | 0.085 | 5747 | 50.8 |
+| ff_cold_rhigh | 5.181 | 0.071 | 245.1 | 0.099 | 5261 | 47.8 |
 | ff_hot_rlow | 21.398 | 0.192 | 122.4 | 0.223 | 5762 | 49.7 |
-| ff_hot_rhigh | 11.683 | 0.037 | 194.9 | 0.098 | 5259 | 52.8 |
-| sf_cold_rlow | 8.975 | 0.044 | 177.3 | 0.086 | 5743 | 51.1 |
-| sf_cold_rhigh | 5.235 | 0.054 | 241.1 | 0.099 | 5264 | 48.2 |
-| sf_hot_rlow | 21.664 | 0.205 | 118.8 | 0.237 | 5759 | 49.3 |
+| ff_hot_rhigh | 11.683 | 0.037 | 194.9 | 0.098 | 5260 | 52.8 |
+| sf_cold_rlow | 8.978 | 0.047 | 177.3 | 0.086 | 5743 | 51.1 |
+| sf_cold_rhigh | 5.235 | 0.067 | 241.1 | 0.099 | 5264 | 48.2 |
+| sf_hot_rlow | 21.664 | 0.204 | 118.8 | 0.237 | 5760 | 49.3 |
 | sf_hot_rhigh | 11.809 | 0.036 | 190.6 | 0.100 | 5262 | 53.0 |
 | fs_cold_rlow | 8.986 | 0.050 | 177.6 | 0.086 | 5840 | 50.8 |
-| fs_cold_rhigh | 5.233 | 0.109 | 241.4 | 0.099 | 5356 | 47.8 |
+| fs_cold_rhigh | 5.235 | 0.071 | 241.4 | 0.099 | 5354 | 47.8 |
 | fs_hot_rlow | 21.976 | 0.279 | 117.5 | 0.256 | 5863 | 46.4 |
-| fs_hot_rhigh | 11.954 | 0.040 | 189.9 | 0.101 | 5355 | 52.9 |
+| fs_hot_rhigh | 11.954 | 0.040 | 189.9 | 0.101 | 5353 | 52.9 |
+
+The tighter tolerances moved the cold corners' supply figures down by a third (fs_cold_rhigh from 0.109 % at
+commit f794ae7 to 0.071 %), and moved no worst figure of a row. The same run measured the baseline row at every corner
+(doc/baseline.md).
 
 | row | limit | aim before extraction | worst on the schematic | corner |
 |---|---|---|---|---|
@@ -131,14 +146,17 @@ it has checked each unit's nets against its role. benches/supply_sweep.sp sweeps
 |---|---|---|---|---|---|
 | rout | tt | 191.208 MΩ | 191.499 MΩ from ro_c + ro_b + (gm_c + gmbs_c)·ro_c·ro_b | ratio 0.9985 | 0.90 to 1.10 |
 | supply | ss_hot_rlow | 0.2896 % | 0.2904 % from a 61-point dc sweep | ratio 0.9975 | 0.90 to 1.10 |
-| flat | tt | 52.479 dB at 10 kHz | 53.616 dB at 10 Hz | 1.14 dB | within 2 dB |
-| psrr | tt | 52.479 dB at 10 kHz | 53.618 dB from the DC slope between 3.25 V and 3.35 V | 1.14 dB | within 3 dB |
+| supply_cold | fs_cold_rhigh | 0.0712 % | 0.0712 % from a 61-point dc sweep | ratio 1.0000 | 0.90 to 1.10 |
+| flat | tt | 52.489 dB at 10 kHz | 53.616 dB at 10 Hz | 1.13 dB | within 2 dB |
+| psrr | tt | 52.489 dB at 10 kHz | 53.618 dB from the DC slope between 3.25 V and 3.35 V | 1.13 dB | within 3 dB |
 
 In the hand figure of row 3 the six cascode units give gm_c = 99.887 µS, gmbs_c = 37.147 µS and ro_c = 9.663 MΩ,
 and the six bottom units ro_b = 0.1372 MΩ. The sweep reads 22.2046 µA at 3.0 V and 22.2692 µA at 3.6 V. The DC
 relative slope (ΔI/I)/(ΔV/V) is 0.002085. A factor of 2 moves psrr by 6 dB and breaks both psrr limits.
 
-Run: `tclsh sizing/bmref_hand.tcl` at commit b29857b, about 10 s. tests/bmref_hand.test holds each comparison
+Run: `tclsh sizing/bmref_hand.tcl` at commit 873b1fa, about 9 s. At fs_cold_rhigh the bench read 0.109 % at
+ngspice's default tolerances, a ratio of 1.53 to the sweep, and the check failed there; the sweep itself is solved
+at reltol 1e-5. tests/bmref_hand.test holds each comparison
 just past its limits and runs four patched copies of the benches (tests/faults/bmref_rout_step_double.patch,
 bmref_rout_sign.patch, bmref_psrr_ripple_double.patch and bmref_psrr_sign.patch), each of which fails its check.
 
@@ -153,6 +171,5 @@ on the working curve. This was seen with ngspice's hsa compatibility mode, as si
 
 - Row 6 and the start-up circuit.
 - Any row on an extracted netlist: the block has no layout.
-- The baseline row (doc/baseline.md).
 - The 183.5 µA solution of the continuous sweep was not searched for as a DC state by a return curve. That belongs
   to the start-up study, with the zero-current state.
