@@ -7,12 +7,14 @@ Times are benchmarks written here, never timed tests.
 
 | budget | limit | measured | run |
 |---|---|---|---|
-| .ci/run on a 2-core machine | ≤ 60 min (hard limit 120 min) | 518 s on 2 cores (clean clone, empty HOME; 57 cells, 37 faults, 1107 tests, make sizing, bmref benches of rows 1 to 5 at 21 corners and 3 schematic faults) | `taskset -c 0,1 bash .ci/run`, commit 39f9f3f, 2026-12-25 |
+| .ci/run on a 2-core machine | ≤ 60 min (hard limit 120 min) | 574 s on 2 cores (clean clone, empty HOME; 57 cells, 37 faults, 1292 tests, make sizing, bmref benches of rows 1 to 5, the stretch rows and the baseline at 21 corners, 3 schematic faults) | `taskset -c 0,1 bash .ci/run`, commit 21d959a, 2026-12-25 |
+| earlier, before the guarded benches | | 518 s on 2 cores (57 cells, 37 faults, 1107 tests, bmref benches of rows 1 to 5 at 21 corners) | the same command, commit 39f9f3f, 2026-12-25 |
 | earlier, before the bmref benches | | 443 s on 2 cores (57 cells, 37 faults, 984 tests, make sizing) | the same command, commit 4931808, 2026-12-25 |
 | earlier, 54 cells | | 393 s on 2 cores; 286 s on 8 cores (37 faults, 902 tests) | the same commands, commit bc3fd62, 2026-12-25 |
 | earlier, 36 cells | | 302 s on 2 cores; 247 s on 8 cores (21 faults, 753 tests) | the same commands, commit aad2222, 2026-12-25 |
 | earlier, 35 cells | | 188 s on 2 cores; 145 s on 8 cores (16 faults) | the same commands, commit 39edf83, 2026-12-25 |
-| bmref sign-off on 2 cores | ≤ 35 min | 127 s on 2 cores for the schematic-level terms: 6 benches at 21 corners (dc at tt), 200 Monte Carlo operating points, and 3 fault entries (supply and swing at 21 corners, iout_tt at tt). Not in it yet: 42 start-up transients, 42 for the start-up fault, and the three patched block builds and extractions | `taskset -c 0,1 signoff run signoff/bmref.toml`, commit 12e4b09, 2026-12-25 |
+| bmref sign-off on 2 cores | ≤ 35 min | 116 s on 2 cores with the guarded benches at reltol 1e-7 and the baseline deck at 21 corners (spec 93 s, faults 22 s) | `taskset -c 2,3 signoff run signoff/bmref.toml`, commit 1530be8, 2026-12-25 |
+| earlier | | 127 s on 2 cores for the schematic-level terms: 6 benches at 21 corners (dc at tt), 200 Monte Carlo operating points, and 3 fault entries (supply and swing at 21 corners, iout_tt at tt). Not in it yet: 42 start-up transients, 42 for the start-up fault, and the three patched block builds and extractions | `taskset -c 0,1 signoff run signoff/bmref.toml`, commit 12e4b09, 2026-12-25 |
 | primitives sign-off on 2 cores | ≤ 12 min | 54 cells and 37 faults, 2 cores, inside the .ci/run above: drc 24 s, lvs 45 s, pex 47 s, spec 105 s, faults 70 s, the groups overlapping | `signoff run signoff/primitives.toml`, commit bc3fd62, 2026-12-25 |
 | earlier, 36 cells | | 21 faults, 2 cores: drc 17 s, lvs 31 s, pex 31 s, spec 66 s, faults 73 s, the groups overlapping | `signoff run signoff/primitives.toml`, commit aad2222, 2026-12-25 |
 | earlier, 35 cells | | about 2.5 min for 35 cells and 16 faults (2 cores, inside the .ci/run above: drc 18 s, lvs 32 s, pex 32 s, spec 61 s, faults 66 s, the groups overlapping); 95 s on 8 cores | `signoff run signoff/primitives.toml`, commit 39edf83, 2026-12-25 |
@@ -45,6 +47,9 @@ The same 200 Monte Carlo samples took 105 s through `taskset -c 1 signoff sim si
 | `make` (12 case cells: GDS and three views) | 1.9 s (8 cores); 2.2 s (2 cores) | `time make`, `time taskset -c 0,1 make`, 2026-12-25 |
 | `make` (35 case cells) | 7.0 s (8 cores) | `time make`, commit 39edf83, 2026-12-25 |
 | `make test` (tclsh tests/all.tcl: 506 tests) | 12.8 s | `time tclsh tests/all.tcl`, 2026-12-25 |
+| tclsh tests/all.tcl (1140 tests), inside .ci/run on 2 cores | 233 s, from tcltest's begin and end stamps | `taskset -c 0,1 bash .ci/run`, commit 21d959a, 2026-12-25 |
+| primitives sign-off (57 cells, 37 faults), inside the same run | drc 25 s, lvs 40 s, pex 39 s, spec 79 s, faults 50 s, the groups overlapping | the same run |
+| bmref sign-off, inside the same run | spec 95 s, faults 21 s | the same run |
 | tclsh tests/all.tcl (760 tests), inside .ci/run on 2 cores | 160 s, from tcltest's begin and end stamps | `taskset -c 0,1 bash .ci/run`, commit bc3fd62, 2026-12-25 |
 | tclsh tests/all.tcl (635 tests), inside .ci/run on 2 cores | 117 s, from tcltest's begin and end stamps | `taskset -c 0,1 bash .ci/run`, commit aad2222, 2026-12-25 |
 | signoff checks, 12 cells, 8 cores | drc 6 s, lvs 2 s, pex 2 s, lef 1 s, rebuilt 1 s, spec 9 s, faults 8 s | `signoff run signoff/primitives.toml`, 2026-12-25 |
