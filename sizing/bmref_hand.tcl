@@ -19,22 +19,28 @@ namespace eval dm::bmref_hand {
     variable sweep {3.0 3.6 0.01 3.3}
     # bench / hand, inclusive
     variable limits {rout {0.9 1.1} supply {0.9 1.1} supply_cold {0.9 1.1}}
-    # A factor of 2 in the ripple moves psrr by 6.0 dB. The hand DC figure may lie within 3 dB of the bench's, room
-    # for the ac response's fall of up to flat_db between 10 Hz and 10 kHz, so a factor of 2 either way falls outside.
-    variable psrr_limits {-3.0 3.0}
-    variable flat_db 2.0
-    # each run: corner, notes, and the records of dm::figures::records; ss_hot_rlow is the supply row's worst
-    # corner, and fs_cold_rhigh the cold corner where the bench read a third above the sweep at looser tolerances
+    # The hand psrr is a DC slope, so psrr.sp is run a second time at 10 Hz, where no capacitance acts yet, and
+    # held to it. At 10 kHz the start-up's drain junction from VBP to VSSU already takes some 2 dB off at tt, which
+    # is the circuit's response and not a fault of the measurement. A factor of 2 in the ripple moves psrr by 6.0 dB.
+    variable psrr_limits {-0.5 0.5}
+    # Each run has its corner, the notes that fail it and the records of dm::figures::records. Where given, mended
+    # holds the notes of a point that was solved again and mended, and replace the deck's lines that the run
+    # changes, each followed by its new text. ss_hot_rlow is the supply row's worst corner, and fs_cold_rhigh the
+    # cold corner where the bench read a third above the sweep at looser tolerances.
     variable runs {
         hand {corner tt notes {role_error hand_dead}
             records {gm_us {gm_us gmbs_us gds_ns id_ua}
                 vdd_v {vdd_v iout_ua vdd_low_v i_low_ua vdd_high_v i_high_ua psrr_10_db}}}
         rout {corner tt notes rout_dead records {rout_mohm rout_mohm}}
         psrr {corner tt notes psrr_dead records {psrr_10k_db psrr_10k_db}}
+        psrr_10 {corner tt notes psrr_dead replace {{ac lin 1 10k 10k} {ac lin 1 10 10}}
+            records {psrr_10k_db psrr_10k_db}}
         supply {corner ss_hot_rlow notes supply_dead records {i33_ua {i33_ua dii_pct}}}
-        sweep {corner ss_hot_rlow notes sweep_dead records {vdd_v {vdd_v iout_ua}}}
+        sweep {corner ss_hot_rlow notes {sweep_dead sweep_false} mended false_solution
+            records {vdd_v {vdd_v iout_ua}}}
         supply_cold {corner fs_cold_rhigh notes supply_dead records {i33_ua {i33_ua dii_pct}}}
-        sweep_cold {corner fs_cold_rhigh notes sweep_dead records {vdd_v {vdd_v iout_ua}}}
+        sweep_cold {corner fs_cold_rhigh notes {sweep_dead sweep_false} mended false_solution
+            records {vdd_v {vdd_v iout_ua}}}
     }
     # ngspice lines that carry no figure; any other line fails the run
     variable quiet {
@@ -55,6 +61,8 @@ namespace eval dm::bmref_hand {
         {^Note: Starting source stepping$}
         {^Note: Source stepping completed$}
     }
+    # each run's count of points solved again
+    variable resolved {}
     variable checks {}
     variable failures 0
 }
@@ -150,14 +158,20 @@ proc dm::bmref_hand::corner_header {corner kit} {
 }
 
 # The decks carry no models, temperature or cells of their own, as signoff supplies them; the run adds them
-# below the title line. ROLES sets the unit lists of the hand deck.
-proc dm::bmref_hand::deck_text {deck corner kit cells {roles {}}} {
+# below the title line. ROLES sets the unit lists of the hand deck, and REPLACE, pairs of a line and its new text,
+# changes each line, which the deck must hold exactly once.
+proc dm::bmref_hand::deck_text {deck corner kit cells {roles {}} {replace {}}} {
     variable guard
     set lines [split [slurp $deck "deck"] \n]
     foreach line $lines {
         if {[regexp -nocase {^\s*\.(lib|temp|include)\M} $line]} {
             die "$deck: a line of its own sets models, temperature or cells: $line"
         }
+    }
+    foreach {old new} $replace {
+        set hits [lsearch -all -exact [lmap line $lines {string trim $line}] $old]
+        if {[llength $hits] != 1} {die "$deck: [llength $hits] lines '$old', 1 due"}
+        lset lines [lindex $hits 0] $new
     }
     dict for {role units} $roles {
         set hits [lsearch -all -regexp $lines "^set $role = \\( .* \\)\$"]
@@ -174,7 +188,8 @@ proc dm::bmref_hand::simulate {name deck kit cells {roles {}}} {
     variable out
     variable runs
     set dir [file join $out $name]
-    set text [deck_text $deck [dict get $runs $name corner] $kit $cells $roles]
+    set replace [expr {[dict exists $runs $name replace] ? [dict get $runs $name replace] : {}}]
+    set text [deck_text $deck [dict get $runs $name corner] $kit $cells $roles $replace]
     set rc [dm::figures::ngspice $dir $name.sp $text]
     return [run_result $name $dir $rc]
 }
@@ -185,7 +200,9 @@ proc dm::bmref_hand::run_result {name dir rc} {
     variable quiet
     variable stderr_quiet
     variable outputs
+    variable resolved
     set notes [dict get $runs $name notes]
+    set mended [expr {[dict exists $runs $name mended] ? [dict get $runs $name mended] : {}}]
     # a deck that stops on a note quits with exit code 1, so its notes are looked for first
     set log [file join $dir stdout.log]
     if {[file readable $log]} {
@@ -193,11 +210,14 @@ proc dm::bmref_hand::run_result {name dir rc} {
             if {[regexp {^([a-z_]+): } $line -> key] && $key in $notes} {die "$name: $line"}
         }
     }
-    if {[catch {dm::figures::run_output $dir $rc $quiet $notes $stderr_quiet} res]} {die "$name: $res"}
+    if {[catch {dm::figures::run_output $dir $rc $quiet [concat $notes $mended] $stderr_quiet} res]} {
+        die "$name: $res"
+    }
+    dict set resolved $name [llength [dict get $res notes]]
     if {[catch {dm::figures::records [dict get $res figures] {*}[dict get $runs $name records]} recs]} {
         die "$name: $recs"
     }
-    if {$name in {rout psrr supply supply_cold} && [llength [lindex $recs 0]] != $outputs} {
+    if {$name in {rout psrr psrr_10 supply supply_cold} && [llength [lindex $recs 0]] != $outputs} {
         die "$name: [llength [lindex $recs 0]] outputs, $outputs due"
     }
     return $recs
@@ -288,19 +308,12 @@ proc dm::bmref_hand::ratio {key bench hand} {
     return [list $r [expr {$r >= $lo && $r <= $hi}]]
 }
 
-# hand DC psrr against the bench's at 10 kHz: {difference ok}
+# hand DC psrr against the bench's at 10 Hz: {difference ok}
 proc dm::bmref_hand::psrr_difference {bench hand} {
     variable psrr_limits
     lassign $psrr_limits lo hi
     set d [expr {$hand - $bench}]
     return [list $d [expr {$d >= $lo && $d <= $hi}]]
-}
-
-# the ac figure at 10 Hz against the bench's at 10 kHz: {difference ok}
-proc dm::bmref_hand::flat {at10 at10k} {
-    variable flat_db
-    set d [expr {$at10 - $at10k}]
-    return [list $d [expr {abs($d) <= $flat_db}]]
 }
 
 # the supply bench's IOUT1 figure of run NAME against the sweep SW at the same corner
@@ -339,8 +352,8 @@ proc dm::bmref_hand::main {argv} {
     variable checks
     variable limits
     variable psrr_limits
-    variable flat_db
     variable runs
+    variable resolved
     if {![info exists ::env(PDK_ROOT)]} {die "PDK_ROOT is not set"}
     set o [options $argv]
     set kit [dict get $o -kit]
@@ -353,7 +366,8 @@ proc dm::bmref_hand::main {argv} {
     set r [rout_hand $units $op $roles]
     set p [psrr_dc $op]
     set rout_bench [dict get [lindex [lindex [simulate rout [dict get $o -rout_deck] $kit $cells] 0] 0] rout_mohm]
-    set psrr_bench [dict get [lindex [lindex [simulate psrr [dict get $o -psrr_deck] $kit $cells] 0] 0] psrr_10k_db]
+    set psrr_10k [dict get [lindex [lindex [simulate psrr [dict get $o -psrr_deck] $kit $cells] 0] 0] psrr_10k_db]
+    set psrr_10 [dict get [lindex [lindex [simulate psrr_10 [dict get $o -psrr_deck] $kit $cells] 0] 0] psrr_10k_db]
     set supply_bench [lindex [lindex [simulate supply [dict get $o -supply_deck] $kit $cells] 0] 0]
     set s [sweep_change [lindex [simulate sweep [dict get $o -sweep_deck] $kit $cells] 0]]
     set cold_bench [lindex [lindex [simulate supply_cold [dict get $o -supply_deck] $kit $cells] 0] 0]
@@ -369,14 +383,12 @@ proc dm::bmref_hand::main {argv} {
         $rout_bench [dict get $r rout_mohm] $rr $lo $hi]
     supply_check supply $supply_bench $s
     supply_check supply_cold $cold_bench $c
-    lassign [flat [dict get $op psrr_10_db] $psrr_bench] fd ok
-    check flat $ok [format "IOUT1 at tt: psrr %.4f dB at 10 Hz, %.4f dB at 10 kHz: difference %.4f dB (limit %.1f dB)" \
-        [dict get $op psrr_10_db] $psrr_bench $fd $flat_db]
     lassign $psrr_limits lo hi
-    lassign [psrr_difference $psrr_bench [dict get $p psrr_db]] pd ok
-    check psrr $ok [format "IOUT1 at tt: bench %.4f dB at 10 kHz, hand %.4f dB at DC (slope %.6f from %.2f V to %.2f V):\
-        difference %.4f dB (limit %.1f to %.1f dB)" $psrr_bench [dict get $p psrr_db] [dict get $p slope] \
+    lassign [psrr_difference $psrr_10 [dict get $p psrr_db]] pd ok
+    check psrr $ok [format "IOUT1 at tt: bench %.4f dB at 10 Hz, hand %.4f dB at DC (slope %.6f from %.2f V to %.2f V):\
+        difference %.4f dB (limit %.1f to %.1f dB)" $psrr_10 [dict get $p psrr_db] [dict get $p slope] \
         [dict get $op vdd_low_v] [dict get $op vdd_high_v] $pd $lo $hi]
+    puts [format "psrr   IOUT1 at tt: bench %.4f dB at 10 kHz, not checked" $psrr_10k]
 
     set f [open [file join $out summary.txt] w]
     puts $f "command: tclsh sizing/bmref_hand.tcl $argv"
@@ -389,12 +401,14 @@ proc dm::bmref_hand::main {argv} {
         [dict get $r gm_c_us] [dict get $r gmbs_c_us] [dict get $r ro_c_mohm] [dict get $r ro_b_mohm] \
         [dict get $r rout_mohm]]
     foreach {name sw} [list sweep $s sweep_cold $c] {
-        puts $f [format "hand %s at %s: %.6f %%, I(3.3 V) %.6f uA, least %.6f uA at %.2f V, most %.6f uA at %.2f V" \
-            $name [dict get $runs $name corner] [dict get $sw dii_pct] [dict get $sw inom_ua] [dict get $sw low_ua] \
-            [dict get $sw vlow_v] [dict get $sw high_ua] [dict get $sw vhigh_v]]
+        puts $f [format "hand %s at %s: %.6f %%, I(3.3 V) %.6f uA, least %.6f uA at %.2f V, most %.6f uA at %.2f V,\
+            %d of %d points solved again" $name [dict get $runs $name corner] [dict get $sw dii_pct] \
+            [dict get $sw inom_ua] [dict get $sw low_ua] [dict get $sw vlow_v] [dict get $sw high_ua] \
+            [dict get $sw vhigh_v] [dict get $resolved $name] [dict get $sw points]]
     }
     puts $f [format "hand psrr: slope %.8f, %.6f dB at DC, %.6f dB at 10 Hz" [dict get $p slope] \
         [dict get $p psrr_db] [dict get $op psrr_10_db]]
+    puts $f [format "bench psrr of IOUT1: %.6f dB at 10 Hz, %.6f dB at 10 kHz" $psrr_10 $psrr_10k]
     foreach c $checks {puts $f "check [join $c { }]"}
     close $f
     puts [format "bmref_hand: wrote %s/summary.txt; %d check(s) failed" $out $failures]

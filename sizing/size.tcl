@@ -569,7 +569,8 @@ proc dm::size::block_text {root units} {
     set t "size_block: benches/dc.sp on block/bmref.spice at tt, with one unit of each role\n"
     append t ".lib [lib] tt\n.temp 27\n.param vdd=3.3\n"
     append t ".include [file join $root benches guard.spice]\n.include [file join $root block bmref.spice]\n"
-    dict for {name u} $units {append t ".include [dict get $u view]\n"}
+    # two instances of one cell include its view once
+    foreach view [lsort -unique [lmap {name u} $units {dict get $u view}]] {append t ".include $view\n"}
     set f [open [file join $root benches dc.sp] r]
     set deck [lrange [split [read $f] \n] 1 end]
     close $f

@@ -6,7 +6,7 @@ namespace eval bmref_test {
     variable runs [file join $root build run tests bmref-bench]
     variable quiet {
         {^$}
-        {^Circuit: (dc|supply|rout|swing|mc|tempco|psrr): }
+        {^Circuit: (dc|supply|rout|swing|mc|tempco|psrr|supply_sweep): }
         {^No\. of Data Rows : 1$}
         {^Note: Compatibility modes selected: hs a$}
         {^Note: Simulation executed from \.control section *$}
@@ -15,14 +15,14 @@ namespace eval bmref_test {
     }
     variable notes {
         dc_dead supply_dead rout_dead swing_dead mc_dead tempco_dead psrr_dead psrr_unresolved
-        false_solution false_solution_stays mc_false tempco_false psrr_false
+        false_solution false_solution_stays mc_false tempco_false psrr_false sweep_dead sweep_false
     }
     # the solver's notes on stderr where a point is solved again by source stepping
     variable stderr_quiet {
         {^Note: Starting source stepping$}
         {^Note: Source stepping completed$}
     }
-    variable decks {dc supply rout swing mc tempco psrr}
+    variable decks {dc supply rout swing mc tempco psrr supply_sweep}
     # more quiet lines of a run on the kit's models
     variable schematic_quiet {
         {^option SCALE: Scale is set to 1e-06 for instance and model parameters$}
@@ -33,7 +33,7 @@ namespace eval bmref_test {
         {^Note: Dynamic gmin stepping completed$}
     }
 }
-source [file join $bmref_test::root sizing figures.tcl]
+source [file join $bmref_test::root sizing bmref_hand.tcl]
 
 proc bmref_test::slurp {path} {
     set f [open $path r]
@@ -378,6 +378,18 @@ foreach net {vbn vcn vbp vcp vb vin nrs nd2} {
     }
 }
 
+# supply_sweep.sp's figures for IOUT1 of the healthy stub, 10 uA + 1 uA/V (VDD - 3.3 V), less the points SKIP
+proc bmref_test::sweep_due {{skip {}}} {
+    set due [dict create vdd_v {} iout_ua {}]
+    for {set k 0} {$k <= 60} {incr k} {
+        if {$k in $skip} continue
+        set v [expr {3.0 + 0.01 * $k}]
+        dict lappend due vdd_v $v
+        dict lappend due iout_ua [expr {10.0 + ($v - 3.3)}]
+    }
+    return $due
+}
+
 # each deck's figures for the healthy stub, and for a false solution that stays
 set bmref_test::false_due {
     supply {{} {i33_ua {10 11 12 13} dii_pct {6 5.454545 5 4.615385}}
@@ -391,6 +403,8 @@ set bmref_test::false_due {
     psrr {{} {psrr_10k_db {9.629721 10.457575 11.213346 11.908588}}
         {false_solution false_solution_stays psrr_false} {}}
 }
+dict set bmref_test::false_due supply_sweep [list {} [bmref_test::sweep_due] \
+    {false_solution false_solution_stays sweep_false} {}]
 
 dict for {deck due} $bmref_test::false_due {
     lassign $due inside_notes inside_figures past_notes past_figures
@@ -403,29 +417,87 @@ dict for {deck due} $bmref_test::false_due {
     }
 }
 
+test bmref-supply_sweep-false-one-point {a false solution at 3.3 V alone takes that point out of the sweep} -body {
+    set out [bmref_test::run supply_sweep false_one_point $bmref_test::healthy \
+        {vbp {abs(@vdd - 3.3) < 0.005 ? -0.5 : 1.0}}]
+    list [bmref_test::notes $out] [bmref_test::near $out [bmref_test::sweep_due 30]]
+} -result {{{false_solution VDD} {false_solution VDD} {false_solution_stays source} {sweep_false IOUT1}} 1}
+
+test bmref-supply_sweep-guard {0.99 uA at 3.45 V takes that point out of the sweep with a dead line} -body {
+    set out [bmref_test::run supply_sweep guard [lreplace $bmref_test::healthy 0 0 \
+        {abs(@vdd - 3.45) < 0.005 ? 0.99e-6 : 10e-6 + 1e-6 * (@vdd - 3.3)}]]
+    list [lmap n [dict get $out notes] {lindex $n 1}] [bmref_test::near $out [bmref_test::sweep_due 45]]
+} -result {{{IOUT1 carries under the guard current at VDD 3.45 V, no figure}} 1}
+
+test bmref-supply_sweep-alive {1.01 uA at 3.45 V is printed} -body {
+    set out [bmref_test::run supply_sweep alive [lreplace $bmref_test::healthy 0 0 \
+        {abs(@vdd - 3.45) < 0.005 ? 1.01e-6 : 10e-6 + 1e-6 * (@vdd - 3.3)}]]
+    set due [bmref_test::sweep_due]
+    dict set due iout_ua [lreplace [dict get $due iout_ua] 45 45 1.01]
+    list [bmref_test::notes $out] [bmref_test::near $out $due]
+} -result {{} 1}
+
 test bmref-supply-false-one-point {a false solution at 3.6 V alone fails every output of the supply row} -body {
     set out [bmref_test::run supply false_one_point $bmref_test::healthy {vbp {@vdd > 3.55 ? -0.5 : 1.0}}]
     list [bmref_test::note_names $out] [llength [lsearch -all -index 0 [dict get $out notes] false_solution]] \
         [bmref_test::near $out {i33_ua {10 11 12 13} dii_pct {100 100 100 100}}]
 } -result {{false_solution false_solution_stays} 2 1}
 
-# The one false solution found on the schematic: at VDD = 3.57 V, ss, 125 C, res low, the first solve lands on
-# 183.5 uA with VBP at -0.707 V and NRS at -1.360 V. Source stepping finds the working state of about 22.27 uA.
-test bmref-dc-false-schematic {the schematic at 3.57 V, ss_hot_rlow: solved again, about 22.27 uA each output} -body {
-    source [file join $bmref_test::root sizing bmref_hand.tcl]
+# dc.sp on the schematic at 3.57 V, ss_hot_rlow, in folder NAME; DROP names the instance lines of block/bmref.spice
+# left out of a copy that the run includes in the block's place
+proc bmref_test::dc_schematic {name {drop {}}} {
+    variable root
+    variable runs
+    variable quiet
+    variable notes
+    variable stderr_quiet
+    variable schematic_quiet
+    variable schematic_stderr
     dict set dm::bmref_hand::corners ss_hot_rlow_357 \
         {process ss res low cap low rescap res_low__cap_low temp 125 vdd 3.57}
     set kit [file join $::env(PDK_ROOT) sky130A libs.tech combined]
-    set cells [dm::bmref_hand::cell_files [file join $bmref_test::root signoff bmref.toml]]
-    set text [dm::bmref_hand::deck_text [file join $bmref_test::root benches dc.sp] ss_hot_rlow_357 $kit $cells]
-    set dir [file join $bmref_test::runs dc_false_schematic]
-    set rc [dm::figures::ngspice $dir dc.sp $text]
-    set out [dm::figures::run_output $dir $rc [concat $bmref_test::quiet $bmref_test::schematic_quiet] \
-        $bmref_test::notes [concat $bmref_test::stderr_quiet $bmref_test::schematic_stderr]]
+    set block [file join $root block bmref.spice]
+    set cells [dm::bmref_hand::cell_files [file join $root signoff bmref.toml]]
+    set dir [file join $runs $name]
+    set files {}
+    if {[llength $drop]} {
+        set lines [split [slurp $block] \n]
+        foreach instance $drop {
+            set hits [lsearch -all -regexp $lines "^$instance "]
+            if {[llength $hits] != 1} {error "$block: [llength $hits] lines of $instance, 1 due"}
+            set lines [lreplace $lines [lindex $hits 0] [lindex $hits 0]]
+        }
+        # ngspice's run folder is made afresh, so the copy waits beside it and is copied in
+        set copy [file join $runs files $name bmref.spice]
+        file mkdir [file dirname $copy]
+        spit $copy [join $lines \n]
+        lappend files $copy
+        set cells [lreplace $cells [lsearch -exact $cells $block] [lsearch -exact $cells $block] \
+            [file join $dir bmref.spice]]
+    }
+    set text [dm::bmref_hand::deck_text [file join $root benches dc.sp] ss_hot_rlow_357 $kit $cells]
+    set rc [dm::figures::ngspice $dir dc.sp $text $files]
+    return [dm::figures::run_output $dir $rc [concat $quiet $schematic_quiet] $notes \
+        [concat $stderr_quiet $schematic_stderr]]
+}
+
+# the note names of OUT, the number of its figures, and how many of them lie between 22.0 uA and 22.5 uA
+proc bmref_test::working {out} {
     set currents [lmap p [dict get $out figures] {lindex $p 1}]
-    list [bmref_test::note_names $out] [llength $currents] \
-        [llength [lmap i $currents {if {$i > 22.0 && $i < 22.5} {set i} continue}]]
+    set working [lmap i $currents {if {$i > 22.0 && $i < 22.5} {set i} continue}]
+    list [note_names $out] [llength $currents] [llength $working]
+}
+
+# The one false solution found on the schematic lies at VDD = 3.57 V, ss, 125 C, res low, on the block without its
+# start-up. The first solve lands on 183.5 uA with VBP at -0.707 V and NRS at -1.360 V, and source stepping finds
+# the working state of about 22.27 uA.
+test bmref-dc-false-schematic {the block less XSUA and XSUB at 3.57 V, ss_hot_rlow: solved again, 22.27 uA} -body {
+    bmref_test::working [bmref_test::dc_schematic dc_false_schematic {XSUA XSUB}]
 } -result {false_solution 4 4}
+
+test bmref-dc-schematic {the block at 3.57 V, ss_hot_rlow: no false solution, about 22.27 uA each output} -body {
+    bmref_test::working [bmref_test::dc_schematic dc_schematic]
+} -result {{} 4 4}
 
 # the false-solution guard of DECK, each line trimmed
 proc bmref_test::guard_block {deck} {

@@ -11,7 +11,7 @@ namespace eval bmref_test {
         rout {rout: output resistance of each bmref output}
         psrr {psrr: supply rejection of each bmref output current at 10 khz}
         supply {supply: each output's current change of bmref for vdd from 3.0 v to 3.6 v}
-        sweep {supply_sweep: output 1 current of bmref in one continuous sweep of vdd}
+        sweep {supply_sweep: output 1 current of bmref at 61 operating points of vdd}
     }
 }
 source [file join $bmref_test::root sizing bmref_hand.tcl]
@@ -134,10 +134,10 @@ test bmref-ratio-no-hand {a hand figure of 0 fails rather than divide} -body {
 } -result {0.0 0}
 
 foreach {tname d ok} {
-    below-lower -3.0001 0
-    at-lower -3.0 1
-    at-upper 3.0 1
-    above-upper 3.0001 0
+    below-lower -0.5001 0
+    at-lower -0.5 1
+    at-upper 0.5 1
+    above-upper 0.5001 0
     half-ripple -6.02 0
     double-ripple 6.02 0
 } {
@@ -150,17 +150,6 @@ test bmref-psrr-sign {a bench figure of the wrong sign fails} -body {
     lassign [dm::bmref_hand::psrr_difference -52.5 53.6] d ok
     list [format %.1f $d] $ok
 } -result {106.1 0}
-
-foreach {tname d ok} {
-    below-lower -2.0001 0
-    at-lower -2.0 1
-    at-upper 2.0 1
-    above-upper 2.0001 0
-} {
-    test bmref-flat-$tname "psrr at 10 Hz - psrr at 10 kHz = $d dB" -body {
-        lindex [dm::bmref_hand::flat [expr {52.5 + $d}] 52.5] 1
-    } -result $ok
-}
 
 # hand figures
 
@@ -276,6 +265,11 @@ test bmref-output-missing-output {a bench with a figure of one output missing fa
     bmref_test::failure {bmref_test::fake rout [bmref_test::log rout $lines]}
 } -result {rout: 3 outputs, 4 due}
 
+test bmref-output-missing-output-10 {the run at 10 Hz with a figure of one output missing fails} -body {
+    set lines [lrange [bmref_test::outputs psrr_10k_db 53.612] 1 end]
+    bmref_test::failure {bmref_test::fake psrr_10 [bmref_test::log psrr $lines]}
+} -result {psrr_10: 3 outputs, 4 due}
+
 test bmref-output-missing-figure {a record short of a figure fails} -body {
     set lines [lrange [bmref_test::outputs i33_ua 9.80575 dii_pct 0.0382942] 0 end-1]
     bmref_test::failure {bmref_test::fake supply [bmref_test::log supply $lines]}
@@ -297,9 +291,33 @@ test bmref-output-dead {a bench's dead-output note fails} -body {
 } -result {supply: supply_dead: IOUT2 carries under the guard current at some VDD step, its figure prints 100}
 
 test bmref-output-sweep-dead {the sweep's dead-output note fails} -body {
-    set lines {"sweep_dead: IOUT1 carries under the guard current at some VDD point, no figure"}
+    set lines {"vdd_v = 3.0000000000e+00" "iout_ua = 2.2204580e+01"
+        "sweep_dead: IOUT1 carries under the guard current at VDD 3.01 V, no figure"}
     bmref_test::failure {bmref_test::fake sweep [bmref_test::log sweep $lines]}
-} -result {sweep: sweep_dead: IOUT1 carries under the guard current at some VDD point, no figure}
+} -result {sweep: sweep_dead: IOUT1 carries under the guard current at VDD 3.01 V, no figure}
+
+test bmref-output-sweep-false {a point of the sweep that stays in a false solution fails} -body {
+    set lines {"vdd_v = 3.0000000000e+00" "iout_ua = 2.2204580e+01"
+        "false_solution: VDD 3.01 VBN 1.2 VCN 2.1 VBP -0.7 VCP 1.9 VB 1.4 VIN 1.1 NRS -1.36 ND2 -0.82"
+        "false_solution_stays: source stepping found no other solution"
+        "sweep_false: IOUT1 stays in a false solution at VDD 3.01 V, no figure"
+        "vdd_v = 3.0200000000e+00" "iout_ua = 2.2205880e+01"}
+    bmref_test::failure {bmref_test::fake sweep_cold [bmref_test::log sweep $lines]}
+} -result {sweep_cold: sweep_false: IOUT1 stays in a false solution at VDD 3.01 V, no figure}
+
+test bmref-output-sweep-mended {a point of the sweep solved again is read and counted} -body {
+    set lines {"vdd_v = 3.0000000000e+00" "iout_ua = 2.2204580e+01"
+        "false_solution: VDD 3.01 VBN 1.2 VCN 2.1 VBP -0.7 VCP 1.9 VB 1.4 VIN 1.1 NRS -1.36 ND2 -0.82"
+        "vdd_v = 3.0100000000e+00" "iout_ua = 2.2205230e+01"}
+    set recs [lindex [bmref_test::fake sweep [bmref_test::log sweep $lines]] 0]
+    list [lmap r $recs {dict get $r iout_ua}] [dict get $dm::bmref_hand::resolved sweep]
+} -result {{2.2204580e+01 2.2205230e+01} 1}
+
+test bmref-output-mended-elsewhere {a point solved again fails a bench run that takes no such note} -body {
+    set lines [list "false_solution: VDD 3.3 VBN 1.2 VCN 2.1 VBP -0.7 VCP 1.9 VB 1.4 VIN 1.1 NRS -1.36 ND2 -0.82" \
+        {*}[bmref_test::outputs rout_mohm 191.208]]
+    bmref_test::failure {bmref_test::fake rout [bmref_test::log rout $lines]}
+} -result {rout: stdout.log line 8 not parsed: false_solution: VDD 3.3 VBN 1.2 VCN 2.1 VBP -0.7 VCP 1.9 VB 1.4 VIN 1.1 NRS -1.36 ND2 -0.82}
 
 test bmref-output-role-error {the hand deck's role error fails with its own line, not the exit code} -body {
     set text [bmref_test::log hand {"role_error: unit xu1 is missing or not at drain xdut.xsink.x1, gate xdut.vin, source vss"}]
@@ -347,9 +365,9 @@ test bmref-view-missing {a missing view fails} -body {
     bmref_test::failure {dm::bmref_hand::view_units /nonexistent/view.spice}
 } -result {/nonexistent/view.spice: not readable (schematic view of dm_cascode_n_6x6x6x6x6x6_vb2s2_cc_r2_d2)}
 
-test bmref-cells {the block and its five views, from the configuration} -body {
+test bmref-cells {the block and its six views, from the configuration} -body {
     lmap path [dm::bmref_hand::cell_files $bmref_test::toml] {file tail $path}
-} -result {bmref.spice dm_mirror_n_2x8_cc_r2_d1_ss.spice dm_resarray_1s2x1s4x1s8_cc_r2_d1.spice dm_mirror_n_1s5x8_id_r1_d1_ss.spice dm_cascode_p_6x6x6x6x6_vb2s2_cc_r2_d1.spice dm_cascode_n_6x6x6x6x6x6_vb2s2_cc_r2_d2.spice}
+} -result {bmref.spice dm_mirror_n_2x8_cc_r2_d1_ss.spice dm_resarray_1s2x1s4x1s8_cc_r2_d1.spice dm_mirror_n_1s5x8_id_r1_d1_ss.spice dm_cascode_p_6x6x6x6x6_vb2s2_cc_r2_d1.spice dm_cascode_n_6x6x6x6x6x6_vb2s2_cc_r2_d2.spice dm_ring_p_plain_pfet_netS.spice}
 
 test bmref-cells-no-sink {a schematic list without the sink cell fails} -body {
     set p [bmref_test::file_with $bmref_test::toml nosink {"    \"views/spice/dm_cascode_n_6x6x6x6x6x6_vb2s2_cc_r2_d2.spice\",\n" ""}]
@@ -377,6 +395,26 @@ test bmref-deck-no-units {a hand deck without its unit list fails} -body {
     set roles [dm::bmref_hand::view_units $bmref_test::view]
     string map [list $p FILE] [bmref_test::failure [list dm::bmref_hand::deck_text $p tt KIT {} $roles]]
 } -result {FILE: 0 'set bottom = ( ... )' lines, 1 due}
+
+test bmref-psrr-10-line {the second psrr run takes its ac line at 10 Hz in place of the deck's} -body {
+    set kit [file join $::env(PDK_ROOT) sky130A libs.tech combined]
+    set text [dm::bmref_hand::deck_text [file join $bmref_test::root benches psrr.sp] tt $kit {} {} \
+        [dict get $dm::bmref_hand::runs psrr_10 replace]]
+    list [llength [lsearch -all -exact [split $text \n] "ac lin 1 10 10"]] [string first "ac lin 1 10k" $text]
+} -result {1 -1}
+
+foreach {tname map count} {
+    missing {"ac lin 1 10k 10k" "ac lin 1 10k 20k"} 0
+    twice {"ac lin 1 10k 10k\n" "ac lin 1 10k 10k\nac lin 1 10k 10k\n"} 2
+} {
+    test bmref-psrr-10-line-$tname "a psrr deck with its ac line $tname stops the run at 10 Hz before ngspice" -body {
+        set p [bmref_test::file_with [file join $bmref_test::root benches psrr.sp] ac_$tname $map]
+        file delete -force [file join $bmref_test::runs psrr_10]
+        set kit [file join $::env(PDK_ROOT) sky130A libs.tech combined]
+        set msg [bmref_test::failure {dm::bmref_hand::simulate psrr_10 $p $kit {}}]
+        list [string map [list $p FILE] $msg] [file exists [file join $bmref_test::runs psrr_10]]
+    } -result [list "FILE: $count lines 'ac lin 1 10k 10k', 1 due" 0]
+}
 
 test bmref-kit-missing {a kit without a corner's file fails} -body {
     bmref_test::failure {dm::bmref_hand::corner_header ss_hot_rlow /nonexistent}
@@ -428,17 +466,19 @@ proc bmref_test::hand {} {
     return $hand
 }
 
-# IOUT1's figures of bench NAME with tests/faults/PATCH applied to a copy
-proc bmref_test::bench {name patch} {
+# IOUT1's figures of run NAME of benches/DECK.sp, NAME's own where not given, with tests/faults/PATCH applied to
+# a copy
+proc bmref_test::bench {name patch {deck ""}} {
     variable root
     variable runs
     variable toml
+    if {$deck eq ""} {set deck $name}
     set dir [file join $runs files [file rootname $patch]]
     file delete -force $dir
     file mkdir [file join $dir benches]
-    file copy [file join $root benches $name.sp] [file join $dir benches]
+    file copy [file join $root benches $deck.sp] [file join $dir benches]
     exec patch -s -p1 -d $dir -i [file join $root tests faults $patch]
-    set deck [file join $dir benches $name.sp]
+    set deck [file join $dir benches $deck.sp]
     set kit [file join $::env(PDK_ROOT) sky130A libs.tech combined]
     return [lindex [lindex [dm::bmref_hand::simulate $name $deck $kit [dm::bmref_hand::cell_files $toml]] 0] 0]
 }
@@ -454,26 +494,21 @@ test bmref-bench-rout-sign {a bench with the two currents swapped fails the rout
     list [expr {$bench < 0}] [dm::bmref_hand::ratio rout $bench [dict get [bmref_test::hand] rout_mohm]]
 } -result {1 {0.0 0}}
 
-test bmref-bench-psrr-double {a bench that doubles the ripple fails the flatness and psrr checks} -body {
-    set bench [dict get [bmref_test::bench psrr bmref_psrr_ripple_double.patch] psrr_10k_db]
-    set h [bmref_test::hand]
-    lassign [dm::bmref_hand::flat [dict get $h psrr_10_db] $bench] fd flat
-    lassign [dm::bmref_hand::psrr_difference $bench [dict get $h psrr_db]] pd psrr
-    # doubling the ripple takes 6.02 dB off a figure that already lies 1.13 dB under the hand one
-    list [expr {abs($fd - 7.15) < 0.1}] $flat [expr {abs($pd - 7.15) < 0.1}] $psrr
-} -result {1 0 1 0}
+test bmref-bench-psrr-double {a bench that doubles the ripple fails the psrr check at 10 Hz} -body {
+    set bench [dict get [bmref_test::bench psrr_10 bmref_psrr_ripple_double.patch psrr] psrr_10k_db]
+    lassign [dm::bmref_hand::psrr_difference $bench [dict get [bmref_test::hand] psrr_db]] d ok
+    list [expr {abs($d - 6.02) < 0.1}] $ok
+} -result {1 0}
 
-test bmref-bench-psrr-sign {a bench figure of the wrong sign fails the flatness and psrr checks} -body {
-    set bench [dict get [bmref_test::bench psrr bmref_psrr_sign.patch] psrr_10k_db]
-    set h [bmref_test::hand]
-    list [lindex [dm::bmref_hand::flat [dict get $h psrr_10_db] $bench] 1] \
-        [lindex [dm::bmref_hand::psrr_difference $bench [dict get $h psrr_db]] 1]
-} -result {0 0}
+test bmref-bench-psrr-sign {a bench figure of the wrong sign fails the psrr check at 10 Hz} -body {
+    set bench [dict get [bmref_test::bench psrr_10 bmref_psrr_sign.patch psrr] psrr_10k_db]
+    list [expr {$bench < 0}] [lindex [dm::bmref_hand::psrr_difference $bench [dict get [bmref_test::hand] psrr_db]] 1]
+} -result {1 0}
 
-test bmref-main-pass {the committed design passes all five checks} -body {
+test bmref-main-pass {the committed design passes all four checks} -body {
     list [bmref_test::main] [lmap c $dm::bmref_hand::checks {lrange $c 0 0}] \
         [lmap c $dm::bmref_hand::checks {lindex $c 2}]
-} -result {{no error} {rout supply supply_cold flat psrr} {pass pass pass pass pass}}
+} -result {{no error} {rout supply supply_cold psrr} {pass pass pass pass}}
 
 test bmref-main-missing-kit {a missing kit stops the run before ngspice} -body {
     file delete -force [file join $bmref_test::runs hand]

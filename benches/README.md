@@ -32,6 +32,18 @@ corner, the seed and the cell (extracted). Every bench prints its figures as `na
 7. rout.sp stops with `rout_unresolved: ...` and exit code 1 where an output carries the same current at both
    steps, and psrr.sp prints `psrr_unresolved: ...` and no figure for an output without ripple. A division by zero
    in ngspice leaves the last value in place, so either would otherwise print its neighbour's figure.
+8. startup.sp takes each output's reference from the DC operating point of the start-up nodeset, ramps VDD from
+   0 V over tramp, which signoff sets to 10 µs or 1 ms, and runs to tramp + 200 µs with gear integration and the
+   time step held at tramp / 100, at most 0.5 µs. t90_us is the time after the ramp's end of the last sample at
+   which the output's magnitude lies under 90 % of its reference's, and 0 where no sample does. It is 1200, the
+   span plus 1000 µs, where the run does not end at its reference. That is a false solution that stays in the
+   reference, a labelled net outside the window of rule 6 or NRS below VSS at the last sample
+   (`startup_false: ...`), an output under dead_ua in the reference or at the end (`startup_dead: ...`), or an
+   output whose last sample lies more than 10 % from its reference, signs kept (`startup_off: ...`). isu_na is
+   the larger magnitude of the VSSU current at the run's end and in the reference. Before the ramp the deck draws
+   1 µA more from VSSU, and unless the reading grows by 1000 nA within 1 % it stops with `startup_selftest: ...`
+   and exit code 1. A transient that ngspice ends before tramp + 200 µs prints `startup_stopped: ...`, exits 1
+   and prints no t90_us or isu_na, so that it is never read as a dead start-up.
 
 ## Decks
 
@@ -52,6 +64,7 @@ corner, the seed and the cell (extracted). Every bench prints its figures as `na
 | mc.sp | bmref | i1_ua, dii_pct (one sample a run; no figure for a dead sample) |
 | tempco.sp | bmref | tc_ppm (each output, −40 °C to 125 °C; no figure for a dead output) |
 | psrr.sp | bmref | psrr_10k_db (each output, ac on VDD at 10 kHz; no figure for a dead output) |
+| startup.sp | bmref | selftest_na, t90_us (each output, after a ramp from 0 V over 10 µs or 1 ms; 1200 where the run does not end at its reference), isu_na |
 | diffpair_hand.sp | dm_diffpair_n_2x2_cc_r2_d1, schematic level, run by sizing/diffpair_hand.tcl | per-unit Id, Vgs, Vth, Vov, gm for the hand gm |
 | baseline.sp | bmref beside the documents' R into a diode of 10 kit units, one supply stepped from 3.3 V to 3.0 V | i33_ua, vgs_v, i30_ua, dii_pct, bmref_dii_pct (doc/baseline.md) |
 | bmref_hand.sp | bmref, schematic, run by sizing/bmref_hand.tcl at tt | gm_us, gmbs_us, gds_ns, id_ua of each sink unit of IOUT1; IOUT1 at 3.25 V and 3.35 V; psrr_10_db |
@@ -73,3 +86,13 @@ each printed figure against its law, the guard just either side of 1 µA, each l
 tests/baseline_hand.test runs baseline.sp through sizing/baseline_hand.tcl, and tests/bmref_hand.test runs
 supply.sp, rout.sp, psrr.sp, supply_sweep.sp and bmref_hand.sp through sizing/bmref_hand.tcl. The figures are read
 by sizing/figures.tcl, which fails on any line it cannot account for.
+
+tests/startup_bench.test runs startup.sp on a behavioural stub of bmref whose output and VSSU currents and
+labelled nets are pwl waveforms in time. Each holds its reference value at time 0, which the operating points see,
+and follows its waveform from 1 ps on. Each t90 is held to the crossing of its waveform within one time step,
+after both ramps, for crossings either side of 20 µs, a dip after the ramp and unequal outputs in both orders.
+isu is checked with either sign and with either reading the larger, the labelled nets 10 mV inside and past the
+window at the run's end, and the dead guard either side of 1 µA in the reference and at the end. A run that
+ngspice stops, a run without benches/guard.spice and written logs with a figure line missing or garbled must
+fail. The planted bugs startup_isu_signed, startup_t90_first and startup_selftest_scale in tests/faults are each
+applied to a copy of the deck, and the tests that guard them must fail there.
