@@ -8,7 +8,7 @@ namespace eval dm::startup_study {
     variable root [file normalize [file join [file dirname [info script]] ..]]
     variable out [file join $root build run startup-study]
     variable jobs 6
-    variable candidates {window pullup latch}
+    variable candidates {window well_vdd vbp_well_vdd pullup latch}
     # the block's own start-up lines, which a candidate takes the place of
     variable block_lines {
         {XSUA VBP VCN VSSU dm_ring_p_plain_pfet_netS}
@@ -303,6 +303,21 @@ proc dm::startup_study::release {records state} {
     return $release
 }
 
+# the four psrr figures of psrr run NAME and its notes
+proc dm::startup_study::psrr_result {name} {
+    variable quiet
+    variable stderr_quiet
+    set runs $dm::unit_study::runs
+    if {![dict exists $runs $name]} {die "$name: no such run"}
+    set dir [dict get $runs $name dir]
+    set notes {psrr_dead psrr_unresolved psrr_false false_solution false_solution_stays}
+    if {[catch {dm::figures::run_output $dir [dict get $runs $name rc] [concat $quiet {{^Circuit: psrr: }}] $notes \
+        $stderr_quiet} res]} {die "$name: $res"}
+    set values [lmap p [dict get $res figures] {expr {[lindex $p 0] eq "psrr_10k_db" ? [lindex $p 1] : [die "$name: figure [lindex $p 0]"]}}]
+    if {[llength $values] != 4} {die "$name: [llength $values] psrr figures, 4 due"}
+    return [dict create psrr $values notes [lsort -unique [lmap n [dict get $res notes] {lindex $n 0}]]]
+}
+
 # the greatest of VALUES, with its key in KEYS; {value key}
 proc dm::startup_study::greatest {values keys} {
     if {![llength $values] || [llength $values] != [llength $keys]} {die "greatest: [llength $values] values, [llength $keys] keys"}
@@ -357,7 +372,7 @@ proc dm::startup_study::plan {o} {
     set runs [dict create]
 
     # the block of each candidate, and of no start-up at all
-    foreach candidate [concat $candidates none] {
+    foreach candidate [concat $candidates none kick] {
         set source [file join $root sizing startup $candidate.spice]
         set path [file join $out blocks $candidate.spice]
         set f [open $path w]
@@ -402,9 +417,10 @@ proc dm::startup_study::plan {o} {
         }
     }
 
-    # supply dips at the cold corners of high resistance, with the block's start-up and with none
+    # Supply dips at the cold corners of high resistance, with the block's start-up, and with none but a kick that
+    # brings the core up once before the dip.
     if {[chosen $wanted dip]} {
-        foreach candidate {window none} {
+        foreach candidate {window kick} {
             foreach corner $cold_high {
                 foreach dip $dips {
                     lassign $dip level hold
@@ -433,6 +449,15 @@ proc dm::startup_study::plan {o} {
                     [concat [list $path] $cells]]
                 dict set runs ${candidate}_return_$corner [list $candidate return $corner "" $text]
             }
+        }
+    }
+
+    # psrr at 10 kHz at tt with the chosen design, with the VBP unit's n-well on VDD, and with none
+    if {[chosen $wanted psrr]} {
+        foreach candidate {window vbp_well_vdd none} {
+            set text [deck_text [file join [file dirname $deck] psrr.sp] "" [header $corners tt $kit] \
+                [concat [list [dict get $blocks $candidate]] $cells]]
+            dict set runs ${candidate}_psrr_tt [list $candidate psrr tt "" $text]
         }
     }
 
@@ -497,6 +522,12 @@ proc dm::startup_study::main {argv} {
             puts $f [format "%-9s %-6s %-14s states %s release %s uA notes %s" $candidate $case $corner \
                 [join [lmap s $found {format "%.4f uA %s" {*}[list [lindex $s 0] [expr {[lindex $s 1] ? "stable" : "unstable"}]]}] ", "] \
                 [expr {$rel eq "" ? "none" : [format %.4f $rel]}] [join [dict get $r notes] ,]]
+            continue
+        }
+        if {$case eq "psrr"} {
+            set r [psrr_result $name]
+            puts $f [format "%-9s %-6s %-14s psrr %s dB notes %s" $candidate $case $corner \
+                [join [lmap v [dict get $r psrr] {format %.4f $v}] ", "] [join [dict get $r notes] ,]]
             continue
         }
         set r [result $name]

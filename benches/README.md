@@ -43,7 +43,9 @@ corner, the seed and the cell (extracted). Every bench prints its figures as `na
    the larger magnitude of the VSSU current at the run's end and in the reference. Before the ramp the deck draws
    1 µA more from VSSU, and unless the reading grows by 1000 nA within 1 % it stops with `startup_selftest: ...`
    and exit code 1. A transient that ngspice ends before tramp + 200 µs prints `startup_stopped: ...`, exits 1
-   and prints no t90_us or isu_na, so that it is never read as a dead start-up.
+   and prints no t90_us or isu_na, so that it is never read as a dead start-up. The ramp starts with every node at
+   0 V: ngspice starts a transient run with uic from the nodesets, so the deck sets the six nodeset nets to 0 V by
+   .ic. tests/startup_bench.test holds a stub with two states that stays in its zero state only because of it.
 
 ## Decks
 
@@ -68,7 +70,8 @@ corner, the seed and the cell (extracted). Every bench prints its figures as `na
 | diffpair_hand.sp | dm_diffpair_n_2x2_cc_r2_d1, schematic level, run by sizing/diffpair_hand.tcl | per-unit Id, Vgs, Vth, Vov, gm for the hand gm |
 | baseline.sp | bmref beside the documents' R into a diode of 10 kit units, one supply stepped from 3.3 V to 3.0 V | i33_ua, vgs_v, i30_ua, dii_pct, bmref_dii_pct (doc/baseline.md) |
 | bmref_hand.sp | bmref, schematic, run by sizing/bmref_hand.tcl at tt | gm_us, gmbs_us, gds_ns, id_ua of each sink unit of IOUT1; IOUT1 at 3.25 V and 3.35 V; psrr_10_db |
-| supply_sweep.sp | bmref, schematic, run by sizing/bmref_hand.tcl at ss_hot_rlow and fs_cold_rhigh | vdd_v, iout_ua of IOUT1 at each point of one dc sweep, 3.0 V to 3.6 V in 10 mV steps |
+| supply_sweep.sp | bmref, schematic, run by sizing/bmref_hand.tcl at ss_hot_rlow and fs_cold_rhigh | vdd_v, iout_ua of IOUT1 at each of 61 operating points, 3.0 V to 3.6 V in 10 mV steps |
+| startup_return.sp | bmref with its loop broken at M1, run by sizing/startup_study.tcl | forced_ua, returned_ua, isu_na at 44 forced currents from 1 nA to 316 µA (doc/startup-study.md) |
 
 The two cascode_char decks keep one control script, word for word. They do not include it from a shared file,
 because signoff runs each deck in its own folder and drops the deck's own model and cell includes.
