@@ -45,13 +45,17 @@ An open row stands in signoff/pending under the key named, and the issue that wi
      - a zero-current reference passes rows 2, 3 and 6a
      - high
      - nodeset on the labelled bias nets and a dead-output guard in every bench
-     - benches/dc.sp, supply.sp, rout.sp, swing.sp, mc.sp, tempco.sp and psrr.sp with benches/guard.spice; fault
-       output_drain_open on row 2; tests/bmref_bench.test; open for row 6, bmref:spec:startup_time
+     - benches/dc.sp, supply.sp, rout.sp, swing.sp, mc.sp, tempco.sp, psrr.sp and startup.sp with
+       benches/guard.spice; faults output_drain_open on row 2 and startup_drain_open on row 6;
+       tests/bmref_bench.test and tests/startup_bench.test, which holds a stub that keeps its zero state after the
+       ramp only because the bench sets the nodeset nets to 0 V
    * - R7
      - start-up figures pass a reference that never starts or collapses
      - high
      - stop at tramp + 200 µs, t90 from the last sample below 90 %, isu the larger of two readings
-     - open, bmref:spec:startup_time and startup_current (issue 17)
+     - benches/startup.sp; tests/startup_bench.test (crossings either side of 20 µs, a dip after the ramp, a run
+       that never reaches 90 %, isu from the end and from the reference in both orders) with the planted bugs
+       startup_t90_first and startup_isu_signed; fault startup_drain_open on row 6
    * - R8
      - the bmref sign-off does not fit 35 minutes
      - medium
@@ -61,7 +65,7 @@ An open row stands in signoff/pending under the key named, and the issue that wi
      - a series-stack start-up of 1 500 units
      - medium
      - the start-up is capped and its area allotted
-     - open, scope:study:startup (issue 17)
+     - doc/startup-study.md: the chosen start-up has 2 units in 168 µm²
    * - R10
      - six faults rebuilt every case
      - medium
@@ -81,8 +85,8 @@ An open row stands in signoff/pending under the key named, and the issue that wi
      - the plan's block faults were not the specification's three
      - high
      - rs_half_length, startup_drain_open and cascode_gate_short as layout patches
-     - open, scope:fault:rs_half_length, startup_drain_open, cascode_gate_short (startup_drain_open on the
-       schematic in issue 17, the layout patches in issue 19)
+     - startup_drain_open on the schematic (signoff/bmref.toml, caught at every cold corner); the layout patches
+       are open, scope:fault:rs_half_length, startup_drain_open, cascode_gate_short (issue 19)
    * - R14
      - no Verilog-A hand-over view
      - medium
@@ -97,7 +101,8 @@ An open row stands in signoff/pending under the key named, and the issue that wi
      - a static start-up bleed cannot meet row 6b within the area
      - medium
      - a start-up released by the reference's own current, at most 60 units
-     - open, scope:study:startup (issue 17)
+     - doc/startup-study.md: the chosen start-up conducts only while the core's bias sits near the zero state, 0.81 nA
+       at most once settled; the conventional candidate settles at 1.8 to 2.3 µA
    * - R17
      - the cascode gate short fails row 4 only through the guard
      - medium
@@ -123,37 +128,40 @@ An open row stands in signoff/pending under the key named, and the issue that wi
      - a stuck injector passes as a negative current
      - high
      - isu, the guard and t90 compare magnitudes, a 1 µA self-test
-     - open, bmref:spec:startup_current (issue 17)
+     - benches/startup.sp; tests/startup_bench.test (a VSSU current of either sign, the self-test with the planted
+       bug startup_selftest_scale)
    * - R22
      - supply dips to 1.0 V and 1.4 V recover with no start-up, so they cannot show one that fails to re-arm
      - high
      - dips to 0 V, 0.5 V and 0.8 V at the five cold corners, judged by t90 from the end of the return
-     - open, scope:study:startup (issue 17)
+     - doc/startup-study.md, Supply dips: the chosen start-up recovers from all 30 dips, and the core with no start-up
+       stays dead after 24 of them
    * - R23
      - a false high-current state passes row 6, and NRS is not guarded
      - high
      - a labelled bias net outside VSS - 0.3 V to VDD + 0.3 V is a false solution, solved once more by source
        stepping and failed where it stays; each output's last transient sample within 10 % of its reference
-     - the DC part: the false-solution guard of benches/dc.sp, supply.sp, rout.sp, swing.sp, mc.sp, tempco.sp,
-       psrr.sp and baseline.sp, on all eight labelled nets with NRS and ND2; tests/bmref_bench.test
-       (bmref-*-false-*, and the 3.57 V point at ss_hot_rlow as bmref-dc-false-schematic). The transient part is
-       open, bmref:spec:startup_time (issue 17)
+     - the false-solution guard of every bmref deck on all eight labelled nets with NRS and ND2;
+       tests/bmref_bench.test (bmref-*-false-*, and the 3.57 V point at ss_hot_rlow on the block without its
+       start-up as bmref-dc-false-schematic); benches/startup.sp judges its last sample, NRS never below VSS, and
+       holds each output within 10 % of its reference by signed value; tests/startup_bench.test (ten times the
+       reference, each net just inside and past the window, NRS at -10 mV)
    * - R24
      - a run that ngspice stops could read as a dead start-up or as a fault's catch
      - high
      - the start-up bench prints an error line and no figure where the run ends early
-     - open, bmref:spec:startup_time (issue 17)
+     - benches/startup.sp (startup_stopped); tests/startup_bench.test, a stub that ngspice cannot integrate past
+       50.25 µs
    * - R25
      - the area lines no longer held
      - low
      - lines restated from the drawn cells, the start-up capped at 3 300 µm², the wiring measured in the floor plan
-     - open, scope:study:startup for the start-up's area (issue 17), scope:stretch:area for the floor plan
-       (issue 18)
+     - the start-up takes 168 µm² (doc/startup-study.md); the floor plan is open, scope:stretch:area (issue 18)
    * - 6.1
      - start-up current bypasses VSSU
      - high
      - every start-up current returns through VSSU (doc/startup-study.md)
-     - open, bmref:spec:startup_current (issue 17)
+     - block/bmref.spice: both units' drains on VSSU; benches/startup.sp measures isu there
    * - 6.2
      - row 5 passes when every Monte Carlo sample is dead
      - high

@@ -176,7 +176,7 @@ proc dm::startup_study::deck_text {deck supply header cells} {
         set lines [lreplace $lines $at $at $supply]
     }
     foreach line $lines {
-        if {[regexp -nocase {^\s*\.(lib|temp|include)\M} $line]} {
+        if {[regexp -nocase {^\s*\.(lib|temp|inc|include)\M} $line]} {
             die "$deck: a line of its own sets models, temperature or cells: $line"
         }
     }
@@ -188,7 +188,7 @@ proc dm::startup_study::deck_text {deck supply header cells} {
 
 # seconds of a SPICE time such as 10u or 1m
 proc dm::startup_study::seconds {text} {
-    if {![regexp {^([0-9.]+)(m|u|n)?$} $text -> value unit]} {die "time '$text' is not a number with m, u or n"}
+    if {![regexp {^([0-9]+\.?[0-9]*|\.[0-9]+)(m|u|n)?$} $text -> value unit]} {die "time '$text' is not a number with m, u or n"}
     return [expr {$value * [dict get {m 1e-3 u 1e-6 n 1e-9 {} 1.0} $unit]}]
 }
 
@@ -232,7 +232,7 @@ proc dm::startup_study::result {name} {
     if {[catch {dm::figures::run_output $dir $rc $quiet $notes $stderr_quiet} res]} {
         return [dict create status unread reason $res notes [lsort -unique $found]]
     }
-    set values [dict create]
+    set values [dict create t90_us {} isu_na {}]
     foreach pair [dict get $res figures] {
         lassign $pair key value
         if {$key ni $figures} {die "$name: figure $key is none of $figures"}

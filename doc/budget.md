@@ -13,7 +13,8 @@ Times are benchmarks written here, never timed tests.
 | earlier, 54 cells | | 393 s on 2 cores; 286 s on 8 cores (37 faults, 902 tests) | the same commands, commit bc3fd62, 2026-12-25 |
 | earlier, 36 cells | | 302 s on 2 cores; 247 s on 8 cores (21 faults, 753 tests) | the same commands, commit aad2222, 2026-12-25 |
 | earlier, 35 cells | | 188 s on 2 cores; 145 s on 8 cores (16 faults) | the same commands, commit 39edf83, 2026-12-25 |
-| bmref sign-off on 2 cores | ≤ 35 min | 116 s on 2 cores with the guarded benches at reltol 1e-7 and the baseline deck at 21 corners (spec 93 s, faults 22 s) | `taskset -c 2,3 signoff run signoff/bmref.toml`, commit 1530be8, 2026-12-25 |
+| bmref sign-off on 2 cores | ≤ 35 min | 288 s on 2 cores with the start-up: 42 start-up transients, the other benches at 21 corners, 200 Monte Carlo points (spec 151 s), and 4 fault entries, 42 start-up transients of startup_drain_open among them (faults 136 s). Not in it yet: the patched block builds and extractions | `taskset -c 2,3 signoff run signoff/bmref.toml`, commit d1c6701 (its tree before the commit), 2026-12-25 |
+| earlier, before the start-up | | 116 s on 2 cores with the guarded benches at reltol 1e-7 and the baseline deck at 21 corners (spec 93 s, faults 22 s) | `taskset -c 2,3 signoff run signoff/bmref.toml`, commit 1530be8, 2026-12-25 |
 | earlier | | 127 s on 2 cores for the schematic-level terms: 6 benches at 21 corners (dc at tt), 200 Monte Carlo operating points, and 3 fault entries (supply and swing at 21 corners, iout_tt at tt). Not in it yet: 42 start-up transients, 42 for the start-up fault, and the three patched block builds and extractions | `taskset -c 0,1 signoff run signoff/bmref.toml`, commit 12e4b09, 2026-12-25 |
 | primitives sign-off on 2 cores | ≤ 12 min | 54 cells and 37 faults, 2 cores, inside the .ci/run above: drc 24 s, lvs 45 s, pex 47 s, spec 105 s, faults 70 s, the groups overlapping | `signoff run signoff/primitives.toml`, commit bc3fd62, 2026-12-25 |
 | earlier, 36 cells | | 21 faults, 2 cores: drc 17 s, lvs 31 s, pex 31 s, spec 66 s, faults 73 s, the groups overlapping | `signoff run signoff/primitives.toml`, commit aad2222, 2026-12-25 |
@@ -36,6 +37,8 @@ reading of the kit's models. Repeats of the same run spread by up to 30 % (tempc
 | tempco.sp | ss_hot_rlow | 35 | 2.89 s |
 | psrr.sp | ss_hot_rlow | 1 and one ac point | 1.11 s |
 | mc.sp | tt, sample 1 | 1 | 1.48 s |
+| startup.sp | the 42 runs of one sign-off, 8 cores | 3 operating points and one transient each | 17.5 s in all for the 42 (`signoff sim signoff/bmref.toml startup --schematic`, before the .ic line), about 3 s a run for the 1 ms ramp |
+| the start-up study | 479 runs on 8 cores, six at once | | 5 min 18 s (`tclsh sizing/startup_study.tcl`, commit 139d7a2) |
 
 The same 200 Monte Carlo samples took 105 s through `taskset -c 1 signoff sim signoff/bmref.toml mc --schematic
 --samples 200`, about 0.53 s a sample.
