@@ -15,10 +15,10 @@ and the start-up's current is its leakage. The design holds no state of its own:
 back toward the zero state, the units conduct again. So it needs no re-arm after a supply dip, and it has no memory
 node that a leak could upset.
 
-Each unit's n-well sits on its own source. With the n-well on VDD the source lies up to 1.2 V under its well at the
-cold corners, the body effect raises the threshold to about 1.5 V, and the VCP unit pulled only 0.05 µA: the core
-then took up to 104 µs to start at sf_cold_rhigh. Tied to its source, the VCP unit is strong enough at every corner.
-The VBP unit's well on VBP costs psrr at 10 kHz (see Effects on the other rows).
+Each unit's n-well sits on its own source. With the n-wells on VDD, the sources lie more than a volt under their
+well while the core is still off at the cold corners, the body effect raises the threshold, and the core takes up
+to 88 µs to start at sf_cold_rhigh (candidate well_vdd below). Tied to its source, each unit is strong enough at
+every corner. The VBP unit's n-well on VBP costs psrr at 10 kHz (see Effects on the other rows).
 
 ## Rules
 
@@ -84,26 +84,53 @@ with VCP − VB at 0.51 V at 125 °C. It is 0.55 nA at fs_hot_rhigh and under 0.
 
 ## Candidates against each other
 
-| candidate | worst t90, 10 µs (µs) | worst t90, 1 ms (µs) | corners over 20 µs | isu settled (nA) |
+| candidate | worst t90, 10 µs (µs) | worst t90, 1 ms (µs) | runs over 20 µs | isu settled (nA) |
 |---|---|---|---|---|
-| window | 11.34 | 0.00 | 0 of 42 | 0.003 to 0.8 |
-| well_vdd | 87.67 | 1200.00 | 10 of 42 | 0.006 to 0.0 |
-| vbp_well_vdd | 51.70 | 1200.00 | 9 of 42 | 0.004 to 160.1 |
-| pullup | 0.00 | 0.00 | 0 of 42 | 1779.840 to 2252.3 |
-| latch | 1200.00 | 1200.00 | 38 of 42 (4 without a figure) | 0.009 to 0.0 |
+| window, chosen | 11.34 | 0 | 0 of 42 | 0.0027 to 0.81 |
+| well_vdd | 87.67 | 1 200 | 10 of 42 | 0.0060 to 0.0073 |
+| vbp_well_vdd | 51.70 | 1 200 | 9 of 42 | 0.0040 to 160 |
+| conventional | 0 | 0 | 0 of 42 | 1 780 to 2 252 |
+| latch | 1 200 | 1 200 | 38 of 42, 4 without a figure | 0.0089 to 0.042 |
 
 - The conventional start-up starts at every corner, and its always-on pull-up carries 1.78 to 2.25 µA through VSSU
   once settled, 18 to 23 times row 6b's limit. A pull-up long enough to meet 100 nA at ff_hot_rhigh would not fit
-  the area.
+  the area. Its figures at each corner are in the table below.
 - The latch's reference operating point could not be found: the solver fails every direct route and falls back to
   a transient operating point, which ends in the zero state, so the bench prints 1 200 µs at 38 runs and no figure
-  at 4 (fs_hot). Its transient alone, read at tt after the 10 µs ramp, ends at 9.806 µA. The latch was not pursued
-  because it keeps its released state beside a dead core after a supply dip (review finding R22), and because the
-  review found its preset current at the 1 ms ramp to be about 1 nA.
+  at 4 (fs_hot). A copy of its tt run with a print of the waveform added, run once outside the study, ends the
+  10 µs ramp at 9.806 µA. The latch was not pursued because it keeps its released state beside a dead core after a
+  supply dip (review finding R22), and because the review found its preset current at the 1 ms ramp to be about
+  1 nA.
 - well_vdd is the chosen design with both n-wells on VDD, and vbp_well_vdd with only the VBP unit's n-well on VDD.
-  Both miss row 6 at the cold corners (10 and 9 runs over 20 µs). vbp_well_vdd ends the 1 ms ramp at fs_cold_rhigh
-  in a false state (startup_false, 160 nA through VSSU), and well_vdd the 1 ms ramp at ss_cold_rlow. The bench
-  prints 1 200 µs for both.
+  Both miss row 6 at the cold corners. vbp_well_vdd ends the 1 ms ramp at fs_cold_rhigh in a false state
+  (startup_false, 160 nA through VSSU), and well_vdd the 1 ms ramp at ss_cold_rlow. The bench prints 1 200 µs for
+  both.
+
+The conventional start-up at each corner, with t90 at 0 µs after both ramps everywhere:
+
+| corner | isu settled (nA) | release (µA) |
+|---|---|---|
+| tt | 2083 | 4.22 |
+| tt_cold_rlow | 1971 | 4.22 |
+| tt_cold_rhigh | 1971 | 4.22 |
+| tt_hot_rlow | 2107 | 5.62 |
+| tt_hot_rhigh | 2107 | 5.62 |
+| ss_cold_rlow | 1847 | 4.22 |
+| ss_cold_rhigh | 1847 | 4.22 |
+| ss_hot_rlow | 2008 | 4.22 |
+| ss_hot_rhigh | 2008 | 4.22 |
+| ff_cold_rlow | 2101 | 4.22 |
+| ff_cold_rhigh | 2100 | 4.22 |
+| ff_hot_rlow | 2210 | 5.62 |
+| ff_hot_rhigh | 2210 | 5.62 |
+| sf_cold_rlow | 1780 | 4.22 |
+| sf_cold_rhigh | 1780 | 4.22 |
+| sf_hot_rlow | 1968 | 4.22 |
+| sf_hot_rhigh | 1968 | 4.22 |
+| fs_cold_rlow | 2174 | 5.62 |
+| fs_cold_rhigh | 2174 | 4.22 |
+| fs_hot_rlow | 2252 | 5.62 |
+| fs_hot_rhigh | 2252 | 5.62 |
 
 ## Return curve
 
