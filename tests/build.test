@@ -173,9 +173,9 @@ test make-own-case-file-verdicts {each README cell passes the six layout checks}
     set python [expr {[info exists ::env(PYTHON_EXE)] ? $::env(PYTHON_EXE) : "/opt/eda/bin/python3"}]
     set gds [lmap n $names {file join $dir build gds $n.gds}]
     catch {exec $python [file join $dm::buildtest::root checks layout.py] {*}$gds 2>@1} out
-    expr {[lsort [regexp -all -inline -line {^layout: \S+ (?:PASS|FAIL.*)$} $out]] eq
-        [lsort [lmap n $names {string cat "layout: $n PASS"}]]}
-} -result 1
+    list [llength $names] [expr {[lsort [regexp -all -inline -line {^layout: \S+ (?:PASS|FAIL.*)$} $out]] eq
+        [lsort [lmap n $names {string cat "layout: $n PASS"}]]}]
+} -result {6 1}
 
 file delete -force $dm::buildtest::tmp
 cleanupTests
