@@ -140,19 +140,8 @@ proc dm::bmref_hand::corner_header {corner kit} {
     if {![dict exists $corners $corner]} {die "no corner $corner (corners: [dict keys $corners])"}
     set spec [dict get $corners $corner]
     dict with spec {}
-    set files [list continuous/parameters_fet_$process.spice continuous/parameters_res_$res.spice \
-        continuous/parameters_cap_$cap.spice]
-    foreach model {global fet bjt diodes resistors capacitors} {
-        lappend files continuous/models_$model.spice
-    }
-    lappend files corners/$process.spice corners/$process/specialized_cells.spice rescap/$rescap.spice \
-        rescap/${rescap}__lin.spice
     set lines [list ".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1"]
-    foreach file $files {
-        set path [file join $kit $file]
-        if {![file isfile $path] || ![file readable $path]} {die "$path: not readable (kit models at $corner)"}
-        lappend lines ".include $path"
-    }
+    lappend lines {*}[dm::figures::kit_includes $kit $corner $process $res $cap $rescap]
     lappend lines ".temp $temp" ".param vdd=$vdd"
     return $lines
 }

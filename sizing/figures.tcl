@@ -151,3 +151,22 @@ proc dm::figures::single {pairs keys} {
     }
     return $out
 }
+
+# The .include lines of the kit's files for one corner, in the order the sign-off decks include them. A file that
+# cannot be read fails, naming CORNER.
+proc dm::figures::kit_includes {kit corner process res cap rescap} {
+    set files [list continuous/parameters_fet_$process.spice continuous/parameters_res_$res.spice \
+        continuous/parameters_cap_$cap.spice]
+    foreach model {global fet bjt diodes resistors capacitors} {
+        lappend files continuous/models_$model.spice
+    }
+    lappend files corners/$process.spice corners/$process/specialized_cells.spice rescap/$rescap.spice \
+        rescap/${rescap}__lin.spice
+    set lines {}
+    foreach file $files {
+        set path [file join $kit $file]
+        if {![file isfile $path] || ![file readable $path]} {fail "$path: not readable (kit models at $corner)"}
+        lappend lines ".include $path"
+    }
+    return $lines
+}

@@ -104,20 +104,9 @@ proc dm::startup_study::header {corners corner kit {seed 0}} {
     set spec [dict get $corners $corner]
     dict with spec {}
     set rescap [expr {$res eq "nom" ? "res_typical__cap_typical" : "res_${res}__cap_${cap}"}]
-    set files [list continuous/parameters_fet_$process.spice continuous/parameters_res_$res.spice \
-        continuous/parameters_cap_$cap.spice]
-    foreach model {global fet bjt diodes resistors capacitors} {
-        lappend files continuous/models_$model.spice
-    }
-    lappend files corners/$process.spice corners/$process/specialized_cells.spice rescap/$rescap.spice \
-        rescap/${rescap}__lin.spice
     set lines [list ".param MC_MM_SWITCH=[expr {$seed > 0}] MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1\
         mismatch_factor=1"]
-    foreach file $files {
-        set path [file join $kit $file]
-        if {![file isfile $path] || ![file readable $path]} {die "$path: not readable (kit models at $corner)"}
-        lappend lines ".include $path"
-    }
+    lappend lines {*}[dm::figures::kit_includes $kit $corner $process $res $cap $rescap]
     if {$seed > 0} {lappend lines ".option seed=$seed"}
     lappend lines ".temp $temp" ".param vdd=$vdd"
     return $lines
@@ -211,16 +200,20 @@ proc dm::startup_study::job {name text} {
     return [list $name [dm::unit_study::prepare $name $name.sp $text] $name.sp]
 }
 
+# the folder and exit code of run NAME
+proc dm::startup_study::run_of {name} {
+    set runs $dm::unit_study::runs
+    if {![dict exists $runs $name]} {die "$name: no such run"}
+    return [list [dict get $runs $name dir] [dict get $runs $name rc]]
+}
+
 # t90 of the four outputs, isu and the notes of run NAME; a run that stops on a note or fails is returned as such
 proc dm::startup_study::result {name} {
     variable quiet
     variable notes
     variable stderr_quiet
     variable figures
-    set runs $dm::unit_study::runs
-    if {![dict exists $runs $name]} {die "$name: no such run"}
-    set dir [dict get $runs $name dir]
-    set rc [dict get $runs $name rc]
+    lassign [run_of $name] dir rc
     set log [file join $dir stdout.log]
     set found {}
     if {[file readable $log]} {
@@ -250,10 +243,8 @@ proc dm::startup_study::return_result {name} {
     variable quiet
     variable notes
     variable stderr_quiet
-    set runs $dm::unit_study::runs
-    if {![dict exists $runs $name]} {die "$name: no such run"}
-    set dir [dict get $runs $name dir]
-    if {[catch {dm::figures::run_output $dir [dict get $runs $name rc] $quiet $notes $stderr_quiet} res]} {
+    lassign [run_of $name] dir rc
+    if {[catch {dm::figures::run_output $dir $rc $quiet $notes $stderr_quiet} res]} {
         return [dict create status unread reason $res]
     }
     if {[catch {dm::figures::records [dict get $res figures] forced_ua {forced_ua returned_ua isu_na}} recs]} {
@@ -307,11 +298,9 @@ proc dm::startup_study::release {records state} {
 proc dm::startup_study::psrr_result {name} {
     variable quiet
     variable stderr_quiet
-    set runs $dm::unit_study::runs
-    if {![dict exists $runs $name]} {die "$name: no such run"}
-    set dir [dict get $runs $name dir]
+    lassign [run_of $name] dir rc
     set notes {psrr_dead psrr_unresolved psrr_false false_solution false_solution_stays}
-    if {[catch {dm::figures::run_output $dir [dict get $runs $name rc] [concat $quiet {{^Circuit: psrr: }}] $notes \
+    if {[catch {dm::figures::run_output $dir $rc [concat $quiet {{^Circuit: psrr: }}] $notes \
         $stderr_quiet} res]} {die "$name: $res"}
     set values [lmap p [dict get $res figures] {expr {[lindex $p 0] eq "psrr_10k_db" ? [lindex $p 1] : [die "$name: figure [lindex $p 0]"]}}]
     if {[llength $values] != 4} {die "$name: [llength $values] psrr figures, 4 due"}
