@@ -28,7 +28,6 @@ let supply = 0
 let stays = 0
 let vdd_v = 0
 let iout_ua = 0
-* guard vectors, made before the first op so that they live in the constants plot
 let bias_top = 0
 let bias_out = 0
 let solve = 0

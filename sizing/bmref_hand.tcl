@@ -54,13 +54,7 @@ namespace eval dm::bmref_hand {
         {^No\. of Data Rows : [0-9]+$}
         {^Note: Simulation executed from \.control section *$}
     }
-    # the solver's notes on stderr where it solves a point again from the start
-    variable stderr_quiet {
-        {^Note: Starting dynamic gmin stepping$}
-        {^Note: Dynamic gmin stepping completed$}
-        {^Note: Starting source stepping$}
-        {^Note: Source stepping completed$}
-    }
+    variable stderr_quiet $dm::figures::solver_notes
     # each run's count of points solved again
     variable resolved {}
     variable checks {}

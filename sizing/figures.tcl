@@ -2,6 +2,13 @@ package require Tcl 8.6
 
 namespace eval dm::figures {
     variable number {[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?}
+    # the solver's notes on stderr where it solves a point again from the start
+    variable solver_notes {
+        {^Note: Starting dynamic gmin stepping$}
+        {^Note: Dynamic gmin stepping completed$}
+        {^Note: Starting source stepping$}
+        {^Note: Source stepping completed$}
+    }
 }
 
 proc dm::figures::fail {msg} {

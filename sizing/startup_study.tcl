@@ -44,12 +44,8 @@ namespace eval dm::startup_study {
         {^Note: Simulation executed from \.control section *$}
     }
     # the solver's notes on stderr where it solves a point again from the start
-    variable stderr_quiet {
+    variable stderr_quiet [concat $dm::figures::solver_notes {
         {^Note: vdd: dc value used for op instead of transient time=0 value\.$}
-        {^Note: Starting dynamic gmin stepping$}
-        {^Note: Dynamic gmin stepping completed$}
-        {^Note: Starting source stepping$}
-        {^Note: Source stepping completed$}
         {^Warning: Dynamic gmin stepping failed$}
         {^Note: Starting true gmin stepping$}
         {^Warning: True gmin stepping failed$}
@@ -59,7 +55,7 @@ namespace eval dm::startup_study {
         {^Warning: source stepping failed$}
         {^Note: Transient op started$}
         {^Note: Transient op finished successfully$}
-    }
+    }]
 }
 
 interp alias {} dm::startup_study::die {} dm::figures::fail

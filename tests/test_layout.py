@@ -68,6 +68,13 @@ class Base(unittest.TestCase):
             self.assertRegex(lines[-1], rf"^layout: {name} FAIL \(.*\b{invariant}\b.*\)$")
         return lines
 
+    def assertUndecided(self, name, measured, found, what, units):
+        """NAME fails orientation, among others, on a row whose FOUND gates or bodies (WHAT) fall short of UNITS."""
+        lines = self.assertFails(name, "orientation", alone=False)
+        self.assertEqual(line(lines, "orientation:"), f"orientation: {measured}")
+        self.assertEqual(line(lines, "FAIL orientation"),
+                         f"FAIL orientation: cannot decide: {found} {what} were extracted where row 0 holds {units} units")
+
     def assertFailsWith(self, name, *invariants):
         rc, lines, err = fixture(name)
         self.assertNotEqual(rc, 0, "\n".join(lines))
@@ -394,20 +401,14 @@ class TestOrientation(Base):
         # unit 4 turned about its own centre: its body, 3.6 um long, now lies across both neighbours' bodies and
         # the three merge into one body with four heads, which the extraction leaves out; the nine bodies left
         # all run at 90 degrees
-        lines = self.assertFails("fx_ori_res_spun_d2", "orientation", alone=False)
-        self.assertEqual(line(lines, "orientation:"),
-                         "orientation: resistor body 90 deg (9 bodies); 12 resistor unit footprints")
-        self.assertEqual(line(lines, "FAIL orientation"), "FAIL orientation: cannot decide: 9 resistor bodies were "
-                         "extracted where row 0 holds 12 units")
+        self.assertUndecided("fx_ori_res_spun_d2", "resistor body 90 deg (9 bodies); 12 resistor unit footprints",
+                             9, "resistor bodies", 12)
 
     def test_one_body_short(self):
         # the outer left dummy moved 460 nm right: its body merges with the next dummy's, 2.79 um wide, two
         # footprints that make one resistor
-        lines = self.assertFails("fx_ori_res_short_d2", "orientation", alone=False)
-        self.assertEqual(line(lines, "orientation:"),
-                         "orientation: resistor body 90 deg (11 bodies); 12 resistor unit footprints")
-        self.assertEqual(line(lines, "FAIL orientation"), "FAIL orientation: cannot decide: 11 resistor bodies were "
-                         "extracted where row 0 holds 12 units")
+        self.assertUndecided("fx_ori_res_short_d2", "resistor body 90 deg (11 bodies); 12 resistor unit footprints",
+                             11, "resistor bodies", 12)
 
     def test_two_bodies_in_one_footprint(self):
         # two strips of one unit are two bodies, each judged; it is the pitch check that refuses them
@@ -425,10 +426,8 @@ class TestOrientation(Base):
 
     def test_one_gate_short(self):
         # the outer left dummy's gate merged with the next dummy's: one device of both
-        lines = self.assertFails("fx_ori_mos_short_d2", "orientation", alone=False)
-        self.assertEqual(line(lines, "orientation:"), "orientation: MOS channel 0 deg (7 gates); 8 MOS unit footprints")
-        self.assertEqual(line(lines, "FAIL orientation"),
-                         "FAIL orientation: cannot decide: 7 MOS gates were extracted where row 0 holds 8 units")
+        self.assertUndecided("fx_ori_mos_short_d2", "MOS channel 0 deg (7 gates); 8 MOS unit footprints",
+                             7, "MOS gates", 8)
 
     def test_body_without_a_device(self):
         # a resistor body with no heads above the ring, from which no device is extracted
