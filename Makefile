@@ -9,9 +9,9 @@ TEST_OUT ?= build/test
 TCL_TESTS ?= tests
 PY_TESTS ?= tests
 
-.PHONY: all cases case leaf sizing views check-layout test test-tcl test-python test-layout signoff clean
+.PHONY: all cases case block leaf sizing views check-layout test test-tcl test-python test-layout signoff clean
 
-all: cases
+all: cases block
 
 leaf:
 	@for f in leaf/*.mag; do test -s $$f || { echo "leaf: $$f is empty" >&2; exit 1; }; done
@@ -23,15 +23,20 @@ case: leaf
 	@test -n "$(CELL)" || { echo "make case: give CELL=NAME" >&2; exit 2; }
 	DM_CELLS="$(CELL)" $(MAGIC) lib/build.tcl </dev/null
 
+# bmref drawn whole from the case cells, into build/gds/bmref.gds and its LEF
+block: leaf
+	$(MAGIC) block/bmref.tcl </dev/null
+
 # the block's sizing from ngspice operating points, into build/block/sizing.tcl
 sizing:
 	tclsh sizing/size.tcl
 
 # Only the views of the cases listed now: a view left in build/ by a removed case is not copied.
-views: cases sizing
+views: cases block sizing
 	rm -rf views/spice views/lef views/sym
 	mkdir -p views/spice views/lef views/sym
 	for c in $(CASES); do for v in spice lef sym; do cp build/views/$$v/$$c.$$v views/$$v/ || exit 1; done; done
+	cp build/views/lef/bmref.lef views/lef/bmref.lef
 	cp build/block/sizing.tcl block/sizing.tcl
 
 check-layout:

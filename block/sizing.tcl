@@ -6,7 +6,7 @@ set ::bmref::m1_units 2
 set ::bmref::m2_units 8
 set ::bmref::rs_kohm_needed 12.1489
 set ::bmref::r_unit_kohm 10.6983
-set ::bmref::rs_cell dm_resarray_1s2x1s4x1s8_cc_r2_d1
+set ::bmref::rs_cell dm_resarray_1s2x1s4x1s8_id_r1_d1
 set ::bmref::rs_join parallel
 set ::bmref::rs_units 1.1429
 set ::bmref::pmos_units 6

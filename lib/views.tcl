@@ -67,23 +67,44 @@ proc dm::views::lef_rect {x0 y0 x1 y1} {
 }
 
 # lef abstract
+# A block's plan gives its own pin shapes (pin_rects: NET USE LAYER X0 Y0 X1 Y1) and its obstructions layer by
+# layer as drawn (obs_layers: LAYER RECTS); a case's plan has neither and gets met2 pin squares over whole-cell
+# obstructions to via1 and its met2 buses.
 proc dm::views::lef {plan} {
     set name [dict get $plan name]
     set W [dict get $plan W]
     set H [dict get $plan H]
-    set out "# $name: LEF abstract, written by lib/views.tcl from the plan that lib/magic.tcl draws (make).\n"
+    set drawer [expr {[dict exists $plan drawn_by] ? [dict get $plan drawn_by] : "lib/magic.tcl"}]
+    set out "# $name: LEF abstract, written by lib/views.tcl from the plan that $drawer draws (make).\n"
     append out "VERSION 5.7 ;\nBUSBITCHARS \"\[\]\" ;\nDIVIDERCHAR \"/\" ;\n"
     append out "MACRO $name\n  CLASS BLOCK ;\n  FOREIGN $name 0 0 ;\n  ORIGIN 0 0 ;\n  SIZE [um $W] BY [um $H] ;\n"
-    foreach p [dict get $plan pins] {
-        lassign $p net x y h
-        set use [expr {[dict size [dict get $plan ring]] && $net eq [dict get $plan ring net] ? ([dict get $plan polarity] eq "n" ? "GROUND" : "POWER") : "SIGNAL"}]
-        append out "  PIN $net\n    DIRECTION INOUT ;\n    USE $use ;\n    PORT\n      LAYER met2 ;\n"
-        append out [lef_rect [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]]
+    if {[dict exists $plan pin_rects]} {
+        set shapes [dict get $plan pin_rects]
+    } else {
+        set shapes {}
+        foreach p [dict get $plan pins] {
+            lassign $p net x y h
+            set use [expr {[dict size [dict get $plan ring]] && $net eq [dict get $plan ring net] ? ([dict get $plan polarity] eq "n" ? "GROUND" : "POWER") : "SIGNAL"}]
+            lappend shapes [list $net $use met2 [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]]
+        }
+    }
+    foreach shape $shapes {
+        lassign $shape net use layer x0 y0 x1 y1
+        append out "  PIN $net\n    DIRECTION INOUT ;\n    USE $use ;\n    PORT\n      LAYER $layer ;\n"
+        append out [lef_rect $x0 $y0 $x1 $y1]
         append out "    END\n  END $net\n"
     }
-    append out "  OBS\n      LAYER li1 ;\n[lef_rect 0 0 $W $H]      LAYER met1 ;\n[lef_rect 0 0 $W $H]"
-    append out "      LAYER via ;\n[lef_rect 0 0 $W $H]      LAYER met2 ;\n"
-    foreach r [obs_met2 $plan] { append out [lef_rect {*}$r] }
+    if {[dict exists $plan obs_layers]} {
+        set layers [dict get $plan obs_layers]
+    } else {
+        set whole [list [list 0 0 $W $H]]
+        set layers [list li1 $whole met1 $whole via $whole met2 [obs_met2 $plan]]
+    }
+    append out "  OBS\n"
+    foreach {layer rects} $layers {
+        append out "      LAYER $layer ;\n"
+        foreach r $rects { append out [lef_rect {*}$r] }
+    }
     append out "  END\nEND $name\n\nEND LIBRARY\n"
     return $out
 }

@@ -6,7 +6,7 @@ namespace eval dm::bmref_hand {
     variable root [file normalize [file join [file dirname [info script]] ..]]
     variable out [file join $root build run bmref-hand]
     variable guard [file join $root benches guard.spice]
-    variable sink dm_cascode_n_6x6x6x6x6x6_vb2s2_cc_r2_d2
+    variable sink dm_cascode_n_6x6x6x6x6x6_vb2s2_cc_r4_d2
     variable device sky130_fd_pr__nfet_g5v0d10v5
     variable outputs 4
     # the kit files of each corner, as signoff's decks include them

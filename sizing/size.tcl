@@ -27,6 +27,7 @@ namespace eval dm::size {
         dm_resarray_1s2x1s2_cc_r2_d1 {2 2}
         dm_resarray_2s2x2s2_id_r1_d2 {1 1}
         dm_resarray_1s1x1s2x1s4_id_r1_d2 {1 2 4}
+        dm_resarray_1s2x1s4x1s8_id_r1_d1 {2 4 8}
         dm_resarray_1s2x1s4x1s8_cc_r2_d1 {2 4 8}
         dm_resarray_1s8_id_r1_d1 {8}
         dm_resarray_4s8_cc_r2_d2 {2}

@@ -4,7 +4,7 @@ namespace import -force ::tcltest::*
 namespace eval bmref_test {
     variable root [file normalize [file join [file dirname [info script]] ..]]
     variable runs [file join $root build run tests bmref-hand]
-    variable view [file join $root views spice dm_cascode_n_6x6x6x6x6x6_vb2s2_cc_r2_d2.spice]
+    variable view [file join $root views spice dm_cascode_n_6x6x6x6x6x6_vb2s2_cc_r4_d2.spice]
     variable toml [file join $root signoff bmref.toml]
     variable titles {
         hand {bmref_hand: operating point of bmref at vout = 1.5 v}
@@ -348,7 +348,7 @@ test bmref-output-unknown-line {a line outside the quiet list fails} -body {
 
 test bmref-view-units {output 1's units of the committed view} -body {
     dm::bmref_hand::view_units $bmref_test::view
-} -result {bottom {xu1 xu14 xu27 xu48 xu61 xu74} cascode {xu7 xu20 xu33 xu42 xu55 xu68}}
+} -result {bottom {xu1 xu14 xu29 xu46 xu61 xu74} cascode {xu7 xu23 xu36 xu39 xu52 xu68}}
 
 test bmref-view-unit-moved {a bottom unit moved to output 2 fails} -body {
     set p [bmref_test::file_with $bmref_test::view moved {"XU14 X1 IIN S B" "XU14 X2 IIN S B"}]
@@ -363,16 +363,16 @@ test bmref-view-garbled {a unit line of another form fails} -body {
 
 test bmref-view-missing {a missing view fails} -body {
     bmref_test::failure {dm::bmref_hand::view_units /nonexistent/view.spice}
-} -result {/nonexistent/view.spice: not readable (schematic view of dm_cascode_n_6x6x6x6x6x6_vb2s2_cc_r2_d2)}
+} -result {/nonexistent/view.spice: not readable (schematic view of dm_cascode_n_6x6x6x6x6x6_vb2s2_cc_r4_d2)}
 
 test bmref-cells {the block and its six views, from the configuration} -body {
     lmap path [dm::bmref_hand::cell_files $bmref_test::toml] {file tail $path}
-} -result {bmref.spice dm_mirror_n_2x8_cc_r2_d1_ss.spice dm_resarray_1s2x1s4x1s8_cc_r2_d1.spice dm_mirror_n_1s5x8_id_r1_d1_ss.spice dm_cascode_p_6x6x6x6x6_vb2s2_cc_r2_d1.spice dm_cascode_n_6x6x6x6x6x6_vb2s2_cc_r2_d2.spice dm_ring_p_plain_pfet_netS.spice}
+} -result {bmref.spice dm_mirror_n_2x8_cc_r2_d1_ss.spice dm_resarray_1s2x1s4x1s8_id_r1_d1.spice dm_mirror_n_1s5x8_id_r1_d1_ss.spice dm_cascode_p_6x6x6x6x6_vb2s2_cc_r4_d1.spice dm_cascode_n_6x6x6x6x6x6_vb2s2_cc_r4_d2.spice dm_ring_p_plain_pfet_netS.spice}
 
 test bmref-cells-no-sink {a schematic list without the sink cell fails} -body {
-    set p [bmref_test::file_with $bmref_test::toml nosink {"    \"views/spice/dm_cascode_n_6x6x6x6x6x6_vb2s2_cc_r2_d2.spice\",\n" ""}]
+    set p [bmref_test::file_with $bmref_test::toml nosink {"    \"views/spice/dm_cascode_n_6x6x6x6x6x6_vb2s2_cc_r4_d2.spice\",\n" ""}]
     string map [list $p TOML] [bmref_test::failure [list dm::bmref_hand::cell_files $p]]
-} -result {TOML: 0 views of dm_cascode_n_6x6x6x6x6x6_vb2s2_cc_r2_d2 in the schematic list of bmref, 1 due}
+} -result {TOML: 0 views of dm_cascode_n_6x6x6x6x6x6_vb2s2_cc_r4_d2 in the schematic list of bmref, 1 due}
 
 test bmref-cells-no-list {a configuration without the schematic list fails} -body {
     set p [bmref_test::file_with $bmref_test::toml nolist {"schematic = \[" "netlists = \["}]

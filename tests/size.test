@@ -117,7 +117,7 @@ test size-balanced-order-ba {the largest smaller margin wins, listed last} -body
 
 test size-string-nearest {Rs of 1.1357 units takes the parallel 2, 4 and 8 series units} -body {
     lrange [dm::size::pick_string 1.1357] 0 1
-} -result {dm_resarray_1s2x1s4x1s8_cc_r2_d1 parallel}
+} -result {dm_resarray_1s2x1s4x1s8_id_r1_d1 parallel}
 
 test size-string-under-midpoint {Rs of 1.070 units, just nearer one unit than 8/7, takes one unit} -body {
     expr {[lindex [dm::size::pick_string 1.070] 2] == 1}

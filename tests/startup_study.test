@@ -327,7 +327,7 @@ test study-broken {the block gains the port VBNR and the PMOS mirror's VBN outpu
     set new [split [dm::startup_study::broken $text] \n]
     set changed [lmap a $old b $new {expr {$a eq $b ? [continue] : $b}}]
     list [llength $old] [llength $new] $changed
-} -result {19 19 {{.subckt bmref VDD VSS IOUT1 IOUT2 IOUT3 IOUT4 VSSU VBNR} {XPCAS VBP VCP VBNR VCN VIN VB VDD VDD dm_cascode_p_6x6x6x6x6_vb2s2_cc_r2_d1}}}
+} -result {19 19 {{.subckt bmref VDD VSS IOUT1 IOUT2 IOUT3 IOUT4 VSSU VBNR} {XPCAS VBP VCP VBNR VCN VIN VB VDD VDD dm_cascode_p_6x6x6x6x6_vb2s2_cc_r4_d1}}}
 
 test study-broken-ports {the broken block has the ports the return deck's instance gives it} -body {
     set text [dm::startup_study::broken [dm::startup_study::block_text $study_test::block none]]

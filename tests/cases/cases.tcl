@@ -71,6 +71,8 @@ case dm_resarray_1s8_id_r1_d1                resarray -ratio 1/8 -order id -dumm
 case dm_resarray_4s8_cc_r2_d2                resarray -ratio 4/8 -order cc -dummies 2
 # bmref's own primitives (block/sizing.tcl): the core's cascode under M2 with its gate diode of 5 series units, the
 # PMOS cascode mirror of the core, and the sinks' cascode mirror with a fifth output that feeds the PMOS Vb diode.
+# The two cascode mirrors take four rows and Rs one, so that the block's floor plan stays compact (doc/bmref-layout.md).
+case dm_resarray_1s2x1s4x1s8_id_r1_d1         resarray -ratio 1/2:1/4:1/8 -order id -dummies 1
 case dm_mirror_n_1s5x8_id_r1_d1_ss            mirror -polarity n -ratio 1/5:8 -order id -dummies 1 -split_source 1
-case dm_cascode_p_6x6x6x6x6_vb2s2_cc_r2_d1    cascode -polarity p -ratio 6:6:6:6:6 -vb 2/2 -order cc -dummies 1
-case dm_cascode_n_6x6x6x6x6x6_vb2s2_cc_r2_d2  cascode -polarity n -ratio 6:6:6:6:6:6 -vb 2/2 -order cc -dummies 2
+case dm_cascode_p_6x6x6x6x6_vb2s2_cc_r4_d1    cascode -polarity p -ratio 6:6:6:6:6 -vb 2/2 -order cc -rows 4 -dummies 1
+case dm_cascode_n_6x6x6x6x6x6_vb2s2_cc_r4_d2  cascode -polarity n -ratio 6:6:6:6:6:6 -vb 2/2 -order cc -rows 4 -dummies 2

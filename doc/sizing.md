@@ -21,10 +21,10 @@ block/bmref.spice is built only of library case cells, each drawn in its own gua
 | instance | cell | role |
 |---|---|---|
 | XCORE | dm_mirror_n_2x8_cc_r2_d1_ss | M1 (2 units, diode, VBN) and M2 (8 units), each with its own source |
-| XRS | dm_resarray_1s2x1s4x1s8_cc_r2_d1 | Rs: its resistors of 2, 4 and 8 series units in parallel, 8/7 of a unit |
+| XRS | dm_resarray_1s2x1s4x1s8_id_r1_d1 | Rs: its resistors of 2, 4 and 8 series units in parallel, 8/7 of a unit |
 | XNCAS | dm_mirror_n_1s5x8_id_r1_d1_ss | M2's cascode (8 units) under its gate diode VCN of 5 series units |
-| XPCAS | dm_cascode_p_6x6x6x6x6_vb2s2_cc_r2_d1 | PMOS wide-swing cascode mirror of 6 units a device, Vb diode 2/2 (VCP) |
-| XSINK | dm_cascode_n_6x6x6x6x6x6_vb2s2_cc_r2_d2 | sinks of 6 units a device, Vb diode 2/2 (VB), a fifth output feeding VCP |
+| XPCAS | dm_cascode_p_6x6x6x6x6_vb2s2_cc_r4_d1 | PMOS wide-swing cascode mirror of 6 units a device, Vb diode 2/2 (VCP) |
+| XSINK | dm_cascode_n_6x6x6x6x6x6_vb2s2_cc_r4_d2 | sinks of 6 units a device, Vb diode 2/2 (VB), a fifth output feeding VCP |
 
 The PMOS mirror's reference (VBP) takes M2's branch. Its outputs feed M1, the VCN diode, the sinks' reference (VIN)
 and the sinks' Vb diode (VB); the sinks' fifth output draws the current of the PMOS Vb diode. Every branch carries
@@ -52,7 +52,7 @@ sizing/figures.tcl, and fails on any line it cannot account for.
 2. Rs. Newton steps on M2's source voltage until M2 carries M1's current, with the body effect, give
    Rs = 12.149 kΩ. One res_xhigh_po unit reads 10.698 kΩ in the kit model, so Rs is 1.136 units. Of the library's
    resistor arrays, each resistor alone and all in parallel or in series, the nearest is the three resistors of
-   dm_resarray_1s2x1s4x1s8_cc_r2_d1 in parallel, 8/7 units.
+   dm_resarray_1s2x1s4x1s8_id_r1_d1 in parallel, 8/7 units.
 3. Sinks. For each count from 2 to 8 units, the Vb diode string (p/s of 14 candidates, from 1/5 to 3/2) with the
    least bottom-device margin of at least 50 mV is taken at 10 µA, and the sink's knee (Vx plus the cascode's Vdsat)
    is read with that string at 30 µA, since the output current spans about three times its tt value over the
