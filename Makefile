@@ -9,7 +9,7 @@ TEST_OUT ?= build/test
 TCL_TESTS ?= tests
 PY_TESTS ?= tests
 
-.PHONY: all cases case block leaf sizing views check-layout test test-tcl test-python test-layout signoff clean
+.PHONY: all cases case block leaf sizing views check-layout check-placed test test-tcl test-python test-layout test-placed signoff clean
 
 all: cases block
 
@@ -48,8 +48,8 @@ check-layout:
 # case with no verdict line counts as failed.
 test:
 	@rm -rf $(TEST_OUT)
-	@$(MAKE) --no-print-directory test-tcl test-python test-layout
-	@tclsh tests/total.tcl $(TEST_OUT) tcl python layout
+	@$(MAKE) --no-print-directory test-tcl test-python test-layout test-placed
+	@tclsh tests/total.tcl $(TEST_OUT) tcl python layout placed
 
 test-tcl:
 	@mkdir -p $(TEST_OUT)
@@ -65,6 +65,15 @@ test-layout:
 	@awk -v cases=$(words $(CASES)) '/^layout: .* PASS$$/ {p++} /^layout: .* FAIL/ {f++} \
 		END {m = cases - p - f; if (m < 0) m = 0; print p + 0 " passed, " f + m " failed"}' \
 		$(TEST_OUT)/layout.out | tee -a $(TEST_OUT)/layout.out | sed 's/^/make check-layout: case cells /'
+
+# the block's cells as placed in build/gds/bmref.gds, and the block's pins
+check-placed:
+	$(PYTHON_EXE) checks/placed.py build/gds/bmref.gds
+
+test-placed:
+	@mkdir -p $(TEST_OUT)
+	@$(MAKE) --no-print-directory check-placed > $(TEST_OUT)/placed.out 2>&1; echo $$? > $(TEST_OUT)/placed.rc
+	@tail -1 $(TEST_OUT)/placed.out | sed 's/^/make check-placed: /'
 
 signoff:
 	signoff run signoff/primitives.toml
