@@ -9,39 +9,44 @@ namespace eval bmref {
     variable drawn {}
     variable spots {}
 
-    # Instances in tracks: cell row, left edge, bottom edge, and whether the cell is turned upside down so that its
-    # pins face the channel between the rows. Each instance's pins leave to the right into its fan-out column.
+    # Instances in tracks: left edge, bottom edge, whether the cell is turned upside down so that its pins face
+    # the nearer channel, and the fan-out column on its right into which its pins leave.
     variable place {
         XSINK {0 0 0 A}
-        XCORE {300 0 0 B}
-        XRS {300 41 1 B}
-        XPCAS {0 137 1 C}
-        XNCAS {241 137 1 D}
-        XSUA {398 165 0 D}
-        XSUB {398 192 0 D}
+        XSUA {300 70 0 E}
+        XSUB {300 97 0 E}
+        XPCAS {0 136 0 C}
+        XCORE {241 136 0 B}
+        XRS {241 177 1 B}
+        XNCAS {0 258 1 D}
     }
 
-    # met3 verticals by fan-out column, in tracks, with half widths in units for the supplies
+    # met3 verticals by fan-out column, in tracks, with half widths in units
     variable columns {
         A {VSS {283 138} IOUT1 {286 33} IOUT2 {288 33} IOUT3 {290 33} IOUT4 {292 33} VIN {294 33} VB {296 33} VCP {298 33}}
-        B {NRS {394 33} VSS {396 69} VBN {402 33} ND2 {404 33}}
+        E {VBP {320 33} VCN {322 33} VSSU {324 33} VCP {326 33} VB {328 33}}
         C {VDD {224 138} VBP {227 33} VCP {229 33} VBN {231 33} VCN {233 33} VIN {235 33} VB {237 33}}
-        D {VSS {418 33} ND2 {420 33} VBP {422 33} VCN {424 33} VCP {426 33} VB {428 33} VSSU {430 33}}
+        B {NRS {335 33} VSS {337 69} VBN {343 33} ND2 {345 33}}
+        D {VSS {177 33} ND2 {179 33} VBP {181 33} VCN {183 33}}
     }
 
-    # met2 lines of the channel, in tracks, with half widths in units
-    variable channel {VSS {126 200} VIN {129 28} VB {130 28} VCP {131 28} VBN {132 28} ND2 {133 28} VBP {134 28} VCN {135 28}}
+    # met2 lines of the two channels: net, track, half width in units, and the columns it joins
+    variable channel {
+        {VSS 126 200 {A B}} {VIN 129 28 {A C}} {VB 130 28 {A C E}} {VCP 131 28 {A C E}} {VBP 132 28 {C E}}
+        {VCN 133 28 {C E}}
+        {VSS 251 100 {B D}} {VBN 253 28 {C B}} {ND2 254 28 {B D}} {VCN 255 28 {C D}} {VBP 256 28 {C D}}
+    }
 
     # block pins on met3 at the edges: net, column, edge
-    variable ports {VDD C top VSS A bottom IOUT1 A bottom IOUT2 A bottom IOUT3 A bottom IOUT4 A bottom VSSU D top}
+    variable ports {VDD C top VSS A bottom IOUT1 A bottom IOUT2 A bottom IOUT3 A bottom IOUT4 A bottom VSSU E bottom}
     variable uses {VDD POWER VSS GROUND VSSU GROUND IOUT1 SIGNAL IOUT2 SIGNAL IOUT3 SIGNAL IOUT4 SIGNAL}
 
     # M1's source and Rs's bottom end share a met2 wire of their own, which meets VSS once, at the point where the
     # two currents' drops along it are equal (R27). Its x and half width are in tracks and units.
-    variable kelvin {x 399 hw 92 ports {XCORE S0 XRS R1B XRS R2B XRS R3B}}
+    variable kelvin {x 340 hw 92 ports {XCORE S0 XRS R1B XRS R2B XRS R3B}}
 
-    variable W 432
-    variable H 250
+    variable W 347
+    variable H 286
     variable labels {VBN VBP VCN VCP VB VIN NRS ND2}
 }
 
@@ -175,22 +180,23 @@ proc bmref::route {} {
     dict lappend spans "B VSS" $tie
 
     # channel lines and their vias
-    dict for {net line} $channel {
-        lassign $line yt half
+    foreach line $channel {
+        lassign $line net yt half joins
         set y [u $yt]
         set xs {}
-        dict for {column nets} $columns {
-            if {![dict exists $nets $net] || ![dict exists $spans "$column $net"]} { continue }
-            lassign [dict get $nets $net] xt vhalf
+        foreach column $joins {
+            if {![dict exists $columns $column $net]} { error "bmref: channel line $net at track $yt joins column $column, which has no $net" }
+            lassign [dict get $columns $column $net] xt vhalf
             set vx [u $xt]
             lappend xs [expr {$vx - $vhalf}] [expr {$vx + $vhalf}]
             via2 $vx $y [expr {$vhalf - 5}] [expr {$half - 9 > 28 ? $half - 9 : 28}]
             dict lappend spans "$column $net" $y
         }
-        if {[llength $xs] < 4} { error "bmref: channel line $net joins [expr {[llength $xs] / 2}] columns" }
         set x0 [expr {[tcl::mathfunc::min {*}$xs] - 9}]
         rect metal2 $x0 [expr {$y - $half}] [expr {[tcl::mathfunc::max {*}$xs] + 9}] [expr {$y + $half}]
-        dict set spots $net [list metal2 [expr {$x0 + [u 2]}] [expr {$y - 28}] [expr {$x0 + [u 3]}] [expr {$y + 28}]]
+        if {![dict exists $spots $net]} {
+            dict set spots $net [list metal2 [expr {$x0 + [u 2]}] [expr {$y - 28}] [expr {$x0 + [u 3]}] [expr {$y + 28}]]
+        }
     }
 
     # verticals, to the edge for the block's pins
@@ -204,6 +210,10 @@ proc bmref::route {} {
         set y0 [expr {max([tcl::mathfunc::min {*}$ys] - $m3, 0)}]
         set y1 [expr {min([tcl::mathfunc::max {*}$ys] + $m3, [u $H])}]
         rect metal3 [expr {$vx - $half}] $y0 [expr {$vx + $half}] $y1
+        if {![dict exists $spots $net]} {
+            set ym [expr {($y0 + $y1) / 2}]
+            dict set spots $net [list metal3 [expr {$vx - $half}] [expr {$ym - 33}] [expr {$vx + $half}] [expr {$ym + 33}]]
+        }
     }
 }
 
@@ -228,18 +238,11 @@ proc bmref::tie_y {} {
 proc bmref::label_nets {} {
     variable spots
     variable labels
-    variable columns
     foreach net $labels {
-        if {[dict exists $spots $net]} {
-            lassign [dict get $spots $net] layer x0 y0 x1 y1
-            dm::magic::setbox $x0 $y0 $x1 $y1
-            label $net c $layer
-            continue
-        }
-        lassign [dict get $columns B $net] xt
-        set x [u $xt]
-        dm::magic::setbox [expr {$x - 33}] [u 50] [expr {$x + 33}] [u 51]
-        label $net c metal3
+        if {![dict exists $spots $net]} { error "bmref: net $net to be labelled is not drawn" }
+        lassign [dict get $spots $net] layer x0 y0 x1 y1
+        dm::magic::setbox $x0 $y0 $x1 $y1
+        label $net c $layer
     }
 }
 

@@ -6,13 +6,13 @@ MACRO bmref
   CLASS BLOCK ;
   FOREIGN bmref 0 0 ;
   ORIGIN 0 0 ;
-  SIZE 198.720 BY 115.000 ;
+  SIZE 159.620 BY 131.560 ;
   PIN VDD
     DIRECTION INOUT ;
     USE POWER ;
     PORT
       LAYER met3 ;
-        RECT 102.875 114.670 103.205 115.000 ;
+        RECT 102.875 131.230 103.205 131.560 ;
     END
   END VDD
   PIN VSS
@@ -60,20 +60,20 @@ MACRO bmref
     USE GROUND ;
     PORT
       LAYER met3 ;
-        RECT 197.635 114.670 197.965 115.000 ;
+        RECT 148.875 0.000 149.205 0.330 ;
     END
   END VSSU
   OBS
       LAYER li1 ;
-        RECT 0.000 0.000 198.720 115.000 ;
+        RECT 0.000 0.000 159.620 131.560 ;
       LAYER met1 ;
-        RECT 0.000 0.000 198.720 115.000 ;
+        RECT 0.000 0.000 159.620 131.560 ;
       LAYER via ;
-        RECT 0.000 0.000 198.720 115.000 ;
+        RECT 0.000 0.000 159.620 131.560 ;
       LAYER met2 ;
-        RECT 0.000 0.000 198.720 115.000 ;
+        RECT 0.000 0.000 159.620 131.560 ;
       LAYER via2 ;
-        RECT 0.000 0.000 198.720 115.000 ;
+        RECT 0.000 0.000 159.620 131.560 ;
       LAYER met3 ;
         RECT 135.075 47.215 135.405 47.545 ;
         RECT 135.995 47.675 136.325 48.005 ;
@@ -84,54 +84,59 @@ MACRO bmref
         RECT 136.915 49.975 137.245 50.305 ;
         RECT 129.490 50.435 130.870 50.765 ;
         RECT 129.490 54.575 130.870 54.905 ;
-        RECT 184.755 15.015 185.085 15.345 ;
-        RECT 185.675 15.475 186.005 15.805 ;
-        RECT 181.075 16.395 181.405 16.725 ;
-        RECT 181.815 16.855 182.505 17.185 ;
-        RECT 181.075 28.355 181.405 28.685 ;
-        RECT 181.075 27.435 181.405 27.765 ;
-        RECT 181.075 26.515 181.405 26.845 ;
-        RECT 181.815 20.535 182.505 20.865 ;
-        RECT 104.255 70.675 104.585 71.005 ;
-        RECT 105.175 70.215 105.505 70.545 ;
-        RECT 106.095 69.755 106.425 70.085 ;
-        RECT 107.015 69.295 107.345 69.625 ;
-        RECT 107.935 68.835 108.265 69.165 ;
-        RECT 108.855 68.375 109.185 68.705 ;
-        RECT 102.350 67.915 103.730 68.245 ;
-        RECT 102.350 64.235 103.730 64.565 ;
-        RECT 194.875 68.375 195.205 68.705 ;
-        RECT 193.955 67.915 194.285 68.245 ;
-        RECT 192.115 67.455 192.445 67.785 ;
-        RECT 193.035 66.995 193.365 67.325 ;
-        RECT 192.115 64.695 192.445 65.025 ;
-        RECT 193.955 83.095 194.285 83.425 ;
-        RECT 194.875 83.555 195.205 83.885 ;
-        RECT 197.635 84.015 197.965 84.345 ;
-        RECT 195.795 95.515 196.125 95.845 ;
-        RECT 196.715 95.975 197.045 96.305 ;
-        RECT 197.635 96.435 197.965 96.765 ;
-        RECT 183.375 21.455 183.705 21.785 ;
-        RECT 182.160 21.455 183.705 21.785 ;
+        RECT 147.035 39.395 147.365 39.725 ;
+        RECT 147.955 39.855 148.285 40.185 ;
+        RECT 148.875 40.315 149.205 40.645 ;
+        RECT 149.795 51.815 150.125 52.145 ;
+        RECT 150.715 52.275 151.045 52.605 ;
+        RECT 148.875 52.735 149.205 53.065 ;
+        RECT 104.255 106.555 104.585 106.885 ;
+        RECT 105.175 107.015 105.505 107.345 ;
+        RECT 106.095 107.475 106.425 107.805 ;
+        RECT 107.015 107.935 107.345 108.265 ;
+        RECT 107.935 108.395 108.265 108.725 ;
+        RECT 108.855 108.855 109.185 109.185 ;
+        RECT 102.350 109.315 103.730 109.645 ;
+        RECT 102.350 112.995 103.730 113.325 ;
+        RECT 157.615 77.575 157.945 77.905 ;
+        RECT 158.535 78.035 158.865 78.365 ;
+        RECT 153.935 78.955 154.265 79.285 ;
+        RECT 154.675 79.415 155.365 79.745 ;
+        RECT 153.935 90.915 154.265 91.245 ;
+        RECT 153.935 89.995 154.265 90.325 ;
+        RECT 153.935 89.075 154.265 89.405 ;
+        RECT 154.675 83.095 155.365 83.425 ;
+        RECT 84.015 124.035 84.345 124.365 ;
+        RECT 83.095 123.575 83.425 123.905 ;
+        RECT 81.255 123.115 81.585 123.445 ;
+        RECT 82.175 122.655 82.505 122.985 ;
+        RECT 81.255 120.355 81.585 120.685 ;
+        RECT 156.235 84.015 156.565 84.345 ;
+        RECT 155.020 84.015 156.565 84.345 ;
         RECT 129.490 56.980 130.870 58.940 ;
-        RECT 181.815 56.980 182.505 58.940 ;
-        RECT 192.115 56.980 192.445 58.940 ;
+        RECT 154.675 56.980 155.365 58.940 ;
         RECT 135.075 59.175 135.405 59.505 ;
         RECT 107.935 59.175 108.265 59.505 ;
         RECT 135.995 59.635 136.325 59.965 ;
         RECT 108.855 59.635 109.185 59.965 ;
-        RECT 196.715 59.635 197.045 59.965 ;
+        RECT 150.715 59.635 151.045 59.965 ;
         RECT 136.915 60.095 137.245 60.425 ;
         RECT 105.175 60.095 105.505 60.425 ;
-        RECT 195.795 60.095 196.125 60.425 ;
-        RECT 184.755 60.555 185.085 60.885 ;
-        RECT 106.095 60.555 106.425 60.885 ;
-        RECT 185.675 61.015 186.005 61.345 ;
-        RECT 193.035 61.015 193.365 61.345 ;
-        RECT 104.255 61.475 104.585 61.805 ;
-        RECT 193.955 61.475 194.285 61.805 ;
-        RECT 107.015 61.935 107.345 62.265 ;
-        RECT 194.875 61.935 195.205 62.265 ;
+        RECT 149.795 60.095 150.125 60.425 ;
+        RECT 104.255 60.555 104.585 60.885 ;
+        RECT 147.035 60.555 147.365 60.885 ;
+        RECT 107.015 61.015 107.345 61.345 ;
+        RECT 147.955 61.015 148.285 61.345 ;
+        RECT 154.675 114.980 155.365 115.940 ;
+        RECT 81.255 114.980 81.585 115.940 ;
+        RECT 106.095 116.215 106.425 116.545 ;
+        RECT 157.615 116.215 157.945 116.545 ;
+        RECT 158.535 116.675 158.865 117.005 ;
+        RECT 82.175 116.675 82.505 117.005 ;
+        RECT 107.015 117.135 107.345 117.465 ;
+        RECT 84.015 117.135 84.345 117.465 ;
+        RECT 104.255 117.595 104.585 117.925 ;
+        RECT 83.095 117.595 83.425 117.925 ;
         RECT 135.075 47.215 135.405 59.505 ;
         RECT 135.995 47.675 136.325 59.965 ;
         RECT 131.395 0.330 131.725 48.465 ;
@@ -140,24 +145,26 @@ MACRO bmref
         RECT 134.155 0.330 134.485 49.845 ;
         RECT 136.915 49.975 137.245 60.425 ;
         RECT 129.490 0.330 130.870 58.125 ;
-        RECT 184.755 15.015 185.085 60.885 ;
-        RECT 185.675 15.475 186.005 61.345 ;
-        RECT 181.075 16.395 181.405 28.685 ;
-        RECT 181.815 16.855 182.505 58.125 ;
-        RECT 104.255 61.475 104.585 71.005 ;
-        RECT 105.175 60.095 105.505 70.545 ;
-        RECT 106.095 60.555 106.425 70.085 ;
-        RECT 107.015 61.935 107.345 69.625 ;
-        RECT 107.935 59.175 108.265 69.165 ;
-        RECT 108.855 59.635 109.185 68.705 ;
-        RECT 102.350 64.235 103.730 114.670 ;
-        RECT 194.875 61.935 195.205 83.885 ;
-        RECT 193.955 61.475 194.285 83.425 ;
-        RECT 192.115 57.795 192.445 67.785 ;
-        RECT 193.035 61.015 193.365 67.325 ;
-        RECT 197.635 84.015 197.965 114.670 ;
-        RECT 195.795 60.095 196.125 95.845 ;
-        RECT 196.715 59.635 197.045 96.305 ;
+        RECT 147.035 39.395 147.365 60.885 ;
+        RECT 147.955 39.855 148.285 61.345 ;
+        RECT 148.875 0.330 149.205 53.065 ;
+        RECT 149.795 51.815 150.125 60.425 ;
+        RECT 150.715 52.275 151.045 59.965 ;
+        RECT 104.255 60.555 104.585 117.925 ;
+        RECT 105.175 60.095 105.505 107.345 ;
+        RECT 106.095 107.475 106.425 116.545 ;
+        RECT 107.015 61.015 107.345 117.465 ;
+        RECT 107.935 59.175 108.265 108.725 ;
+        RECT 108.855 59.635 109.185 109.185 ;
+        RECT 102.350 109.315 103.730 131.230 ;
+        RECT 157.615 77.575 157.945 116.545 ;
+        RECT 158.535 78.035 158.865 117.005 ;
+        RECT 153.935 78.955 154.265 91.245 ;
+        RECT 154.675 57.795 155.365 115.625 ;
+        RECT 84.015 117.135 84.345 124.365 ;
+        RECT 83.095 117.595 83.425 123.905 ;
+        RECT 81.255 115.295 81.585 123.445 ;
+        RECT 82.175 116.675 82.505 122.985 ;
   END
 END bmref
 
