@@ -18,7 +18,7 @@ namespace eval bmref {
         XPCAS {0 136 0 C}
         XCORE {241 136 0 B}
         XRS {241 177 1 B}
-        XNCAS {0 258 1 D}
+        XNCAS {0 259 1 D}
     }
 
     # met3 verticals by fan-out column, in tracks, with half widths in units
@@ -27,14 +27,14 @@ namespace eval bmref {
         E {VBP {320 33} VCN {322 33} VSSU {324 33} VCP {326 33} VB {328 33}}
         C {VDD {224 138} VBP {227 33} VCP {229 33} VBN {231 33} VCN {233 33} VIN {235 33} VB {237 33}}
         B {NRS {335 33} VSS {337 69} VBN {343 33} ND2 {345 33}}
-        D {VSS {177 33} ND2 {179 33} VBP {181 33} VCN {183 33}}
+        D {VSS {177 69} ND2 {179 33} VBP {181 33} VCN {183 33}}
     }
 
     # met2 lines of the two channels: net, track, half width in units, and the columns it joins
     variable channel {
         {VSS 126 200 {A B}} {VIN 129 28 {A C}} {VB 130 28 {A C E}} {VCP 131 28 {A C E}} {VBP 132 28 {C E}}
         {VCN 133 28 {C E}}
-        {VSS 251 100 {B D}} {VBN 253 28 {C B}} {ND2 254 28 {B D}} {VCN 255 28 {C D}} {VBP 256 28 {C D}}
+        {VSS 251 200 {B D}} {VBN 254 28 {C B}} {ND2 255 28 {B D}} {VCN 256 28 {C D}} {VBP 257 28 {C D}}
     }
 
     # block pins on met3 at the edges: net, column, edge
@@ -46,7 +46,7 @@ namespace eval bmref {
     variable kelvin {x 340 hw 92 ports {XCORE S0 XRS R1B XRS R2B XRS R3B}}
 
     variable W 347
-    variable H 286
+    variable H 287
     variable labels {VBN VBP VCN VCP VB VIN NRS ND2}
 }
 

@@ -6,13 +6,13 @@ MACRO bmref
   CLASS BLOCK ;
   FOREIGN bmref 0 0 ;
   ORIGIN 0 0 ;
-  SIZE 159.620 BY 131.560 ;
+  SIZE 159.620 BY 132.020 ;
   PIN VDD
     DIRECTION INOUT ;
     USE POWER ;
     PORT
       LAYER met3 ;
-        RECT 102.875 131.230 103.205 131.560 ;
+        RECT 102.875 131.690 103.205 132.020 ;
     END
   END VDD
   PIN VSS
@@ -65,15 +65,15 @@ MACRO bmref
   END VSSU
   OBS
       LAYER li1 ;
-        RECT 0.000 0.000 159.620 131.560 ;
+        RECT 0.000 0.000 159.620 132.020 ;
       LAYER met1 ;
-        RECT 0.000 0.000 159.620 131.560 ;
+        RECT 0.000 0.000 159.620 132.020 ;
       LAYER via ;
-        RECT 0.000 0.000 159.620 131.560 ;
+        RECT 0.000 0.000 159.620 132.020 ;
       LAYER met2 ;
-        RECT 0.000 0.000 159.620 131.560 ;
+        RECT 0.000 0.000 159.620 132.020 ;
       LAYER via2 ;
-        RECT 0.000 0.000 159.620 131.560 ;
+        RECT 0.000 0.000 159.620 132.020 ;
       LAYER met3 ;
         RECT 135.075 47.215 135.405 47.545 ;
         RECT 135.995 47.675 136.325 48.005 ;
@@ -106,11 +106,11 @@ MACRO bmref
         RECT 153.935 89.995 154.265 90.325 ;
         RECT 153.935 89.075 154.265 89.405 ;
         RECT 154.675 83.095 155.365 83.425 ;
-        RECT 84.015 124.035 84.345 124.365 ;
-        RECT 83.095 123.575 83.425 123.905 ;
-        RECT 81.255 123.115 81.585 123.445 ;
-        RECT 82.175 122.655 82.505 122.985 ;
-        RECT 81.255 120.355 81.585 120.685 ;
+        RECT 84.015 124.495 84.345 124.825 ;
+        RECT 83.095 124.035 83.425 124.365 ;
+        RECT 81.075 123.575 81.765 123.905 ;
+        RECT 82.175 123.115 82.505 123.445 ;
+        RECT 81.075 120.815 81.765 121.145 ;
         RECT 156.235 84.015 156.565 84.345 ;
         RECT 155.020 84.015 156.565 84.345 ;
         RECT 129.490 56.980 130.870 58.940 ;
@@ -127,16 +127,16 @@ MACRO bmref
         RECT 147.035 60.555 147.365 60.885 ;
         RECT 107.015 61.015 107.345 61.345 ;
         RECT 147.955 61.015 148.285 61.345 ;
-        RECT 154.675 114.980 155.365 115.940 ;
-        RECT 81.255 114.980 81.585 115.940 ;
-        RECT 106.095 116.215 106.425 116.545 ;
-        RECT 157.615 116.215 157.945 116.545 ;
-        RECT 158.535 116.675 158.865 117.005 ;
-        RECT 82.175 116.675 82.505 117.005 ;
-        RECT 107.015 117.135 107.345 117.465 ;
-        RECT 84.015 117.135 84.345 117.465 ;
-        RECT 104.255 117.595 104.585 117.925 ;
-        RECT 83.095 117.595 83.425 117.925 ;
+        RECT 154.675 114.480 155.365 116.440 ;
+        RECT 81.075 114.480 81.765 116.440 ;
+        RECT 106.095 116.675 106.425 117.005 ;
+        RECT 157.615 116.675 157.945 117.005 ;
+        RECT 158.535 117.135 158.865 117.465 ;
+        RECT 82.175 117.135 82.505 117.465 ;
+        RECT 107.015 117.595 107.345 117.925 ;
+        RECT 84.015 117.595 84.345 117.925 ;
+        RECT 104.255 118.055 104.585 118.385 ;
+        RECT 83.095 118.055 83.425 118.385 ;
         RECT 135.075 47.215 135.405 59.505 ;
         RECT 135.995 47.675 136.325 59.965 ;
         RECT 131.395 0.330 131.725 48.465 ;
@@ -150,21 +150,21 @@ MACRO bmref
         RECT 148.875 0.330 149.205 53.065 ;
         RECT 149.795 51.815 150.125 60.425 ;
         RECT 150.715 52.275 151.045 59.965 ;
-        RECT 104.255 60.555 104.585 117.925 ;
+        RECT 104.255 60.555 104.585 118.385 ;
         RECT 105.175 60.095 105.505 107.345 ;
-        RECT 106.095 107.475 106.425 116.545 ;
-        RECT 107.015 61.015 107.345 117.465 ;
+        RECT 106.095 107.475 106.425 117.005 ;
+        RECT 107.015 61.015 107.345 117.925 ;
         RECT 107.935 59.175 108.265 108.725 ;
         RECT 108.855 59.635 109.185 109.185 ;
-        RECT 102.350 109.315 103.730 131.230 ;
-        RECT 157.615 77.575 157.945 116.545 ;
-        RECT 158.535 78.035 158.865 117.005 ;
+        RECT 102.350 109.315 103.730 131.690 ;
+        RECT 157.615 77.575 157.945 117.005 ;
+        RECT 158.535 78.035 158.865 117.465 ;
         RECT 153.935 78.955 154.265 91.245 ;
         RECT 154.675 57.795 155.365 115.625 ;
-        RECT 84.015 117.135 84.345 124.365 ;
-        RECT 83.095 117.595 83.425 123.905 ;
-        RECT 81.255 115.295 81.585 123.445 ;
-        RECT 82.175 116.675 82.505 122.985 ;
+        RECT 84.015 117.595 84.345 124.825 ;
+        RECT 83.095 118.055 83.425 124.365 ;
+        RECT 81.075 115.295 81.765 123.905 ;
+        RECT 82.175 117.135 82.505 123.445 ;
   END
 END bmref
 
