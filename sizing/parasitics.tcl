@@ -43,14 +43,15 @@ proc dm::parasitics::nodes {text} {
     return [list $m1 $bottoms]
 }
 
-# The extracted netlist with the wiring resistance of NET set to 1 mOhm
+# The extracted netlist with the wiring resistance of NET set to 0.1 Ohm, which the solver takes more readily than
+# a smaller value
 proc dm::parasitics::shorted {text net} {
     set out {}
     set n 0
     foreach line [split $text \n] {
         if {[regexp {^(R\S*)\s+(\S+)\s+(\S+)\s+\S+(.*)$} $line -> name a b rest] && [net_of $a] eq $net
                 && [net_of $b] eq $net} {
-            set line "$name $a $b 1e-3$rest"
+            set line "$name $a $b 0.1$rest"
             incr n
         }
         lappend out $line
@@ -97,6 +98,18 @@ proc dm::parasitics::delta {m1_volts bottoms} {
     return [expr {$m1 - $sum / $weights}]
 }
 
+# The benches' judgement of a solution: a labelled bias net outside VSS - 0.3 V to VDD + 0.3 V is a false
+# solution, solved once more by source stepping at looser tolerances, and printed where it stays.
+proc dm::parasitics::guard {} {
+    set out {}
+    foreach net {vbn vcn vbp vcp vb vin nrs nd2} {
+        lappend terms "(v(xdut.$net) lt -0.3) + (v(xdut.$net) gt v(vdd) + 0.3)"
+    }
+    set test "let bias_out = [join $terms { + }]"
+    return [list $test "if bias_out > 0" "option noopiter gminsteps=0 reltol=1e-5 abstol=1e-14 vntol=1e-10" "op" \
+        "option noopiter=0 gminsteps=1 reltol=1e-7 abstol=1e-16 vntol=1e-12" $test "end" {echo "bias_out = $&bias_out"}]
+}
+
 proc dm::parasitics::deck {header m1 bottoms netlist} {
     set probes {}
     foreach node $m1 {lappend probes "echo \"m1_source = \$&v(xdut.$node)\""}
@@ -109,7 +122,7 @@ proc dm::parasitics::deck {header m1 bottoms netlist} {
         "Xdut vdd 0 iout1 iout2 iout3 iout4 0 bmref" "Vdd vdd 0 {vdd}" \
         "Vo1 iout1 0 1.5" "Vo2 iout2 0 1.5" "Vo3 iout3 0 1.5" "Vo4 iout4 0 1.5" \
         ".nodeset v(xdut.vbn)=1.1 v(xdut.vcn)=1.9 v(xdut.vbp)={vdd-1.4} v(xdut.vcp)={vdd-1.8} v(xdut.vb)=1.25 v(xdut.vin)=1.0" \
-        ".control" "option reltol=1e-7 abstol=1e-16 vntol=1e-12" "op" \
+        ".control" "option reltol=1e-7 abstol=1e-16 vntol=1e-12" "op" {*}[guard] \
         "let i1 = abs(i(vo1)) * 1e6" "let i2 = abs(i(vo2)) * 1e6" "let i3 = abs(i(vo3)) * 1e6" "let i4 = abs(i(vo4)) * 1e6" \
         {echo "iout1_ua = $&i1"} {echo "iout2_ua = $&i2"} {echo "iout3_ua = $&i3"} {echo "iout4_ua = $&i4"} \
         {echo "nrs = $&v(xdut.nrs)"} {*}$probes ".endc" ".end"] \n]
@@ -147,6 +160,10 @@ proc dm::parasitics::read_point {figures n_m1 n_bottoms} {
                 dict lappend out bottoms [list $pending $value]
                 set pending ""
             }
+            bias_out {
+                if {$value != 0} {die "a false solution: $value labelled bias nets outside VSS - 0.3 V to VDD + 0.3 V after source stepping"}
+                dict set out $key $value
+            }
             iout1_ua - iout2_ua - iout3_ua - iout4_ua - nrs {
                 if {[dict exists $out $key]} {die "figure $key printed twice"}
                 dict set out $key $value
@@ -154,8 +171,11 @@ proc dm::parasitics::read_point {figures n_m1 n_bottoms} {
             default {die "unexpected figure $key"}
         }
     }
-    foreach key {iout1_ua iout2_ua iout3_ua iout4_ua nrs} {
+    foreach key {bias_out iout1_ua iout2_ua iout3_ua iout4_ua nrs} {
         if {![dict exists $out $key]} {die "no figure $key"}
+    }
+    foreach key {iout1_ua iout2_ua iout3_ua iout4_ua} {
+        if {[dict get $out $key] < 1} {die "a dead output: $key [dict get $out $key]"}
     }
     if {[llength [dict get $out m1]] != $n_m1 || [llength [dict get $out bottoms]] != $n_bottoms || $pending ne ""} {
         die "[llength [dict get $out m1]] M1 sources and [llength [dict get $out bottoms]] Rs bottoms printed, $n_m1 and $n_bottoms due"
@@ -202,7 +222,7 @@ proc dm::parasitics::main {argv} {
     puts [lindex $lines end]
     foreach net $nets {
         set p [point [file join $out tt_$net] [dm::startup_study::header $table tt $kit] [shorted $text $net] $m1 $bottoms]
-        lappend lines [format "tt, %-6s wiring at 1 mOhm: IOUT1 %.4f uA, %+.3f %% against the extracted block" $net \
+        lappend lines [format "tt, %-6s wiring at 0.1 Ohm: IOUT1 %.4f uA, %+.3f %% against the extracted block" $net \
             [dict get $p iout1_ua] [expr {100.0 * ([dict get $p iout1_ua] / $base - 1)}]]
         puts [lindex $lines end]
     }

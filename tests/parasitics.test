@@ -65,10 +65,10 @@ test parasitics-delta-empty {no voltages fail} -body {
     parasitics_test::failure {dm::parasitics::delta {} {}}
 } -result {{DM FAIL} {no voltages for delta}}
 
-test parasitics-shorted {only resistors with both ends on the net are set to 1 mOhm} -body {
+test parasitics-shorted {only resistors with both ends on the net are set to 0.1 Ohm} -body {
     set text [dm::parasitics::shorted $parasitics_test::netlist nrs]
     lsearch -all -inline -regexp [split $text \n] {^Rw}
-} -result {{Rw0 nrs nrs__label7xt3 1e-3} {Rw1 VSS VSS__label9xt1 2.5} {Rw2 net_124_875_92_19 net_124_875_92_19__a_3t0 33.1} {Rw3 vss__label9xt1 nrs__label7xt0 7.0}}
+} -result {{Rw0 nrs nrs__label7xt3 0.1} {Rw1 VSS VSS__label9xt1 2.5} {Rw2 net_124_875_92_19 net_124_875_92_19__a_3t0 33.1} {Rw3 vss__label9xt1 nrs__label7xt0 7.0}}
 
 test parasitics-shorted-none {a net with no wiring resistor fails} -body {
     parasitics_test::failure {dm::parasitics::shorted $parasitics_test::netlist vcp}
@@ -88,29 +88,41 @@ test parasitics-raised-missing {a unit of M1 not found fails} -body {
 } -result {{DM FAIL} {1 of 2 units of M1 found to raise}}
 
 namespace eval parasitics_test {
-    variable point {{iout1_ua 9.6} {iout2_ua 9.6} {iout3_ua 9.6} {iout4_ua 9.6} {nrs 0.12} {m1_source 1e-3} {m1_source 1.1e-3}
+    variable point {{bias_out 0} {iout1_ua 9.6} {iout2_ua 9.6} {iout3_ua 9.6} {iout4_ua 9.6} {nrs 0.12} {m1_source 1e-3} {m1_source 1.1e-3}
         {rs_bottom 4e-4} {rs_next 1.5e-2}}
 }
 
 test parasitics-point {a point's figures in order} -body {
     dm::parasitics::read_point $parasitics_test::point 2 1
-} -result {m1 {1e-3 1.1e-3} bottoms {{4e-4 1.5e-2}} iout1_ua 9.6 iout2_ua 9.6 iout3_ua 9.6 iout4_ua 9.6 nrs 0.12}
+} -result {m1 {1e-3 1.1e-3} bottoms {{4e-4 1.5e-2}} bias_out 0 iout1_ua 9.6 iout2_ua 9.6 iout3_ua 9.6 iout4_ua 9.6 nrs 0.12}
 
 test parasitics-point-swapped {rs_next before its rs_bottom fails} -body {
-    parasitics_test::failure {dm::parasitics::read_point [lreplace $parasitics_test::point 7 8 {rs_next 1.5e-2} {rs_bottom 4e-4}] 2 1}
+    parasitics_test::failure {dm::parasitics::read_point [lreplace $parasitics_test::point 8 9 {rs_next 1.5e-2} {rs_bottom 4e-4}] 2 1}
 } -result {{DM FAIL} {rs_next before its rs_bottom}}
 
 test parasitics-point-twice {a current printed twice fails} -body {
-    parasitics_test::failure {dm::parasitics::read_point [linsert $parasitics_test::point 1 {iout1_ua 9.7}] 2 1}
+    parasitics_test::failure {dm::parasitics::read_point [linsert $parasitics_test::point 2 {iout1_ua 9.7}] 2 1}
 } -result {{DM FAIL} {figure iout1_ua printed twice}}
 
 test parasitics-point-missing {a missing current fails} -body {
-    parasitics_test::failure {dm::parasitics::read_point [lrange $parasitics_test::point 1 end] 2 1}
+    parasitics_test::failure {dm::parasitics::read_point [lreplace $parasitics_test::point 1 1] 2 1}
 } -result {{DM FAIL} {no figure iout1_ua}}
 
 test parasitics-point-short {an M1 source missing fails} -body {
-    parasitics_test::failure {dm::parasitics::read_point [lreplace $parasitics_test::point 6 6] 2 1}
+    parasitics_test::failure {dm::parasitics::read_point [lreplace $parasitics_test::point 7 7] 2 1}
 } -result {{DM FAIL} {1 M1 sources and 1 Rs bottoms printed, 2 and 1 due}}
+
+test parasitics-point-false {a false solution that stays fails} -body {
+    parasitics_test::failure {dm::parasitics::read_point [lreplace $parasitics_test::point 0 0 {bias_out 3}] 2 1}
+} -result {{DM FAIL} {a false solution: 3 labelled bias nets outside VSS - 0.3 V to VDD + 0.3 V after source stepping}}
+
+test parasitics-point-unjudged {a point without the judgement fails} -body {
+    parasitics_test::failure {dm::parasitics::read_point [lrange $parasitics_test::point 1 end] 2 1}
+} -result {{DM FAIL} {no figure bias_out}}
+
+test parasitics-point-dead {an output under 1 uA fails} -body {
+    parasitics_test::failure {dm::parasitics::read_point [lreplace $parasitics_test::point 3 3 {iout3_ua 0.99}] 2 1}
+} -result {{DM FAIL} {a dead output: iout3_ua 0.99}}
 
 test parasitics-point-other {an unknown figure fails} -body {
     parasitics_test::failure {dm::parasitics::read_point [linsert $parasitics_test::point 0 {vbn 1.1}] 2 1}
