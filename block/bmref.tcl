@@ -27,7 +27,7 @@ namespace eval bmref {
         E {VBP {320 33} VCN {322 33} VSSU {324 33} VCP {326 33} VB {328 33}}
         C {VDD {224 138} VBP {227 33} VCP {229 33} VBN {231 33} VCN {233 33} VIN {235 33} VB {237 33}}
         B {NRS {335 33} VSS {337 69} VBN {343 33} ND2 {345 33}}
-        D {VSS {177 69} ND2 {179 33} VBP {181 33} VCN {183 33}}
+        D {VSS {177 92} ND2 {180 33} VBP {182 33} VCN {184 33}}
     }
 
     # met2 lines of the two channels: net, track, half width in units, and the columns it joins
@@ -41,9 +41,10 @@ namespace eval bmref {
     variable ports {VDD C top VSS A bottom IOUT1 A bottom IOUT2 A bottom IOUT3 A bottom IOUT4 A bottom VSSU E bottom}
     variable uses {VDD POWER VSS GROUND VSSU GROUND IOUT1 SIGNAL IOUT2 SIGNAL IOUT3 SIGNAL IOUT4 SIGNAL}
 
-    # M1's source and Rs's bottom end share a met2 wire of their own, which meets VSS once, at the point where the
-    # two currents' drops along it are equal (R27). Its x and half width are in tracks and units.
-    variable kelvin {x 340 hw 92 ports {XCORE S0 XRS R1B XRS R2B XRS R3B}}
+    # M1's source and Rs's bottom end share a met2 wire of their own, which meets VSS once, at M1's end (R27). Rs's
+    # current along the thin wire raises Rs's bottom by about what M1's current raises M1's source inside the core
+    # cell, so that the two stand within 0.1 mV (doc/bmref-layout.md). Its x is in tracks, its half width in units.
+    variable kelvin {x 340 hw 28 tie {XCORE S0} ports {XCORE S0 XRS R1B XRS R2B XRS R3B}}
 
     variable W 347
     variable H 287
@@ -217,22 +218,15 @@ proc bmref::route {} {
     }
 }
 
-# the tie at the track where the two currents' drops along the kelvin wire balance
+# the tie at the pin that the kelvin entry names
 proc bmref::tie_y {} {
-    variable insts
     variable kelvin
-    set weights {S0 7 R1B 4 R2B 2 R3B 1}
-    set m1 0
-    set rs {0 0}
+    lassign [dict get $kelvin tie] inst port
     foreach pin [pins] {
-        lassign $pin inst port net x y
-        if {![is_kelvin $inst $port]} { continue }
-        if {$port eq "S0"} { set m1 $y; continue }
-        lassign $rs sum total
-        set rs [list [expr {$sum + [dict get $weights $port] * $y}] [expr {$total + [dict get $weights $port]}]]
+        lassign $pin i p net x y
+        if {$i eq $inst && $p eq $port} { return $y }
     }
-    lassign $rs sum total
-    return [u [expr {round(($m1 + $sum / double($total)) / 2.0 / [u 1])}]]
+    error "bmref: the kelvin tie $inst $port is no pin"
 }
 
 proc bmref::label_nets {} {

@@ -106,13 +106,13 @@ MACRO bmref
         RECT 153.935 89.995 154.265 90.325 ;
         RECT 153.935 89.075 154.265 89.405 ;
         RECT 154.675 83.095 155.365 83.425 ;
-        RECT 84.015 124.495 84.345 124.825 ;
-        RECT 83.095 124.035 83.425 124.365 ;
-        RECT 81.075 123.575 81.765 123.905 ;
-        RECT 82.175 123.115 82.505 123.445 ;
-        RECT 81.075 120.815 81.765 121.145 ;
-        RECT 156.235 84.015 156.565 84.345 ;
-        RECT 155.020 84.015 156.565 84.345 ;
+        RECT 84.475 124.495 84.805 124.825 ;
+        RECT 83.555 124.035 83.885 124.365 ;
+        RECT 80.960 123.575 81.880 123.905 ;
+        RECT 82.635 123.115 82.965 123.445 ;
+        RECT 80.960 120.815 81.880 121.145 ;
+        RECT 156.235 78.495 156.565 78.825 ;
+        RECT 155.020 78.495 156.565 78.825 ;
         RECT 129.490 56.980 130.870 58.940 ;
         RECT 154.675 56.980 155.365 58.940 ;
         RECT 135.075 59.175 135.405 59.505 ;
@@ -128,15 +128,15 @@ MACRO bmref
         RECT 107.015 61.015 107.345 61.345 ;
         RECT 147.955 61.015 148.285 61.345 ;
         RECT 154.675 114.480 155.365 116.440 ;
-        RECT 81.075 114.480 81.765 116.440 ;
+        RECT 80.960 114.480 81.880 116.440 ;
         RECT 106.095 116.675 106.425 117.005 ;
         RECT 157.615 116.675 157.945 117.005 ;
         RECT 158.535 117.135 158.865 117.465 ;
-        RECT 82.175 117.135 82.505 117.465 ;
+        RECT 82.635 117.135 82.965 117.465 ;
         RECT 107.015 117.595 107.345 117.925 ;
-        RECT 84.015 117.595 84.345 117.925 ;
+        RECT 84.475 117.595 84.805 117.925 ;
         RECT 104.255 118.055 104.585 118.385 ;
-        RECT 83.095 118.055 83.425 118.385 ;
+        RECT 83.555 118.055 83.885 118.385 ;
         RECT 135.075 47.215 135.405 59.505 ;
         RECT 135.995 47.675 136.325 59.965 ;
         RECT 131.395 0.330 131.725 48.465 ;
@@ -161,10 +161,10 @@ MACRO bmref
         RECT 158.535 78.035 158.865 117.465 ;
         RECT 153.935 78.955 154.265 91.245 ;
         RECT 154.675 57.795 155.365 115.625 ;
-        RECT 84.015 117.595 84.345 124.825 ;
-        RECT 83.095 118.055 83.425 124.365 ;
-        RECT 81.075 115.295 81.765 123.905 ;
-        RECT 82.175 117.135 82.505 123.445 ;
+        RECT 84.475 117.595 84.805 124.825 ;
+        RECT 83.555 118.055 83.885 124.365 ;
+        RECT 80.960 115.295 81.880 123.905 ;
+        RECT 82.635 117.135 82.965 123.445 ;
   END
 END bmref
 
