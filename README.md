@@ -9,25 +9,32 @@ Built so far (signoff/pending lists everything that is not): the leaf cells, the
 with MOS and resistor unit footprints, the ratioed mirror (n and p, common-centroid and interdigitated, split
 sources, series devices), the wide-swing cascode mirror with its Vb diode, the differential pair with an optional
 tail, the res_xhigh_po resistor array, the guard ring around an array or around any hand-drawn cell, abutted pairs,
-the views, the six layout invariants (checks/layout.py), the planted faults, and 57 case cells. The block bmref
+the views, the six layout invariants (checks/layout.py), the planted faults, and 58 case cells. The block bmref
 has its sizing (sizing/size.tcl, doc/sizing.md), a schematic built from case cells (block/bmref.spice) with its
-start-up (doc/startup-study.md), and its benches of rows 1 to 6, the stretch rows and the baseline, each run on the
-schematic at every corner (doc/bmref-schematic.md). Its layout is not built yet. Each primitive has its page in doc/
-(mirror.md, cascode.md, diffpair.md, resarray.md, ring.md, pair.md).
+start-up (doc/startup-study.md), its benches of rows 1 to 6, the stretch rows and the baseline
+(doc/bmref-schematic.md), and its layout (block/bmref.tcl, doc/bmref-layout.md), signed off after extraction with
+the resistance and capacitance of its wiring. Each primitive has its page in doc/ (mirror.md, cascode.md,
+diffpair.md, resarray.md, ring.md, pair.md).
 
 ## Commands
 
-    make          builds every case cell of tests/cases/cases.tcl: build/gds/CELL.gds and build/views/{spice,lef,sym}/
-    make test     runs the tests: tclsh tests/all.tcl, $PYTHON_EXE tests/run_py.py, and the layout invariants on every
-                  case cell; the last line is "N passed, N failed"
+    make          builds every case cell of tests/cases/cases.tcl (build/gds/CELL.gds and build/views/{spice,lef,sym}/)
+                  and the block (build/gds/bmref.gds and build/views/lef/bmref.lef)
+    make test     runs the tests: tclsh tests/all.tcl, $PYTHON_EXE tests/run_py.py, the layout invariants on every
+                  case cell, and on bmref's cells as placed with its pins; the last line is "N passed, N failed"
 
 `make test` counts a runner that cannot start, crashes or runs no test as one failed test, and a case cell without
 a layout verdict as failed, so a broken run never ends with "0 failed". Each runner also runs alone as
-`make test-tcl`, `make test-python` or `make test-layout`, writing to TEST_OUT (default build/test).
+`make test-tcl`, `make test-python`, `make test-layout` or `make test-placed`, writing to TEST_OUT (default
+build/test).
 
-More targets: `make sizing` (the block's sizing, build/block/sizing.tcl), `make case CELL=NAME` (one case cell), `make check-layout [CELL=NAME]` (the layout invariants on every
-case, or on one), `make views` (copies build/views/ into the committed views/ and
-build/block/sizing.tcl into block/, the only step that writes committed files), `make signoff` (`signoff run signoff/primitives.toml`), `make clean`.
+More targets: `make sizing` (the block's sizing, build/block/sizing.tcl), `make block` (bmref's layout alone),
+`make case CELL=NAME` (one case cell), `make check-layout [CELL=NAME]` (the layout invariants on every case, or on
+one), `make check-placed` (checks/placed.py on bmref), `make views` (copies build/views/ into the committed views/
+and build/block/sizing.tcl into block/, the only step that writes committed files), `make signoff` (`signoff run
+signoff/primitives.toml`), `make clean`. `tclsh sizing/parasitics.tcl` reads the block's extraction (`signoff
+extract signoff/bmref.toml`) and gives the voltage between M1's source and Rs's bottom end and each net's share of
+the output current's move (doc/bmref-layout.md).
 
 ## Cells of your own
 
@@ -59,20 +66,22 @@ tests/build.test builds the six lines above and checks them.
 - `signoff`, the machine's sign-off command: `signoff run signoff/primitives.toml` judges every case cell (DRC,
   LVS, extraction, LEF, the specification table, the rebuilt views, the planted faults, the lock). Its last line
   is the verdict. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure stands in
-  signoff/pending; that is not a sign-off. `signoff run signoff/bmref.toml` judges the block. It has no layout
-  yet, so signoff holds its schematic to the rows it can run and ends `SIGNOFF OPEN`.
+  signoff/pending; that is not a sign-off. `signoff run signoff/bmref.toml` judges the block on its extracted
+  layout.
 
 ## Where things are
 
     tech/grid.tcl        the grid numbers (track 0.46 um, halo, ring width, MOS and resistor unit footprints)
     leaf/                hand-drawn Magic leaf cells: units, dummies, guard-ring pieces
     lib/                 Magic Tcl generator library, namespace dm:: (pattern, array engine, ring, mirror, cascode,
-                         diffpair, resarray, pair, views, build)
+                         diffpair, resarray, pair, views, build; library.tcl loads it for a block)
     checks/layout.py     the six layout invariants, measured with klayout.db from the layers alone (doc/layout-checks.md)
+    checks/placed.py     the same invariants on a block's cells as placed, and the block's pins on the track grid
     tests/cases/cases.tcl  one line per case cell
     views/               committed SPICE, LEF and symbol views of every case (make views)
     benches/             ngspice decks
-    block/               bmref: the schematic from library cells, and sizing.tcl (generated by sizing/size.tcl)
+    block/               bmref: the schematic from library cells, its layout (bmref.tcl, Magic Tcl), and sizing.tcl
+                         (generated by sizing/size.tcl)
     sizing/              the unit study, the block's sizing (size.tcl), the documents' beta-multiplier example
                          (example.tcl), the start-up study (startup_study.tcl, its candidates in startup/), and the
                          hand comparisons of the differential pair, the resistor values, the baseline and bmref

@@ -14,7 +14,8 @@ Times are benchmarks written here, never timed tests.
 | earlier, 54 cells | | 393 s on 2 cores; 286 s on 8 cores (37 faults, 902 tests) | the same commands, commit bc3fd62, 2026-12-25 |
 | earlier, 36 cells | | 302 s on 2 cores; 247 s on 8 cores (21 faults, 753 tests) | the same commands, commit aad2222, 2026-12-25 |
 | earlier, 35 cells | | 188 s on 2 cores; 145 s on 8 cores (16 faults) | the same commands, commit 39edf83, 2026-12-25 |
-| bmref sign-off on 2 cores | ≤ 35 min | 288 s on 2 cores with the start-up: 42 start-up transients, the other benches at 21 corners, 200 Monte Carlo points (spec 151 s), and 4 fault entries, 42 start-up transients of startup_drain_open among them (faults 136 s). Not in it yet: the patched block builds and extractions | `taskset -c 2,3 signoff run signoff/bmref.toml`, commit d1c6701 (its tree before the commit), 2026-12-25 |
+| bmref sign-off on 2 cores | ≤ 35 min | 1 194 s (19 min 54 s) on 2 cores on the extracted layout: drc 6 s, lvs 3 s, pex 9 s, spec 585 s (42 extracted start-up transients, 200 Monte Carlo points, the other benches at 21 corners), faults 608 s (4 entries, each with its copy's extraction and its row at every corner of the row, the 42 start-up transients of startup_drain_open among them) | `taskset -c 0,1 signoff run signoff/bmref.toml`, commit 117efd8, 2026-12-26 |
+| earlier, schematic only, with the start-up | | 288 s on 2 cores: 42 start-up transients, the other benches at 21 corners, 200 Monte Carlo points (spec 151 s), and 4 fault entries, 42 start-up transients of startup_drain_open among them (faults 136 s). Not in it yet: the patched block builds and extractions | `taskset -c 2,3 signoff run signoff/bmref.toml`, commit d1c6701 (its tree before the commit), 2026-12-25 |
 | earlier, before the start-up | | 116 s on 2 cores with the guarded benches at reltol 1e-7 and the baseline deck at 21 corners (spec 93 s, faults 22 s) | `taskset -c 2,3 signoff run signoff/bmref.toml`, commit 1530be8, 2026-12-25 |
 | earlier | | 127 s on 2 cores for the schematic-level terms: 6 benches at 21 corners (dc at tt), 200 Monte Carlo operating points, and 3 fault entries (supply and swing at 21 corners, iout_tt at tt). Not in it yet: 42 start-up transients, 42 for the start-up fault, and the three patched block builds and extractions | `taskset -c 0,1 signoff run signoff/bmref.toml`, commit 12e4b09, 2026-12-25 |
 | primitives sign-off on 2 cores | ≤ 12 min | 54 cells and 37 faults, 2 cores, inside the .ci/run above: drc 24 s, lvs 45 s, pex 47 s, spec 105 s, faults 70 s, the groups overlapping | `signoff run signoff/primitives.toml`, commit bc3fd62, 2026-12-25 |
@@ -44,6 +45,26 @@ reading of the kit's models. Repeats of the same run spread by up to 30 % (tempc
 The same 200 Monte Carlo samples took 105 s through `taskset -c 1 signoff sim signoff/bmref.toml mc --schematic
 --samples 200`, about 0.53 s a sample.
 
+## bmref benches on the extracted block
+
+Each bench's runs in the sign-off above, from the deck's writing to the log's last line, summed over its runs, and
+the span from its first run's start to its last run's end with two runs at a time. The extracted netlist has 1 022
+nodes, 10 165 resistors and 1 120 capacitors. One start-up transient takes about 13 s with KLU, against about 100 s
+with ngspice's default solver (the first sign-off of the block, at commit 550ce22 with a two-row floor plan,
+stopped after 17 of its 42 start-up transients).
+
+| bench | runs | time per run | sum | span on 2 cores |
+|---|---|---|---|---|
+| dc | 1 | 1.9 s | 1.9 s | 1.9 s |
+| supply | 21 | 3.6 s | 75 s | 41 s |
+| rout | 21 | 2.1 s | 44 s | 25 s |
+| swing | 21 | 3.4 s | 72 s | 39 s |
+| mc | 200 | 1.1 s | 224 s | 118 s |
+| tempco | 21 | 5.3 s | 111 s | 61 s |
+| psrr | 21 | 1.3 s | 27 s | 15 s |
+| startup | 42 | 13.1 s | 549 s | 281 s |
+| baseline | 21 | 1.5 s | 31 s | 16 s |
+
 ## Build and tests
 
 | step | measured | run |
@@ -66,5 +87,3 @@ The same 200 Monte Carlo samples took 105 s through `taskset -c 1 signoff sim si
 | `$PYTHON_EXE tests/run_py.py` (43 tests, fixtures drawn at test time) | 14.4 s | `time $PYTHON_EXE tests/run_py.py`, 2026-12-25 |
 | signoff faults check (6 layout faults and mc_dead_output) | 150 s on 8 cores | `time signoff run signoff/primitives.toml --only faults`, 2026-12-25 |
 
-Not measured yet: the extracted bmref terms (one extracted start-up transient, one extracted Monte Carlo operating
-point), which architecture section 11 requires before the block layout.
