@@ -94,6 +94,13 @@ current of a beta multiplier goes as 1/(µ·Rs²), and the res_xhigh_po units lo
 temperature coefficient is large and positive. The 200 Monte Carlo samples put IOUT1 between 8.78 µA and 10.79 µA
 (σ 0.366 µA) and (I1 − I4) / mean between −2.53 % and +2.49 %.
 
+Since the layout (doc/bmref-layout.md), the sinks and the PMOS mirror have four rows of units and Rs one row, with
+the same units, and every simulation carries 1 TΩ from each node to ground. The benches were run again on the
+schematic with `signoff sim signoff/bmref.toml BENCH --schematic` at commit 117efd8. Row 5 reads σ = 1.060 %, since
+the renumbered units draw other mismatch values. Against the table above, rout falls by 0.1 MΩ to 0.4 MΩ at each
+corner (113.9 MΩ at ss_hot_rlow) through the shunts at the output's nodes, supply and swing move by at most 0.001 %,
+t90 by at most 0.02 µs (11.33 µs at sf_cold_rhigh) and tempco by at most 2 ppm/°C.
+
 ## Row 2
 
 Row 2 holds at every corner with the block as sized, the first design tried, and needed no further attempt.
