@@ -1,9 +1,6 @@
 source [file join [file dirname [file dirname [file normalize [info script]]]] lib library.tcl]
 
 namespace eval bmref {
-    variable T 92
-    variable via 56
-    variable wire 56
     variable m3 33
     variable insts {}
     variable drawn {}
@@ -41,7 +38,7 @@ namespace eval bmref {
     variable ports {VDD C top VSS A bottom IOUT1 A bottom IOUT2 A bottom IOUT3 A bottom IOUT4 A bottom VSSU E bottom}
     variable uses {VDD POWER VSS GROUND VSSU GROUND IOUT1 SIGNAL IOUT2 SIGNAL IOUT3 SIGNAL IOUT4 SIGNAL}
 
-    # M1's source and Rs's bottom end share a met2 wire of their own, which meets VSS once, at M1's end (R27). Rs's
+    # M1's source and Rs's bottom end share a met2 wire of their own, which meets VSS once, at M1's end. Rs's
     # current along the thin wire raises Rs's bottom by about what M1's current raises M1's source inside the core
     # cell, so that the two stand within 0.1 mV (doc/bmref-layout.md). Its x is in tracks, its half width in units.
     variable kelvin {x 340 hw 28 tie {XCORE S0} ports {XCORE S0 XRS R1B XRS R2B XRS R3B}}
@@ -52,8 +49,7 @@ namespace eval bmref {
 }
 
 proc bmref::u {tracks} {
-    variable T
-    return [expr {round($tracks * $T)}]
+    return [expr {round($tracks * $::dm::grid::track)}]
 }
 
 proc bmref::rect {layer x0 y0 x1 y1} {
@@ -138,11 +134,10 @@ proc bmref::route {} {
     variable channel
     variable ports
     variable kelvin
-    variable wire
     variable m3
     variable W
     variable H
-    set hw [expr {$wire / 2}]
+    set hw [expr {$::dm::grid::bus / 2}]
     variable spots
     set spans [dict create]
     set kelvin_ys {}
