@@ -105,6 +105,14 @@ met2 0.125 Ω/sq, met3 0.047 Ω/sq, via2 3.41 Ω a cut. Each via's cuts are coun
 Every cell's supply pin lies under 1 mV from the block's pin, XNCAS's with the least margin. The segment from the
 lower channel to the tie carries both the core's and XNCAS's current. XSUA and XSUB draw no supply current.
 
+The extracted operating point at ss_hot_rlow, read by hand from the deck of `tclsh sizing/parasitics.tcl` with the
+device terminals printed, puts the source of XNCAS's diode string 1.6 mV above the VSS pin, M1's sources 1.6 mV,
+the sinks' sources up to 10.7 mV, and the PMOS mirror's sources up to 7.6 mV under VDD. These include each cell's
+own wiring, which the table leaves out: past its pin, a cell's source current runs along met2 buses 0.28 µm wide,
+and in XSINK and XPCAS along buses of some 100 µm that carry six branches. The outputs differ by up to 0.2 % at tt,
+falling from IOUT1 to IOUT4 (9.535 µA to 9.515 µA), a systematic offset of a fifth of row 5's σ. The buses' drops
+are a likely cause, not separated here.
+
 ## Sign-off after extraction
 
 Run: `taskset -c 0,1 signoff run signoff/bmref.toml` at commit 117efd8, 2026-12-26. DRC on the kit's full deck,
