@@ -29,7 +29,7 @@ corners, takes 5 097 µm², and the utilisation is 75.8 %. Against review findin
 the schematic took 15 130 µm² in strips up to 225 µm wide. The sinks and the PMOS mirror now have four rows each
 and Rs one row (cases dm_cascode_n_6x6x6x6x6x6_vb2s2_cc_r4_d2, dm_cascode_p_6x6x6x6x6_vb2s2_cc_r4_d1 and
 dm_resarray_1s2x1s4x1s8_id_r1_d1, the same units as before). M2's cascode keeps its one row, since its 13 units
-fill no other row count, and its 80.5 µm set the top row. The stretch row's 20 000 µm² is not met: the cells
+fill no other row count, and its 80.5 µm set the top row. The stretch row's 20 000 µm² is not met. The cells
 alone take 80 % of it, and the fan-out columns beside the cells' pin sides and the two channels take the rest.
 
 ## Wiring
@@ -72,7 +72,7 @@ n-well (review finding R28).
 | VDD | upper | 103.04 | met3 | supply |
 
 Each pin is a 0.33 µm square of met3 at the edge, centred on a track. The top cell labels VBN, VBP, VCN, VCP, VB,
-VIN, NRS and ND2 on their channel lines or verticals. The start-up has no node of its own: its units connect VBP,
+VIN, NRS and ND2 on their channel lines or verticals. The start-up has no node of its own, and its units connect VBP,
 VCN, VCP, VB and VSSU. The LEF gives the pins, obstructions over the whole cell on li1, met1, via, met2 and via2,
 and the drawn met3 less the pins (review finding R29). signoff's lef check finds no metal outside a pin or an
 obstruction.
@@ -108,7 +108,7 @@ lower channel to the tie carries both the core's and XNCAS's current. XSUA and X
 The extracted operating point at ss_hot_rlow, read by hand from the deck of `tclsh sizing/parasitics.tcl` with the
 device terminals printed, puts the source of XNCAS's diode string 1.6 mV above the VSS pin, M1's sources 1.6 mV,
 the sinks' sources up to 10.7 mV, and the PMOS mirror's sources up to 7.6 mV under VDD. These include each cell's
-own wiring, which the table leaves out: past its pin, a cell's source current runs along met2 buses 0.28 µm wide,
+own wiring, which the table leaves out. Past its pin, a cell's source current runs along met2 buses 0.28 µm wide,
 and in XSINK and XPCAS along buses of some 100 µm that carry six branches. The outputs differ by up to 0.2 % at tt,
 falling from IOUT1 to IOUT4 (9.535 µA to 9.515 µA), a systematic offset of a fifth of row 5's σ. The buses' drops
 are a likely cause, not separated here.
@@ -166,7 +166,7 @@ outputs passing 90 % before the ramp ends.
 Row 1 moves by 0.291 µA, nearly all of its 0.306 µA margin on the schematic, and more than a quarter of it. Its
 cause was found by setting one net's wiring resistance at a time to 0.1 Ω in the extracted netlist and solving the
 operating point at tt again (`tclsh sizing/parasitics.tcl` at commit 117efd8, after `signoff extract
-signoff/bmref.toml`; its decks carry no shunts, and its extracted IOUT1 reads 9.534 µA).
+signoff/bmref.toml`. Its decks carry no shunts, and its extracted IOUT1 reads 9.534 µA.)
 
 | net | IOUT1 with that net's wiring at 0.1 Ω |
 |---|---|
@@ -193,7 +193,7 @@ capacitance slows the core's loop, which then rejects less of a 10 kHz ripple.
 ## M1's source and Rs's bottom end
 
 Review finding R27 bounds the voltage δ of M1's source above Rs's bottom end at 0.1 mV on ss_hot_rlow. sizing/
-parasitics.tcl reads it from the extracted operating point: the mean of M1's two units' source nodes against the
+parasitics.tcl reads it from the extracted operating point as the mean of M1's two units' source nodes against the
 three strings' bottom nodes, each weighted by the voltage across its bottom unit. A positive δ takes that much off
 the drop that Rs must carry and raises the current by 2δ / (I·Rs).
 
@@ -212,7 +212,7 @@ each source some 430 Ω, and δ read 1 469 µV at ss_hot_rlow. The unit leaves n
 
 checks/placed.py copies each cell of build/gds/bmref.gds out with its placement and runs the six invariants of
 checks/layout.py on it (centroid, dummies, orientation, ring, pins, pitch), and checks that each of the block's
-pins touches one edge with its centre on a track. `make test` runs it: the seven cells pass, the two start-up cells
+pins touches one edge with its centre on a track. `make test` runs it. The seven cells pass, the two start-up cells
 each once, and the seven pins lie 0 nm off their tracks.
 
 ## The solver on the extracted block
@@ -222,8 +222,8 @@ than ngspice's default solver with the same figures, and 1 TΩ from every node t
 swing deck at fs_hot_rlow and the supply deck in a fault's copy each had one operating point whose Newton steps
 took a res_xhigh_po body far out of range. ngspice printed "out of range for ^" from the model's power term, and
 signoff counts any printed error as a failed run, though the solver went on to the working state. Other routes
-were tried on the same runs and each failed elsewhere: straight to dynamic gmin stepping (sf_cold_rlow), gmin
-stepping in ten steps (ss_hot_rlow), and a nodeset on NRS and ND2 as well (fs_hot_rlow). The shunts cleared the
-swing run at fs_hot_rlow and the one at sf_cold_rlow that had gone straight to gmin stepping, and move the swing
-figure at fs_hot_rlow from 0.2573 % to 0.2574 %. The fault copy's supply run gave no error when it was run again by
-hand from its folder, with or without them.
+were tried on the same runs, and each failed elsewhere. These were straight to dynamic gmin stepping
+(sf_cold_rlow), gmin stepping in ten steps (ss_hot_rlow), and a nodeset on NRS and ND2 as well (fs_hot_rlow). The
+shunts cleared the swing run at fs_hot_rlow and the one at sf_cold_rlow that had gone straight to gmin stepping, and
+move the swing figure at fs_hot_rlow from 0.2573 % to 0.2574 %. The fault copy's supply run, run again by hand from
+its folder without them, gave no error. The hazard may come back with another layout or another corner.
