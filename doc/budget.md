@@ -7,7 +7,8 @@ Times are benchmarks written here, never timed tests.
 
 | budget | limit | measured | run |
 |---|---|---|---|
-| .ci/run on a 2-core machine | ≤ 60 min (hard limit 120 min) | 701 s on 2 cores (clean clone, empty HOME; 57 cells, 37 faults, 1484 tests, make sizing, bmref benches of rows 1 to 6, the stretch rows and the baseline at 21 corners, 4 schematic faults) | `taskset -c 0,1 bash .ci/run`, commit 782311d, 2026-12-25 |
+| .ci/run on a 2-core machine | ≤ 60 min (hard limit 120 min) | 1 608 s on 2 cores (clean clone, empty HOME; 58 cells and the block, 1527 tests with the block's cells as placed, make sizing, primitives sign-off with 37 faults, bmref sign-off on the extracted layout with 4 fault entries) | `taskset -c 0,1 bash .ci/run`, commit fee7f46, 2026-12-26 |
+| earlier, schematic only | | 701 s on 2 cores (57 cells, 37 faults, 1484 tests, make sizing, bmref benches of rows 1 to 6, the stretch rows and the baseline at 21 corners, 4 schematic faults) | `taskset -c 0,1 bash .ci/run`, commit 782311d, 2026-12-25 |
 | earlier, before the start-up | | 574 s on 2 cores (1292 tests, bmref benches of rows 1 to 5, the stretch rows and the baseline, 3 schematic faults) | the same command, commit 21d959a, 2026-12-25 |
 | earlier, before the guarded benches | | 518 s on 2 cores (57 cells, 37 faults, 1107 tests, bmref benches of rows 1 to 5 at 21 corners) | the same command, commit 39f9f3f, 2026-12-25 |
 | earlier, before the bmref benches | | 443 s on 2 cores (57 cells, 37 faults, 984 tests, make sizing) | the same command, commit 4931808, 2026-12-25 |
