@@ -83,8 +83,8 @@ proc bmref::draw_cells {calls} {
     variable insts
     foreach {inst where} $place {
         lassign [dict get $calls $inst] cell nets
-        if {[lsearch [cellname list allcells] $cell] < 0} { dm::magic::draw [dm::cases::plan_of $cell] }
         set plan [dm::cases::plan_of $cell]
+        if {[lsearch [cellname list allcells] $cell] < 0} { dm::magic::draw $plan }
         if {[llength [dict get $plan ports]] != [llength $nets]} {
             error "bmref: $inst has [llength $nets] nets in block/bmref.spice and $cell [llength [dict get $plan ports]] ports"
         }
@@ -135,7 +135,6 @@ proc bmref::route {} {
     variable ports
     variable kelvin
     variable m3
-    variable W
     variable H
     set hw [expr {$::dm::grid::bus / 2}]
     variable spots
@@ -264,34 +263,10 @@ proc bmref::label_ports {order} {
     }
 }
 
-# met3 less the pin squares, split along y
-proc bmref::obs_met3 {} {
-    variable drawn
-    set pins [pin_rects]
-    set out {}
-    foreach r [dict get $drawn metal3] {
-        lassign $r x0 y0 x1 y1
-        set pieces [list [list $y0 $y1]]
-        foreach p $pins {
-            lassign $p - - - px0 py0 px1 py1
-            if {$px0 < $x0 || $px1 > $x1} { continue }
-            set next {}
-            foreach span $pieces {
-                lassign $span a b
-                if {$py1 <= $a || $py0 >= $b} { lappend next $span; continue }
-                if {$py0 > $a} { lappend next [list $a $py0] }
-                if {$py1 < $b} { lappend next [list $py1 $b] }
-            }
-            set pieces $next
-        }
-        foreach span $pieces { lappend out [list $x0 [lindex $span 0] $x1 [lindex $span 1]] }
-    }
-    return $out
-}
-
 proc bmref::main {} {
     variable W
     variable H
+    variable drawn
     dm::build::load_lib
     set root $dm::build::root
     set build $dm::build::build
@@ -315,7 +290,7 @@ proc bmref::main {} {
     set pairs [dm::magic::write bmref $build]
     set whole [list [list 0 0 [u $W] [u $H]]]
     set plan [dict create name bmref drawn_by block/bmref.tcl W [u $W] H [u $H] pin_rects [pin_rects] \
-        obs_layers [list li1 $whole met1 $whole via $whole met2 $whole via2 $whole met3 [obs_met3]]]
+        obs_layers [list li1 $whole met1 $whole via $whole met2 $whole via2 $whole met3 [dm::views::less [dict get $drawn metal3] [lmap p [pin_rects] {lrange $p 3 end}]]]]
     set tmp [file join $build views lef .bmref.lef.tmp]
     dm::build::write_file $tmp [dm::views::lef $plan]
     lappend pairs [list $tmp [file join $build views lef bmref.lef]]

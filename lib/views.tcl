@@ -36,30 +36,56 @@ proc dm::views::spice {plan} {
     return $out
 }
 
-# met2 buses less the pin squares
-proc dm::views::obs_met2 {plan} {
-    set pins [dict get $plan pins]
+# Rectangles less the holes, each {x0 y0 x1 y1}. A hole that lies within a rectangle's width across its length cuts
+# the rectangle through, along its length (x where it is no taller than wide), as a pin square cuts a bus or a
+# vertical. Any other hole leaves the rectangle whole.
+proc dm::views::less {rects holes} {
     set out {}
-    set extra [expr {[dict exists $plan obs] ? [dict get $plan obs] : {}}]
-    foreach r [concat [dict get $plan rects] $extra] {
-        lassign $r layer x0 y0 x1 y1
-        if {$layer ne "metal2"} { continue }
-        set pieces [list [list $x0 $x1]]
-        foreach p $pins {
-            lassign $p net px py h
-            if {$py - $h < $y0 || $py + $h > $y1} { continue }
+    foreach r $rects {
+        lassign $r x0 y0 x1 y1
+        set along_x [expr {$x1 - $x0 >= $y1 - $y0}]
+        set pieces [list [expr {$along_x ? [list $x0 $x1] : [list $y0 $y1]}]]
+        foreach hole $holes {
+            lassign $hole hx0 hy0 hx1 hy1
+            if {$along_x} {
+                if {$hy0 < $y0 || $hy1 > $y1} { continue }
+                set lo $hx0
+                set hi $hx1
+            } else {
+                if {$hx0 < $x0 || $hx1 > $x1} { continue }
+                set lo $hy0
+                set hi $hy1
+            }
             set next {}
             foreach span $pieces {
                 lassign $span a b
-                if {$px + $h <= $a || $px - $h >= $b} { lappend next $span; continue }
-                if {$px - $h > $a} { lappend next [list $a [expr {$px - $h}]] }
-                if {$px + $h < $b} { lappend next [list [expr {$px + $h}] $b] }
+                if {$hi <= $a || $lo >= $b} { lappend next $span; continue }
+                if {$lo > $a} { lappend next [list $a $lo] }
+                if {$hi < $b} { lappend next [list $hi $b] }
             }
             set pieces $next
         }
-        foreach span $pieces { lappend out [list [lindex $span 0] $y0 [lindex $span 1] $y1] }
+        foreach span $pieces {
+            lassign $span a b
+            lappend out [expr {$along_x ? [list $a $y0 $b $y1] : [list $x0 $a $x1 $b]}]
+        }
     }
     return $out
+}
+
+# met2 buses less the pin squares
+proc dm::views::obs_met2 {plan} {
+    set extra [expr {[dict exists $plan obs] ? [dict get $plan obs] : {}}]
+    set rects {}
+    foreach r [concat [dict get $plan rects] $extra] {
+        lassign $r layer x0 y0 x1 y1
+        if {$layer eq "metal2"} { lappend rects [list $x0 $y0 $x1 $y1] }
+    }
+    set holes [lmap p [dict get $plan pins] {
+        lassign $p net px py h
+        list [expr {$px - $h}] [expr {$py - $h}] [expr {$px + $h}] [expr {$py + $h}]
+    }]
+    return [less $rects $holes]
 }
 
 proc dm::views::lef_rect {x0 y0 x1 y1} {

@@ -80,12 +80,10 @@ proc dm::parasitics::raised {text m1 volts} {
     return [join $out \n]
 }
 
-# Delta, M1's source above Rs's bottom end: M1's two units' mean against the strings' bottoms weighted by each
-# string's current, read as the voltage across its bottom unit. A positive delta takes that much off the drop that
-# Rs must carry, and raises the core's current by 2 delta / (I Rs).
-proc dm::parasitics::delta {m1_volts bottoms} {
-    if {[llength $m1_volts] == 0 || [llength $bottoms] == 0} {die "no voltages for delta"}
-    set m1 [expr {[tcl::mathop::+ {*}$m1_volts] / double([llength $m1_volts])}]
+# Rs's bottom end: the strings' bottom nodes, each weighted by its string's current, read as the voltage across
+# its bottom unit
+proc dm::parasitics::bottom {bottoms} {
+    if {[llength $bottoms] == 0} {die "no voltages of Rs's bottom"}
     set sum 0.0
     set weights 0.0
     foreach b $bottoms {
@@ -95,11 +93,17 @@ proc dm::parasitics::delta {m1_volts bottoms} {
         set sum [expr {$sum + $w * $bottom}]
         set weights [expr {$weights + $w}]
     }
-    return [expr {$m1 - $sum / $weights}]
+    return [expr {$sum / $weights}]
 }
 
-# The benches' judgement of a solution: a labelled bias net outside VSS - 0.3 V to VDD + 0.3 V is a false
-# solution, solved once more by source stepping at looser tolerances, and printed where it stays.
+# Delta, M1's source above Rs's bottom end, M1's two units' mean against bottom. A positive delta takes that much
+# off the drop that Rs must carry, and raises the core's current by 2 delta / (I Rs).
+proc dm::parasitics::delta {m1_volts bottoms} {
+    if {[llength $m1_volts] == 0 || [llength $bottoms] == 0} {die "no voltages for delta"}
+    set m1 [expr {[tcl::mathop::+ {*}$m1_volts] / double([llength $m1_volts])}]
+    return [expr {$m1 - [bottom $bottoms]}]
+}
+
 proc dm::parasitics::guard {} {
     set out {}
     foreach net {vbn vcn vbp vcp vb vin nrs nd2} {
@@ -199,14 +203,7 @@ proc dm::parasitics::main {argv} {
     foreach corner $corners {
         set p [point [file join $out $corner] [dm::startup_study::header $table $corner $kit] $text $m1 $bottoms]
         set d [delta [dict get $p m1] [dict get $p bottoms]]
-        set drop 0.0
-        set weights 0.0
-        foreach b [dict get $p bottoms] {
-            lassign $b bottom other
-            set drop [expr {$drop + ($other - $bottom) * $bottom}]
-            set weights [expr {$weights + $other - $bottom}]
-        }
-        set irs [expr {[dict get $p nrs] - $drop / $weights}]
+        set irs [expr {[dict get $p nrs] - [bottom [dict get $p bottoms]]}]
         lappend lines [format "%-12s iout %s uA  delta %.2f uV  I*Rs %.2f mV  row 1 moves %+.3f %%" $corner \
             [join [lmap k {iout1_ua iout2_ua iout3_ua iout4_ua} {format %.4f [dict get $p $k]}] " "] \
             [expr {$d * 1e6}] [expr {$irs * 1e3}] [expr {200.0 * $d / $irs}]]

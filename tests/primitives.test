@@ -192,4 +192,21 @@ test ring-cell-without-ports {a wrapped cell without a port label on metal2 is r
     file delete -force $dir
 } -returnCodes error -match glob -result {*no port label on metal2*}
 
+test views-less-bus {a pin square within a bus's height cuts it along x} -body {
+    dm::views::less {{0 0 1000 56}} {{400 0 456 56}}
+} -result {{0 0 400 56} {456 0 1000 56}}
+
+test views-less-vertical {a pin square within a vertical's width cuts it along y, at its end} -body {
+    dm::views::less {{0 0 66 900}} {{0 834 66 900}}
+} -result {{0 0 66 834}}
+
+test views-less-outside {a hole wider than a vertical, or taller than a bus, leaves it whole} -body {
+    list [dm::views::less {{0 0 66 900}} {{-10 834 66 900}}] [dm::views::less {{0 0 1000 56}} {{400 0 456 60}}]
+} -result {{{0 0 66 900}} {{0 0 1000 56}}}
+
+test views-less-two-holes {two holes in either order leave the same three pieces} -body {
+    list [dm::views::less {{0 0 1000 56}} {{100 0 156 56} {600 0 656 56}}] \
+        [dm::views::less {{0 0 1000 56}} {{600 0 656 56} {100 0 156 56}}]
+} -result {{{0 0 100 56} {156 0 600 56} {656 0 1000 56}} {{0 0 100 56} {156 0 600 56} {656 0 1000 56}}}
+
 cleanupTests
