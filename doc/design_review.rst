@@ -1,11 +1,12 @@
 Design review
 =============
 
-The table holds every finding of the plan's design reviews (R1 to R25), the two cases of the second review
-(6.1, 6.2), the four holes found in the review of the first landing (H1 to H4) and the seven found in the review
-of issues 8 to 12 (H5 to H11). Severity is high where a wrong cell or block could be signed off or shipped, medium
-where a correct design is refused or a sign-off cannot be judged or finished, and low where only cost is at stake.
-An open row stands in signoff/pending under the key named, and the issue that will close it is given.
+The table holds every finding of the plan's design reviews (R1 to R25), the two cases of the second review (6.1,
+6.2), the four holes found in the review of the first landing (H1 to H4) and the seven found in the review of issues
+8 to 12 (H5 to H11), and one fault filed as an issue (I30). Severity is high where a wrong cell or block could be
+signed off or shipped, medium where a correct design is refused or a sign-off cannot be judged or finished, and low
+where only cost is at stake. An open row stands in signoff/pending under the key named, and the issue that will
+close it is given.
 
 .. list-table::
    :header-rows: 1
@@ -224,6 +225,11 @@ An open row stands in signoff/pending under the key named, and the issue that wi
      - low
      - the documents' reference beside bmref in one deck, under one step
      - signoff/bmref.toml bench baseline at 21 corners; tests/baseline_hand.test
+   * - I30
+     - row 5 sampled at tt alone, and the sinks miss it at −40 °C with high-resistance Rs
+     - high
+     - none keeps row 3 and the area bound; three attempts recorded
+     - locked row 5 at four corners, 400 samples; open, bmref:spec:mismatch
 
 Notes
 -----

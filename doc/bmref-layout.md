@@ -117,7 +117,8 @@ are a likely cause, not separated here.
 
 Run: `taskset -c 0,1 signoff run signoff/bmref.toml` at commit 117efd8, 2026-12-26. DRC on the kit's full deck,
 LVS (179 devices and 7 ports match), extraction with the resistance and capacitance of the wiring, and the LEF pass.
-Every row of the specification is met on the extracted block. The schematic's figures beside them come from
+Rows 1 to 4 and 6 are met on the extracted block. Row 5 is met at tt and missed at the three corners of least
+current that its locked row samples, below. The schematic's figures beside them come from
 `signoff sim signoff/bmref.toml BENCH --schematic` for each bench at the same commit's settings.
 
 | row | limit | schematic | extracted | corner |
@@ -126,13 +127,28 @@ Every row of the specification is met on the extracted block. The schematic's fi
 | 2 supply | ≤ 3 % | 0.290 % | 0.265 % | ss_hot_rlow |
 | 3 rout | ≥ 50 MΩ | 113.9 MΩ | 117.1 MΩ | ss_hot_rlow |
 | 4 swing | ≤ 1 % | 0.273 % | 0.275 % | ss_hot_rlow |
-| 5 mismatch | σ ≤ 1.5 % | σ = 1.060 % | σ = 0.993 % | tt, 200 samples |
+| 5 mismatch | σ ≤ 1.5 % | table below | table below, missed | three cold corners of high resistance |
 | 6a startup_time | ≤ 20 µs | 11.33 µs | 10.80 µs | sf_cold_rhigh, 10 µs ramp |
 | 6b startup_current | ≤ 100 nA | 0.810 nA | 0.937 nA | ff_hot_rhigh |
 | stretch area | ≤ 20 000 µm² | | 21 073 µm², missed | |
 | stretch tempco | none | 5 259 to 5 863 ppm/°C | 5 237 to 5 835 ppm/°C | over the corners |
 | stretch psrr | none | 45.3 to 51.1 dB | 35.9 to 45.1 dB | over the corners |
 | baseline | none | 12.4 % to 13.6 % | 12.4 % to 13.6 % | over the corners |
+
+Row 5 is σ of (I1 − I4) / mean(I1, I4) over the kit's mismatch with seeds 1 to 400, at the corners that the
+locked row names. The extracted figures come from `taskset -c 0-5 signoff run signoff/bmref.toml` at commit
+bd85d0c, whose other rows equal those above, and the schematic's from `signoff sim signoff/bmref.toml mc
+--schematic --corner CORNER --samples 400` at the same commit.
+
+| corner | schematic | extracted |
+|---|---|---|
+| tt | 1.060 % | 1.037 % |
+| tt_cold_rhigh | 1.578 % | 1.542 %, missed |
+| ss_cold_rhigh | 1.566 % | 1.530 %, missed |
+| ff_cold_rhigh | 1.590 % | 1.554 %, missed |
+
+At −40 °C, 3.0 V with high-resistance Rs the outputs carry about 5 µA, half their tt current, and the sinks' bottom
+devices work at a higher gm/Id. The miss stands in signoff/pending as bmref:spec:mismatch.
 
 Each corner's worst output, schematic / extracted. t90 after the 1 ms ramp is 0 µs at every corner on both, the
 outputs passing 90 % before the ramp ends.

@@ -18,7 +18,7 @@ of benches/guard.spice.
 | supply.sp | 2 | dii_pct | (max − min) / I(3.3 V) over VDD 3.0 V to 3.6 V, 13 steps of 50 mV | 100 % |
 | rout.sp | 3 | rout_mohm | 0.1 V / (I(1.55 V) − I(1.45 V)), one output at a time, the others at 1.5 V | 0 MΩ |
 | swing.sp | 4 | err_pct | max abs(I(Vout) − I(1.5 V)) / I(1.5 V) over Vout 1.5 V down to 0.7 V, 17 steps of 50 mV | 100 % |
-| mc.sp | 5 | dii_pct | (I1 − I4) / mean(I1, I4) at 1.5 V, one sample a run, 200 samples at tt | no figure |
+| mc.sp | 5 | dii_pct | (I1 − I4) / mean(I1, I4) at 1.5 V, one sample a run, 400 samples at each of four corners | no figure |
 | tempco.sp | stretch | tc_ppm | (max − min) / (I(27 °C) · 165 °C) over −40 °C to 125 °C in steps of 5 °C | no figure |
 | psrr.sp | stretch | psrr_10k_db | 20·log10((1 / VDD) / (abs(iout) / Iout)), ac 1 V on VDD at 10 kHz | no figure |
 | startup.sp | 6 | t90_us, isu_na | t90 after a ramp from 0 V over 10 µs and over 1 ms, and the VSSU current (benches/README.md, rule 8) | 1 200 µs |
@@ -97,9 +97,11 @@ temperature coefficient is large and positive. The 200 Monte Carlo samples put I
 Since the layout (doc/bmref-layout.md), the sinks and the PMOS mirror have four rows of units and Rs one row, with
 the same units, and every simulation carries 1 TΩ from each node to ground. The benches were run again on the
 schematic with `signoff sim signoff/bmref.toml BENCH --schematic` at commit 117efd8. Row 5 reads σ = 1.060 %, since
-the renumbered units draw other mismatch values. Against the table above, rout falls by 0.1 MΩ to 0.4 MΩ at each
-corner (113.9 MΩ at ss_hot_rlow) through the shunts at the output's nodes, supply and swing move by at most 0.001 %,
-t90 by at most 0.02 µs (11.33 µs at sf_cold_rhigh) and tempco by at most 2 ppm/°C.
+the renumbered units draw other mismatch values. Row 5 was then sampled at tt alone. It now runs at tt and at the
+three corners of −40 °C, 3.0 V with res and cap high, where the schematic misses it (doc/bmref-layout.md). Against
+the table above, rout falls by 0.1 MΩ to 0.4 MΩ at each corner (113.9 MΩ at ss_hot_rlow) through the shunts at the
+output's nodes, supply and swing move by at most 0.001 %, t90 by at most 0.02 µs (11.33 µs at sf_cold_rhigh) and
+tempco by at most 2 ppm/°C.
 
 ## Row 2
 

@@ -61,7 +61,9 @@ sizing/figures.tcl, and fails on any line it cannot account for.
    (gm/Id)·AVT/√(n·W·L) × 1.032 × 1.15 ≤ 1.5 %, with AVT = 11.60 mV·µm from the kit and 1.032 the unit study's
    simulated over estimated σ (doc/unit-study.md). The knee needs 6 units: 4 units give 0.7534 V, 5 units 0.7328 V,
    6 units 0.6426 V with the string 2/2. The 1 % point of the swing row lies about 60 mV under the knee
-   (doc/cascode.md).
+   (doc/cascode.md). The σ estimate is taken at tt, 27 °C and 10 µA only. Row 5 binds at every corner, and at
+   −40 °C, 3.0 V with high-resistance Rs, where the sinks carry about 5 µA, the block misses it
+   (doc/bmref-layout.md).
 4. PMOS mirror. It takes the sinks' count, 6 units a device, so that each branch runs at the same current density
    on both sides. Its Vb string is picked as for the sinks, at VDD = 3.0 V and with the output at VCN, the highest
    voltage a PMOS output drives: 2/2.
