@@ -209,4 +209,107 @@ test views-less-two-holes {two holes in either order leave the same three pieces
         [dm::views::less {{0 0 1000 56}} {{600 0 656 56} {100 0 156 56}}]
 } -result {{{0 0 100 56} {156 0 600 56} {656 0 1000 56}} {{0 0 100 56} {156 0 600 56} {656 0 1000 56}}}
 
+# the PIN names of a LEF macro and the pin names of a symbol listing, in their order
+proc dm::primtest::lef_pins {text} {
+    if {![regexp {\nMACRO (\S+)\n} $text -> macro]} { error "no MACRO line" }
+    set names [lmap line [split $text \n] {
+        if {![regexp {^  PIN (\S+)$} $line -> n]} continue
+        set n
+    }]
+    if {![llength $names]} { error "macro $macro has no PIN" }
+    return $names
+}
+
+proc dm::primtest::sym_pins {text} {
+    if {![regexp {\ncell (\S+) } $text -> cell]} { error "no cell line" }
+    set names [lmap line [split $text \n] {
+        if {![regexp {^pin (\S+) } $line -> n]} continue
+        set n
+    }]
+    if {![llength $names]} { error "cell $cell has no pin line" }
+    return $names
+}
+
+proc dm::primtest::repeated {names} {
+    set seen {}
+    set out {}
+    foreach n $names {
+        if {$n in $seen && $n ni $out} { lappend out $n }
+        lappend seen $n
+    }
+    return $out
+}
+
+# the PORT count of each PIN of a LEF macro
+proc dm::primtest::lef_ports {text} {
+    set out {}
+    set pin ""
+    foreach line [split $text \n] {
+        if {[regexp {^  PIN (\S+)$} $line -> pin]} { dict incr out $pin 0 }
+        if {$pin ne "" && $line eq "    PORT"} { dict incr out $pin }
+        if {[regexp {^  END (\S+)$} $line]} { set pin "" }
+    }
+    return $out
+}
+
+# The two abutted pairs of one polarity, whose halves' ring nets join as one port AB_B.
+proc dm::primtest::joined_pairs {} {
+    variable root
+    set cases [dm::cases::read [file join $root tests cases cases.tcl]]
+    set out {}
+    foreach name {dm_pair_right_mirror_n_1x2_id_r1_d2_mirror_n_1x2_id_r1_d2 dm_pair_right_mirror_p_1x2_cc_r3_d2_mirror_p_1x2_cc_r3_d2} {
+        set hit [lsearch -inline -index 0 -exact $cases $name]
+        lappend out [dm::cases::plan [lindex $hit 1] [lindex $hit 2]]
+    }
+    return $out
+}
+
+test views-pin-helpers {the test's readers find a repeated name and refuse a text without pins} -body {
+    list [dm::primtest::repeated {A B A C B A}] [dm::primtest::repeated {A B C}] \
+        [catch {dm::primtest::lef_pins "VERSION 5.7 ;\nEND LIBRARY\n"}] \
+        [catch {dm::primtest::lef_pins "VERSION 5.7 ;\nMACRO x\n  SIZE 1 BY 1 ;\nEND x\n"}] \
+        [catch {dm::primtest::sym_pins "# a listing\n"}] \
+        [catch {dm::primtest::sym_pins "cell x mirror\nsize_tracks 1 1\n"}]
+} -result {{A B} {} 1 1 1 1}
+
+test views-lef-joined-pin-once {a pair's joined ring net is one PIN with a PORT for each half} -body {
+    lmap plan [dm::primtest::joined_pairs] {
+        set lef [dm::views::lef $plan]
+        list [dm::primtest::repeated [dm::primtest::lef_pins $lef]] [dict get [dm::primtest::lef_ports $lef] AB_B] \
+            [llength [dm::primtest::lef_pins $lef]]
+    }
+} -result {{{} 2 7} {{} 2 7}}
+
+test views-sym-joined-pin-once {a pair's symbol listing gives each of its subcircuit's ports one pin} -body {
+    lmap plan [dm::primtest::joined_pairs] {
+        set names [dm::primtest::sym_pins [dm::views::sym $plan]]
+        list [dm::primtest::repeated $names] [expr {$names eq [dict get $plan ports]}]
+    }
+} -result {{{} 1} {{} 1}}
+
+test views-committed-joined-pin-once {the committed LEF and symbol listing of both pairs hold each pin once} -body {
+    lmap plan [dm::primtest::joined_pairs] {
+        set name [dict get $plan name]
+        set out {}
+        foreach {kind reader} {lef lef_pins sym sym_pins} {
+            set f [open [file join $dm::primtest::root views $kind $name.$kind]]
+            lappend out [dm::primtest::repeated [dm::primtest::$reader [read $f]]]
+            close $f
+        }
+        set out
+    }
+} -result {{{} {}} {{} {}}}
+
+test views-lef-shapes-of-one-net {a block's net of two pin shapes is one PIN, in the order its first shape comes} -body {
+    set plan [dict create name blk W 2000 H 2000 drawn_by test obs_layers {met1 {{0 0 2000 2000}}} pin_rects {
+        {X SIGNAL met3 0 0 66 66} {Y SIGNAL met3 100 0 166 66} {X SIGNAL met3 200 0 266 66}}]
+    set lef [dm::views::lef $plan]
+    list [dm::primtest::lef_pins $lef] [dm::primtest::lef_ports $lef]
+} -result {{X Y} {X 2 Y 1}}
+
+test views-lef-refuses-two-uses {a net whose pin shapes give two uses is refused, naming the net} -body {
+    dm::views::lef [dict create name blk W 2000 H 2000 drawn_by test obs_layers {met1 {{0 0 2000 2000}}} pin_rects {
+        {VSS GROUND met3 0 0 66 66} {VSS SIGNAL met3 200 0 266 66}}]
+} -returnCodes error -match glob -result {*blk*VSS*GROUND*SIGNAL*}
+
 cleanupTests
