@@ -3,7 +3,7 @@ Design review
 
 The table holds every finding of the plan's design reviews (R1 to R25), the two cases of the second review (6.1,
 6.2), the four holes found in the review of the first landing (H1 to H4) and the seven found in the review of issues
-8 to 12 (H5 to H11), and one fault filed as an issue (I30). Severity is high where a wrong cell or block could be
+8 to 12 (H5 to H11), and two faults filed as issues (I30, I31). Severity is high where a wrong cell or block could be
 signed off or shipped, medium where a correct design is refused or a sign-off cannot be judged or finished, and low
 where only cost is at stake. An open row stands in signoff/pending under the key named, and the issue that will
 close it is given.
@@ -230,6 +230,11 @@ close it is given.
      - high
      - none keeps row 3 and the area bound; three attempts recorded
      - locked row 5 at four corners, 400 samples; open, bmref:spec:mismatch
+   * - I31
+     - a same-polarity pair's LEF and symbol listing give the joined ring pin AB_B twice
+     - low
+     - one PIN a net with a PORT for each shape, one symbol pin a port
+     - tests/primitives.test views-*-joined-pin-once, views-lef-shapes-of-one-net
 
 Notes
 -----

@@ -114,11 +114,19 @@ proc dm::views::lef {plan} {
             lappend shapes [list $net $use met2 [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]]
         }
     }
+    # one PIN a net, with a PORT for each of its shapes, as a pair's joined ring net has one shape in each half
+    set uses [dict create]
+    set ports [dict create]
     foreach shape $shapes {
         lassign $shape net use layer x0 y0 x1 y1
-        append out "  PIN $net\n    DIRECTION INOUT ;\n    USE $use ;\n    PORT\n      LAYER $layer ;\n"
-        append out [lef_rect $x0 $y0 $x1 $y1]
-        append out "    END\n  END $net\n"
+        if {[dict exists $uses $net] && [dict get $uses $net] ne $use} {
+            error "dm::views::lef: $name: pin $net has shapes of use [dict get $uses $net] and $use"
+        }
+        dict set uses $net $use
+        dict lappend ports $net "    PORT\n      LAYER $layer ;\n[lef_rect $x0 $y0 $x1 $y1]    END\n"
+    }
+    dict for {net use} $uses {
+        append out "  PIN $net\n    DIRECTION INOUT ;\n    USE $use ;\n[join [dict get $ports $net] {}]  END $net\n"
     }
     if {[dict exists $plan obs_layers]} {
         set layers [dict get $plan obs_layers]
@@ -143,9 +151,13 @@ proc dm::views::sym {plan} {
     append out "# pin NAME DIRECTION SIDE ORDER X_TRACK Y_TRACK (track crossings from the prBoundary's lower-left corner)\n"
     append out "cell $name [dict get $plan kind]\n"
     append out "size_tracks [expr {[dict get $plan W] / $T}] [expr {[dict get $plan H] / $T}]\n"
+    # a port of several pin shapes is one symbol pin, at its first shape
     set order 1
+    set seen {}
     foreach p [dict get $plan pins] {
         lassign $p net x y h
+        if {$net in $seen} { continue }
+        lappend seen $net
         append out "pin $net inout right $order [expr {$x / $T}] [expr {$y / $T}]\n"
         incr order
     }

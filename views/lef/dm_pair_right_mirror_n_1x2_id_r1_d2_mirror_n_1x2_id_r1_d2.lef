@@ -38,6 +38,10 @@ MACRO dm_pair_right_mirror_n_1x2_id_r1_d2_mirror_n_1x2_id_r1_d2
       LAYER met2 ;
         RECT 37.580 8.600 37.860 8.880 ;
     END
+    PORT
+      LAYER met2 ;
+        RECT 77.600 8.600 77.880 8.880 ;
+    END
   END AB_B
   PIN B_D0
     DIRECTION INOUT ;
@@ -63,14 +67,6 @@ MACRO dm_pair_right_mirror_n_1x2_id_r1_d2_mirror_n_1x2_id_r1_d2
         RECT 77.600 8.140 77.880 8.420 ;
     END
   END B_S
-  PIN AB_B
-    DIRECTION INOUT ;
-    USE SIGNAL ;
-    PORT
-      LAYER met2 ;
-        RECT 77.600 8.600 77.880 8.880 ;
-    END
-  END AB_B
   OBS
       LAYER li1 ;
         RECT 0.000 0.000 80.040 10.580 ;

@@ -38,6 +38,10 @@ MACRO dm_pair_right_mirror_p_1x2_cc_r3_d2_mirror_p_1x2_cc_r3_d2
       LAYER met2 ;
         RECT 28.840 22.860 29.120 23.140 ;
     END
+    PORT
+      LAYER met2 ;
+        RECT 59.660 22.860 59.940 23.140 ;
+    END
   END AB_B
   PIN B_D0
     DIRECTION INOUT ;
@@ -63,14 +67,6 @@ MACRO dm_pair_right_mirror_p_1x2_cc_r3_d2_mirror_p_1x2_cc_r3_d2
         RECT 59.660 22.400 59.940 22.680 ;
     END
   END B_S
-  PIN AB_B
-    DIRECTION INOUT ;
-    USE SIGNAL ;
-    PORT
-      LAYER met2 ;
-        RECT 59.660 22.860 59.940 23.140 ;
-    END
-  END AB_B
   OBS
       LAYER li1 ;
         RECT 0.000 0.000 61.640 24.380 ;

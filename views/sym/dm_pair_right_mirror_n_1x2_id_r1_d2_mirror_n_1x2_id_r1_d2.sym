@@ -9,7 +9,6 @@ pin AB_B inout right 4 82 19
 pin B_D0 inout right 5 169 16
 pin B_D1 inout right 6 169 17
 pin B_S inout right 7 169 18
-pin AB_B inout right 8 169 19
 pattern -a dm_mirror_n_1x2_id_r1_d2 -b dm_mirror_n_1x2_id_r1_d2 -side right
 wraps dm_mirror_n_1x2_id_r1_d2 at_tracks 0 0
 wraps dm_mirror_n_1x2_id_r1_d2 at_tracks 87 0

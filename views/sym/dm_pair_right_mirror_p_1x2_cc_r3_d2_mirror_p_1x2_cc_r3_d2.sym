@@ -9,7 +9,6 @@ pin AB_B inout right 4 63 50
 pin B_D0 inout right 5 130 47
 pin B_D1 inout right 6 130 48
 pin B_S inout right 7 130 49
-pin AB_B inout right 8 130 50
 pattern -a dm_mirror_p_1x2_cc_r3_d2 -b dm_mirror_p_1x2_cc_r3_d2 -side right
 wraps dm_mirror_p_1x2_cc_r3_d2 at_tracks 0 0
 wraps dm_mirror_p_1x2_cc_r3_d2 at_tracks 67 0

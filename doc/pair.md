@@ -13,7 +13,8 @@ polarity pairing (n beside p, p beside p, n beside n, n under p).
 | AB_NET | for two cells of one polarity, their joined ring net, which replaces A_NET and B_NET |
 
 Two cells of one polarity share their body. Two p-tap rings tie one substrate, and two n-wells at 0 tracks
-merge, so their ring nets are one port.
+merge, so their ring nets are one port. Its LEF pin has a port on each cell's pin square, and the symbol listing
+gives it one pin, at the first cell's square.
 
 ## Arguments
 
