@@ -25,4 +25,6 @@ to S, and a p mirror sources from S, which the user ties to VDD.
 | -rows R | optional row count |
 | -split_source 1 | each device gets its own source, as the beta-multiplier core pair needs for Rs |
 
-A device of p/s units is a unit W/L over s, for example 1/4 for a quarter of the unit's W/L.
+A device of p/s units has the W/L of a unit over s in its drawing, for example 1/4 for a quarter of the unit's W/L.
+A string of series units carries less than that share of a unit's current in the kit's models, so a ratio between
+devices of different series counts is not the units' ratio and is set by simulation.
