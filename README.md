@@ -9,12 +9,12 @@ Built so far (signoff/pending lists everything that is not): the leaf cells, the
 with MOS and resistor unit footprints, the ratioed mirror (n and p, common-centroid and interdigitated, split
 sources, series devices), the wide-swing cascode mirror with its Vb diode, the differential pair with an optional
 tail, the res_xhigh_po resistor array, the guard ring around an array or around any hand-drawn cell, abutted pairs,
-the views, the six layout invariants (checks/layout.py), the planted faults, and 58 case cells. The block bmref
-has its sizing (sizing/size.tcl, doc/sizing.md), a schematic built from case cells (block/bmref.spice) with its
-start-up (doc/startup-study.md), its benches of rows 1 to 6, the stretch rows and the baseline
-(doc/bmref-schematic.md), and its layout (block/bmref.tcl, doc/bmref-layout.md), signed off after extraction with
-the resistance and capacitance of its wiring. Each primitive has its page in doc/ (mirror.md, cascode.md,
-diffpair.md, resarray.md, ring.md, pair.md).
+the views, the six layout invariants (checks/layout.py), the planted faults, and 58 case cells. The block bmref has
+its sizing (sizing/size.tcl, doc/sizing.md), a schematic built from case cells (block/bmref.spice) with its start-up
+(doc/startup-study.md), its benches of rows 1 to 6, the stretch rows and the baseline (doc/bmref-schematic.md), and
+its layout (block/bmref.tcl, doc/bmref-layout.md), judged after extraction with the resistance and capacitance of
+its wiring. Row 5 is missed at the corners of least current. Each primitive has its page in doc/ (mirror.md,
+cascode.md, diffpair.md, resarray.md, ring.md, pair.md).
 
 ## Commands
 
