@@ -259,6 +259,7 @@ proc dm::primtest::joined_pairs {} {
     set out {}
     foreach name {dm_pair_right_mirror_n_1x2_id_r1_d2_mirror_n_1x2_id_r1_d2 dm_pair_right_mirror_p_1x2_cc_r3_d2_mirror_p_1x2_cc_r3_d2} {
         set hit [lsearch -inline -index 0 -exact $cases $name]
+        if {$hit eq ""} { error "tests/cases/cases.tcl has no case $name" }
         lappend out [dm::cases::plan [lindex $hit 1] [lindex $hit 2]]
     }
     return $out
